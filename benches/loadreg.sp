@@ -1,0 +1,39 @@
+load regulation of the regulator, 20 to 100 uA
+.include $ROOT/spice/ldo_analog.spice
+
+vsupply vsup 0 {vdd}
+rsupply vsup vin 1
+
+* code 10000 with done high, at vout levels
+vlogic high 0 1.2
+rtrim4 high trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+rdone high done 1k
+
+vboot bootsrc 0 0.6
+rboot bootsrc vboot 10k
+rclock 0 cmp_clk 1k
+ccmp cmp 0 2f
+
+* the comparator's set-reset latch is bistable with clk held low, and the
+* operating point can leave it halfway, drawing current from vout
+.nodeset v(cmp)=0
+
+xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog
+
+* load, 20 uA then 100 uA, each held until vout has settled
+vsense vout load 0
+iload load 0 pwl(0 20u 200u 20u 201u 100u)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(vsense)
+tran 0.2u 400u
+wrdata loadreg.txt v(vout) i(vsense)
+.endc
+.end

@@ -1,0 +1,44 @@
+load steps of the regulator with 100 ns edges
+.include $ROOT/spice/ldo_analog.spice
+
+vsupply vsup 0 {vdd}
+rsupply vsup vin 1
+
+* code 10000 with done high, at vout levels
+vlogic high 0 1.2
+rtrim4 high trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+rdone high done 1k
+
+vboot bootsrc 0 0.6
+rboot bootsrc vboot 10k
+rclock 0 cmp_clk 1k
+ccmp cmp 0 2f
+
+* the comparator's set-reset latch is bistable with clk held low, and the
+* operating point can leave it halfway, drawing current from vout
+.nodeset v(cmp)=0
+
+xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog
+
+* load sequence
+* no load with a 5 us kick of 1 uA, to show that the loop settles there
+* 1 uA settled, then the 1 to 50 uA step
+* 50 uA released to nothing for 100 us, then back to 50 uA
+vsense vout load 0
+iload load 0 pwl(0 0 20u 0 20.1u 1u 25u 1u 25.1u 0
++ 300u 0 300.1u 1u 450u 1u 450.1u 50u
++ 700u 50u 700.1u 0 800u 0 800.1u 50u)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) i(vsense)
+tran 0.1u 1000u
+wrdata loadstep.txt v(vout) i(vsense)
+.endc
+.end

@@ -1,0 +1,46 @@
+loop gain of the regulator, broken at the error amplifier's fb input
+.include $ROOT/spice/ldo_analog.spice
+
+vsupply vsup 0 {vdd}
+rsupply vsup vin 1
+
+* code 10000 with done high, at vout levels
+vlogic high 0 1.2
+rtrim4 high trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
+rdone high done 1k
+
+vboot bootsrc 0 0.6
+rboot bootsrc vboot 10k
+rclock 0 cmp_clk 1k
+ccmp cmp 0 2f
+
+xdut vin 0 vout fb fbin vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog
+iload vout 0 {iload}
+
+* loop break: the inductor closes the loop at DC and opens it for AC
+lbreak fb fbin 1g
+cinject inject fbin 1
+vinject inject 0 dc 0 ac 1
+
+* the break makes gmin stepping land on a false point without a hint, and
+* the comparator's set-reset latch, bistable with clk held low, can be left
+* halfway, drawing current from vout
+.nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6 v(cmp)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vout_op = v(vout)
+ac dec 20 0.1 1g
+let loop_re = real(-v(fb)/v(fbin))
+let loop_im = imag(-v(fb)/v(fbin))
+let vout_dc = 0*loop_re + op1.vout_op
+wrdata stab.txt loop_re loop_im vout_dc
+.endc
+.end

@@ -1,0 +1,107 @@
+`timescale 1ns / 1ps
+
+module ldo_cal #(
+    parameter int SETTLE_CYCLES = 8,
+    parameter int SLOT_CYCLES = 4
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    output logic [4:0] trim,
+    output logic       cmp_clk,
+    output logic       done
+);
+
+  typedef enum logic [1:0] {
+    SETTLE,
+    SEARCH,
+    FINISH,
+    HOLD
+  } state_t;
+
+  logic [1:0] reset_sync;
+  logic       reset_n;
+  logic       gated_clk;
+  state_t     state;
+  logic [2:0] count;
+  logic [2:0] bit_index;
+
+  // reset synchroniser
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // the clock stops once done is set, so the code and done hold until the next reset
+  ldo_cal_clock_gate clock_gate (
+      .clk      (clk),
+      .enable   (!done),
+      .gated_clk(gated_clk)
+  );
+
+  // search
+  // cmp_clk rises on the third edge of a slot and falls on the fourth, where cmp is
+  // read; the comparator's set-reset latch holds the decision after cmp_clk falls
+  always_ff @(posedge gated_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state     <= SETTLE;
+      count     <= '0;
+      bit_index <= 3'd4;
+      trim      <= 5'b10000;
+      cmp_clk   <= 1'b0;
+      done      <= 1'b0;
+    end else begin
+      case (state)
+        SETTLE: begin
+          count <= count + 3'd1;
+          if (count == 3'(SETTLE_CYCLES - 1)) begin
+            count <= '0;
+            state <= SEARCH;
+          end
+        end
+
+        SEARCH: begin
+          count   <= count + 3'd1;
+          cmp_clk <= (count == 3'(SLOT_CYCLES - 2));
+          if (count == 3'(SLOT_CYCLES - 1)) begin
+            count <= '0;
+            if (cmp) trim[bit_index] <= 1'b0;
+            if (bit_index == 3'd0) begin
+              state <= FINISH;
+            end else begin
+              bit_index <= bit_index - 3'd1;
+              trim[bit_index-3'd1] <= 1'b1;
+            end
+          end
+        end
+
+        FINISH: begin
+          done  <= 1'b1;
+          state <= HOLD;
+        end
+
+        HOLD: ;
+      endcase
+    end
+  end
+
+endmodule
+
+// latch-based clock gate; the enable passes while clk is low, so gated_clk has no glitch
+module ldo_cal_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+  logic enable_latched;
+
+  always_latch begin
+    if (!clk) enable_latched = enable;
+  end
+
+  assign gated_clk = clk & enable_latched;
+
+endmodule

@@ -1,0 +1,42 @@
+.subckt ldo_vref vref vout vss trim4 trim3 trim2 trim1 trim0 done
+
+* diode on top of the ladder, body at vss; 14/1 puts Vgs near 0.45 V at 75 nA
+xmd vref vref lt vss sky130_fd_pr__nfet_01v8 w=7 l=1 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* ladder from ground: r0, half lsb, then 1, 2, 4, 8 and 16 lsb; one lsb
+* is 72 kOhm, 6.5 mV at vref with the diode's body effect
+xr0 vss l0 vss sky130_fd_pr__res_xhigh_po_0p35 l=103.1
+xrh l0 l1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.934
+xrb0 l1 l2 vss sky130_fd_pr__res_xhigh_po_0p35 l=9.84
+xrb1 l2 l3 vss sky130_fd_pr__res_xhigh_po_0p35 l=19.65
+xrb2 l3 l4 vss sky130_fd_pr__res_xhigh_po_0p35 l=39.2
+xrb3 l4 l5 vss sky130_fd_pr__res_xhigh_po_0p35 l=78.46
+xrb4 l5 lt vss sky130_fd_pr__res_xhigh_po_0p35 l=156.93
+
+* shorting switches, on while their bit is 0; 1/0.15 keeps Ron near 1 kOhm
+xsh l0 gh l1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs0 l1 g0 l2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1 l2 g1 l3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2 l3 g2 l4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3 l4 g3 l5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs4 l5 g4 lt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* one inverter per bit on vout
+xih_p gh done vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xih_n gh done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0_p g0 trim0 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi0_n g0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1_p g1 trim1 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi1_n g1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2_p g2 trim2 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi2_n g2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3_p g3 trim3 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi3_n g3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi4_p g4 trim4 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xi4_n g4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire loads
+cw_vref vref vss 3f
+cw_lt lt vss 2f
+
+.ends ldo_vref

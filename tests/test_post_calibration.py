@@ -1,0 +1,103 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+sys.path.insert(0, str(SCRIPTS))
+import post_calibration as post
+
+STEP = 1e-6
+
+
+def record(vout_final=1.212, done_at=1.1e-3, settle_at=0.4e-3, peak=1.38, code=0b10110,
+           removal_delay=20e-6, current=1.5e-6, end_after_done=150e-6):
+    time = np.arange(0, done_at + end_after_done, STEP)
+    vin = np.clip(time / 100e-6, 0, 1) * 1.8
+    vout = np.where(time < settle_at, np.minimum(time / 100e-6, 1) * peak, vout_final)
+    done = np.where(time >= done_at, vout, 0.0)
+    vboot = np.where(time >= done_at + removal_delay, 0.0, 0.6)
+    isupply = np.full_like(time, -current)
+    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    trims = [np.full_like(time, 1.2 * bit) for bit in bits]
+    return dict(time=time, vin=vin, vout=vout, done=done, vboot=vboot, isupply=isupply,
+                trim4=trims[0], trim3=trims[1], trim2=trims[2], trim1=trims[3], trim0=trims[4])
+
+
+def write(path, rec):
+    columns = []
+    for name in post.COLUMNS:
+        columns += [rec["time"], rec[name]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_known_record():
+    result = post.figures(record())
+    assert result["t_done_ms"] == pytest.approx(1.0, abs=2e-3)
+    assert result["vout_err_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert result["code"] == 0b10110
+    assert result["vout_peak_v"] == pytest.approx(1.38)
+    assert result["isupply_ua"] == pytest.approx(1.5)
+
+
+def test_error_is_a_magnitude():
+    assert post.figures(record(vout_final=1.188))["vout_err_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_done_waits_for_vout_in_band():
+    # vout reaches the band only 0.3 ms after done
+    rec = record(done_at=0.6e-3, settle_at=0.9e-3, end_after_done=0.5e-3)
+    assert post.figures(rec)["t_done_ms"] == pytest.approx(0.8, abs=2e-3)
+
+
+def test_code_bit_order():
+    assert post.figures(record(code=0b00001))["code"] == 1
+    assert post.figures(record(code=0b10000))["code"] == 16
+
+
+def test_done_that_never_rises_fails():
+    rec = record()
+    rec["done"][:] = 0
+    with pytest.raises(ValueError):
+        post.figures(rec)
+
+
+def test_vout_ending_out_of_band_fails():
+    with pytest.raises(ValueError):
+        post.figures(record(vout_final=1.3))
+
+
+def test_cli(tmp_path):
+    write(tmp_path / "calibration.dat", record())
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    out = subprocess.run([sys.executable, SCRIPTS / "post_calibration.py", "--quiescent"],
+                         env=env, capture_output=True, text=True, check=True).stdout
+    assert "iq_ua = 1.5" in out
+    assert "code = 22" in out
+
+
+@pytest.mark.parametrize("content", [None, "", "1 2 3\n4 5 6\n", "nonsense words\n"])
+def test_missing_or_garbled_file_fails(tmp_path, content):
+    if content is not None:
+        (tmp_path / "calibration.dat").write_text(content)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, SCRIPTS / "post_calibration.py"], env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "vout_err_pct" not in result.stdout
+
+
+def test_done_is_not_read_before_vout_is_up():
+    rec = record()
+    rec["done"][rec["time"] < 20e-6] = 1e-12
+    assert post.figures(rec)["t_done_ms"] == pytest.approx(1.0, abs=2e-3)
+
+
+def test_vout_still_moving_fails():
+    rec = record()
+    late = rec["time"] > 1.15e-3
+    rec["vout"][late] += (rec["time"][late] - 1.15e-3) * 20.0
+    with pytest.raises(ValueError, match="still moves"):
+        post.figures(rec)

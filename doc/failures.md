@@ -1,0 +1,37 @@
+# Design failures
+
+Each entry is a failure met while building the design, with its cause and the fix. Figures name the bench and corner that gave them.
+
+## Reference and Vref generator
+
+**Device sizes off the model bins.** A pfet_01v8 at L = 40 um stopped ngspice with "could not find a valid modelname". The kit's models are binned in W and L, so every device now sits on a bin (L of 0.15, 0.5, 1, 2 or 8 um, 20 um only at W = 0.42 um).
+
+**Run folder name inside .control.** ngspice does not expand environment variables in .control, so a deck that wrote to $SIGNOFF_DIR stopped. Decks write by relative name into the working directory, which is the run folder.
+
+**Cells included twice.** Decks that included ldo_core.spice themselves redefined the subcircuit that signoff already supplies. Benches include only the levels above the leaves.
+
+**Line sweep read on an edge.** With 1 us steps the last sample of a plateau sometimes fell on the next edge (VIN read 1.5025 V). The linesens post script reads each plateau 3 us before its end.
+
+**Iref mismatch.** Copies of two subthreshold units gave sigma(Iref)/Iref of about 4%. Source degeneration of the BM1 diode made it worse (I1 from 0.8% to 4.3%), because the PMOS ratio error is multiplied by I times Rs, and it was taken out. The diode and its copy are now 12 units of 7/8 um each, and the Iref diode and Vref copy 4 units each. About 2.4% at tt, 2.5% at slow and 2.2% at fast remain (30 samples, linesens bench), which is at the 2.5% target without margin.
+
+**Subtraction ratio moving with the corner.** A narrow 0.42 um PMOS copy for a gave a ratio far from its W/L, and x ran from 0.15 to 0.29 over the corners. The copy is now two matched 5/8 units in series against four, so a = 0.147 and x = 0.116 at every corner.
+
+**Cascoded Iref diode in triode.** One tt mismatch sample pushed the cascoded diode's lower device into triode, Vref went to VIN and the line sensitivity read 58 %/V. The diode is plain again, which costs a 7% systematic deficit in the Vref copy.
+
+**Slow start-up release.** The stack that discharges the start-up node at W = 1 um and L = 0.5 um gave 72 us at slow. At W = 5 um the startup bench gives 53.5 us at slow.
+
+**ngspice crash in a temperature loop.** `destroy` inside a .control loop over let vectors crashed ngspice with "free(): invalid pointer". The drift bench unrolls its eight temperatures and appends each result to a file.
+
+**Weak bleed.** A bleed mirror of m = 15 gave 1.6 uA. At m = 38 it sinks 3.9 uA at tt, 3.2 uA at slow and 4.8 uA at fast.
+
+**Vref drift (stretch row, open).** The drift bench gives 528 ppm/C at tt, 541 at slow and 503 at fast, against 150 ppm/C. Vref falls about 0.32 mV/C because the diode's Vgs falls about 0.8 mV/C while the ladder's PTAT part (about 0.15 V) rises only about 0.5 mV/C. A wider diode lowers Vgs but makes it fall faster in subthreshold, so this topology cannot null the drift at 0.6 V. Note that res_xhigh_po has no temperature coefficient in ngspice.
+
+## Comparator and logic
+
+**Kickback turned into offset.** With inn behind 10 kOhm and a few fF, the gate charge at the clock edge dipped inn by tens of mV while fb, on 10 pF, hardly moved, and the comparator read inp above inn with inp 8 mV below. A MIM capacitor on inn equal to the capacitance at fb (10.1 pF) makes the kick common mode. The cmpos bench gives a kick of 3.2 to 4.3 mV on fb (32 to 43 fC) and a nominal offset within 0.25 mV at every corner.
+
+**Decisions leaning on the previous one.** The NAND set-reset inputs loaded the two latch nodes unequally, depending on the held state, and decisions alternated over about 0.5 mV. Inverters between the latch and the NANDs give both nodes equal loads.
+
+**Solver tolerance read as offset.** At ngspice's default tolerances the cmpos decisions scattered over about 1.3 mV around the threshold. The cmpos bench runs with reltol = 1e-5, vntol = 1e-8 and abstol = 1e-14, which gives one clean transition.
+
+**Input pair mismatch above the plan.** At 10 um2 per device the offset sigma was 2.1 mV. The kit's lvt threshold mismatch gives about 2.44 mV for the pair at that area. The pair is now 20 um2 each with larger latch devices, and the cmpos bench gives a sigma of 1.89 mV over 10 samples at tt. A 3 sigma input offset of 2.5 mV would need about 100 um2 per device and 150 fC of kick, so the design keeps 5.7 mV at 3 sigma, which is the 15 mV at VOUT of the error budget.

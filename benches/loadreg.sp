@@ -20,7 +20,7 @@ ccmp cmp 0 2f
 
 * the comparator's set-reset latch is bistable with clk held low, and the
 * operating point can leave it halfway, drawing current from vout
-.nodeset v(cmp)=0
+.ic v(cmp)=0 v(xdut.xcmp.out_b)=1.2
 
 xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog
 

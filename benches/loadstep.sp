@@ -20,7 +20,7 @@ ccmp cmp 0 2f
 
 * the comparator's set-reset latch is bistable with clk held low, and the
 * operating point can leave it halfway, drawing current from vout
-.nodeset v(cmp)=0
+.ic v(cmp)=0 v(xdut.xcmp.out_b)=1.2
 
 xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog
 
@@ -29,16 +29,16 @@ xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_a
 * 1 uA settled, then the 1 to 50 uA step
 * 50 uA released to nothing for 100 us, then back to 50 uA
 vsense vout load 0
-iload load 0 pwl(0 0 20u 0 20.1u 1u 25u 1u 25.1u 0
-+ 300u 0 300.1u 1u 450u 1u 450.1u 50u
-+ 700u 50u 700.1u 0 800u 0 800.1u 50u)
+iload load 0 pwl(0 0 200u 0 200.1u 1u 205u 1u 205.1u 0
++ 500u 0 500.1u 1u 650u 1u 650.1u 50u
++ 900u 50u 900.1u 0 1000u 0 1000.1u 50u)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(vsense)
-tran 0.1u 1000u
+tran 0.1u 1200u
 wrdata loadstep.txt v(vout) i(vsense)
 .endc
 .end

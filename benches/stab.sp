@@ -29,7 +29,7 @@ vinject inject 0 dc 0 ac 1
 * the break makes gmin stepping land on a false point without a hint, and
 * the comparator's set-reset latch, bistable with clk held low, can be left
 * halfway, drawing current from vout
-.nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6 v(cmp)=0
+.nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6 v(cmp)=0 v(xdut.xcmp.out_b)=1.2
 
 .control
 set num_threads=1

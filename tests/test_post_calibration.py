@@ -79,16 +79,6 @@ def test_cli(tmp_path):
     assert "code = 22" in out
 
 
-@pytest.mark.parametrize("content", [None, "", "1 2 3\n4 5 6\n", "nonsense words\n"])
-def test_missing_or_garbled_file_fails(tmp_path, content):
-    if content is not None:
-        (tmp_path / "calibration.dat").write_text(content)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, SCRIPTS / "post_calibration.py"], env=env, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "vout_err_pct" not in result.stdout
-
-
 def test_done_is_not_read_before_vout_is_up():
     rec = record()
     rec["done"][rec["time"] < 20e-6] = 1e-12

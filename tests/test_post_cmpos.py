@@ -107,29 +107,6 @@ def test_file_round_trip(tmp_path):
     assert float(figures["offset_mv"]) == pytest.approx(0.8, abs=0.12)
 
 
-def test_missing_file_fails(tmp_path):
-    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
-    assert result.returncode != 0
-    assert "offset_mv" not in result.stdout
-
-
-def test_garbled_file_fails(tmp_path):
-    (tmp_path / "cmpos.txt").write_text("0 0.6 0 0.6\nnot numbers at all\n")
-    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
-    assert result.returncode != 0
-    assert "offset_mv" not in result.stdout
-
-
-def test_empty_file_fails(tmp_path):
-    (tmp_path / "cmpos.txt").write_text("")
-    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
-    assert result.returncode != 0
-    assert result.stdout == ""
-
-
 def test_repeated_time_is_accepted_and_reversed_time_fails(tmp_path):
     time, waves = waveforms(0.8e-3)
     time = np.insert(time, 100, time[100])

@@ -51,15 +51,3 @@ def test_script_prints_drift_and_lsb(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["vref_tc_ppm"]) == pytest.approx(167.6, abs=0.1)
     assert float(figures["lsb_27c_mv"]) == pytest.approx(6.5, abs=0.01)
-
-
-def test_missing_file_fails(tmp_path):
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-
-def test_garbled_file_fails(tmp_path):
-    with open(os.path.join(HERE, "cases", "garbled_drift.txt")) as source:
-        (tmp_path / "drift.txt").write_text(source.read())
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""

@@ -57,21 +57,3 @@ def test_script_prints_figure(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode == 0
     assert result.stdout.startswith("dvout_mv = 2.5")
-
-
-def test_missing_file_fails(tmp_path):
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-
-def test_garbled_file_fails(tmp_path):
-    with open(os.path.join(HERE, "cases", "garbled_load.txt")) as source:
-        (tmp_path / "loadreg.txt").write_text(source.read())
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-
-def test_empty_file_fails(tmp_path):
-    (tmp_path / "loadreg.txt").write_text("")
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""

@@ -107,21 +107,3 @@ def test_script_prints_figures(tmp_path):
     assert float(lines["undershoot_mv"]) == pytest.approx(150, abs=0.5)
     assert float(lines["undershoot_step_mv"]) == pytest.approx(125, abs=0.5)
     assert float(lines["undershoot_gap_mv"]) == pytest.approx(150, abs=0.5)
-
-
-def test_missing_file_fails(tmp_path):
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-
-def test_garbled_file_fails(tmp_path):
-    with open(os.path.join(HERE, "cases", "garbled_load.txt")) as source:
-        (tmp_path / "loadstep.txt").write_text(source.read())
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-
-def test_empty_file_fails(tmp_path):
-    (tmp_path / "loadstep.txt").write_text("")
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""

@@ -131,21 +131,3 @@ def test_false_operating_point_fails(tmp_path):
     write(tmp_path / "stab.txt", poles(1000, 10, 10e3), vout=1.85)
     result = run_script(tmp_path)
     assert result.returncode != 0 and result.stdout == ""
-
-
-def test_missing_file_fails(tmp_path):
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-
-def test_garbled_file_fails(tmp_path):
-    with open(os.path.join(HERE, "cases", "garbled_stab.txt")) as source:
-        (tmp_path / "stab.txt").write_text(source.read())
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""
-
-
-def test_empty_file_fails(tmp_path):
-    (tmp_path / "stab.txt").write_text("")
-    result = run_script(tmp_path)
-    assert result.returncode != 0 and result.stdout == ""

@@ -35,3 +35,19 @@ Each entry is a failure met while building the design, with its cause and the fi
 **Solver tolerance read as offset.** At ngspice's default tolerances the cmpos decisions scattered over about 1.3 mV around the threshold. The cmpos bench runs with reltol = 1e-5, vntol = 1e-8 and abstol = 1e-14, which gives one clean transition.
 
 **Input pair mismatch above the plan.** At 10 um2 per device the offset sigma was 2.1 mV. The kit's lvt threshold mismatch gives about 2.44 mV for the pair at that area. The pair is now 20 um2 each with larger latch devices, and the cmpos bench gives a sigma of 1.89 mV over 10 samples at tt. A 3 sigma input offset of 2.5 mV would need about 100 um2 per device and 150 fC of kick, so the design keeps 5.7 mV at 3 sigma, which is the 15 mV at VOUT of the error budget.
+
+## Error amplifier and pass device
+
+**Pass device too weak.** The long-channel pfet_01v8 has |Vth| of about 1.06 V, and pass devices of 10 to 40 um at L = 0.5 to 1 um gave only 1 to 4 uA with 1.0 V on the gate at slow. The pass device is now 100 fingers of 1 um at L = 0.25 um, which pass 149 uA with the gate at 0.5 V at slow and leak about 0.6 nA with the gate 0.1 V below VIN at fast.
+
+**Undershoot over the limit.** The pfet's subthreshold slope is 125 to 135 mV per decade, so a 1 to 50 uA step needs about 0.22 V on the gate, not the 0.12 to 0.16 V of the loop budget. With Rz of 4 to 40 kOhm the undershoot was 187 to 226 mV at slow. Rz was raised to about 150 kOhm, which puts the zero in the left half plane, and a 9 pF capacitor from VOUT to the amplifier's tail makes the input device sink a burst of current on a fast drop. The loadstep bench gives 135 mV for the step at slow.
+
+**Gate clamp too weak.** The first clamp scaled its mirrors by width (1 um against 8 and 10 um), and narrow-width effects made the real ratio about 2. The gate still wound up to 1.2 V at slow and the undershoot after a release was 248 mV. The mirrors are now repeated unit devices.
+
+**Gate clamp on at no load at fast.** With its sink at ibias/6 the clamp drew 11.5 nA during no-load regulation at fast, because the replica sees less drain voltage than the pass device and reads low through drain-induced barrier lowering. The sink is now about ibias/9, which raised the undershoot after a release at slow from 150 to 160 mV.
+
+**False operating point in the stability bench.** The 1 GH and 1 F loop break let the operating point land at VOUT = 2.14 V with fbin at -5.6 kV (fast, 100 uA), and the loop gain read -60 dB. The bench gives .nodeset hints, and the stab post script fails when VOUT is outside 1.0 to 1.4 V, when the loop gain is under 0 dB or when the feedback is positive at DC.
+
+**Comparator latch halfway at the operating point.** With clk held low the comparator's set-reset latch is bistable, and an operating point can leave both outputs at 0.61 V, drawing about 1.45 uA from VOUT. At fast it flipped by itself 190 us into a transient and kicked VOUT by 50 mV, and it made the no-load phase margin read 50 degrees instead of 24. Benches that start from an operating point set the latch state with .nodeset or .ic. Benches that ramp the supply clock the comparator during the search, which settles the latch before DONE. The latch still has no defined power-up state of its own (open).
+
+**Ringing with no load after DONE.** The bleed turning off at DONE steps VOUT up by about 70 mV with no load, and the loop rings with a period of about 125 us (phase margin near 25 degrees at 0 uA, stab bench with iload = 0). At slow VOUT still moved by 1.5 mV in the last 100 us of a record that ended 400 us after DONE, and the calibration post script refused the run. The calibration record now runs 700 us past DONE.

@@ -4,7 +4,7 @@ import re
 import sys
 
 FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.+)$")
-FIGURE = re.compile(r"(?P<name>\w+)=(?P<value>\S+)")
+FIGURE = re.compile(r"(?P<name>\w+)=(?P<value>[^,\s]+)")
 
 
 def netlist_tag(text):

@@ -17,11 +17,14 @@ xmn4 latch_n latch_p drain_n vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58
 xmp5 latch_p latch_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp6 latch_n latch_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reset to vdd while clk is low, minimum size
-xmp7 latch_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp8 latch_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp9 drain_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmp10 drain_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset to vdd while clk is low
+* 1 um2 each rather than minimum size: at minimum size their threshold
+* mismatch, acting while the tail turns on, gave a 12 mV wrong decision in
+* the trim bench (fast, sample 9)
+xmp7 latch_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp8 latch_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp9 drain_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp10 drain_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffers, minimum size
 * equal loads on both latch nodes whatever the held state; the nand inputs

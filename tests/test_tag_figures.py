@@ -9,7 +9,7 @@ import tag_figures
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "tag_figures.py"
 
-LOG = """startup tt temp=0.0 vdd=1.5: t_settle_us=41.2 vref_v=0.601
+LOG = """startup tt temp=0.0 vdd=1.5: t_settle_us=41.2, vref_v=0.601
 row ref_startup_time, met on the schematic: 41.2 us (at most 100) at tt temp=0.0 vdd=1.5
 Not a sign-off. Schematic of ldo_core, sky130_fd_sc_hd__buf_2; runs in build/signoff/ldo.sim.startup/spec
 """

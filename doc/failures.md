@@ -51,3 +51,9 @@ Each entry is a failure met while building the design, with its cause and the fi
 **Comparator latch halfway at the operating point.** With clk held low the comparator's set-reset latch is bistable, and an operating point can leave both outputs at 0.61 V, drawing about 1.45 uA from VOUT. At fast it flipped by itself 190 us into a transient and kicked VOUT by 50 mV, and it made the no-load phase margin read 50 degrees instead of 24. Benches that start from an operating point set the latch state with .nodeset or .ic. Benches that ramp the supply clock the comparator during the search, which settles the latch before DONE. The latch still has no defined power-up state of its own (open).
 
 **Ringing with no load after DONE.** The bleed turning off at DONE steps VOUT up by about 70 mV with no load, and the loop rings with a period of about 125 us (phase margin near 25 degrees at 0 uA, stab bench with iload = 0). At slow VOUT still moved by 1.5 mV in the last 100 us of a record that ended 400 us after DONE, and the calibration post script refused the run. The calibration record now runs 700 us past DONE.
+
+## Whole circuit
+
+**Wrong comparator decision 12 mV from the threshold.** In the first whole `signoff run`, trim sample 9 at fast kept bit 2 with fb 11.7 mV above vboot and ended at code 20 with VOUT 2.54% high, against 0.8% or less for every other sample. The decision went the wrong way while the minimum-size precharge devices (0.42/0.15 um) were still turning off and the tail was already conducting, so their threshold mismatch acted as input offset. At 1/1 um the same samples give 0.82% at worst at fast and 0.58% at slow. The cmpos bench never showed the fault, because its clock edge and mismatch draws differ from the trim bench's, so the trim bench's decision margins are the check for it.
+
+**Line sensitivity bench blind to the corner's supply.** The first linesens deck stepped VIN from 1.5 V to 1.95 V and never used the corner's supply, which signoff refuses. The staircase now starts from the corner's supply, where the reference starts, and then steps over the whole range.

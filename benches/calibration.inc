@@ -23,7 +23,7 @@ set num_threads=1
 save v(vin) v(vout) v(done) v(vb) i(vsupply) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 
 stop when v(done) > 0.6
-tran 100n 2.2m
+tran 100n 2.2m uic
 delete all
 let tdone = time[length(time) - 1]
 let tremove = tdone + 20u

@@ -54,7 +54,7 @@ stop when time = 322u
 stop when time = 382u
 stop when time = 442u
 stop when time = 502u
-tran 50n 720u
+tran 50n 720u uic
 
 * search from the msb, keeping a bit while fb reads below vboot
 let code = 16

@@ -57,3 +57,5 @@ Each entry is a failure met while building the design, with its cause and the fi
 **Wrong comparator decision 12 mV from the threshold.** In the first whole `signoff run`, trim sample 9 at fast kept bit 2 with fb 11.7 mV above vboot and ended at code 20 with VOUT 2.54% high, against 0.8% or less for every other sample. The decision went the wrong way while the minimum-size precharge devices (0.42/0.15 um) were still turning off and the tail was already conducting, so their threshold mismatch acted as input offset. At 1/1 um the same samples give 0.82% at worst at fast and 0.58% at slow. The cmpos bench never showed the fault, because its clock edge and mismatch draws differ from the trim bench's, so the trim bench's decision margins are the check for it.
 
 **Line sensitivity bench blind to the corner's supply.** The first linesens deck stepped VIN from 1.5 V to 1.95 V and never used the corner's supply, which signoff refuses. The staircase now starts from the corner's supply, where the reference starts, and then steps over the whole range.
+
+**False operating point at power-up.** After the comparator change, trim sample 1 at tt started from an operating point with VIN at 0 V but VOUT at -1.3 V and fb at -5.6 kV, a false solution through the res_xhigh_po divider. The search then read every decision from that state and ended at code 31 with VOUT 30.6% high. The trim and calibration benches start from power-up, where every node is at 0 V, so their transients now start from zero (uic) instead of an operating point.

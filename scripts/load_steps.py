@@ -34,8 +34,12 @@ def match_levels(spans, expected, tolerance=1e-7):
         raise WaveError(f"load plateaus are {shown} uA, not the bench's sequence")
 
 
+REGULATED = (1.1, 1.3)
+
+
 def settled_level(time, vout, end, window=10e-6, drift=0.5e-3):
-    """Mean of vout over the last window of a plateau; fails if the window before it differs by more than drift."""
+    """Mean of vout over the last window of a plateau; fails if the window before it differs by more than drift,
+    or if the level is outside regulation (a false operating point or dropout)."""
     last = (time > time[end] - window) & (time <= time[end])
     before = (time > time[end] - 2 * window) & (time <= time[end] - window)
     if last.sum() < 3 or before.sum() < 3:
@@ -45,4 +49,6 @@ def settled_level(time, vout, end, window=10e-6, drift=0.5e-3):
     if abs(change) > drift:
         raise WaveError(f"vout still moves by {change * 1e3:.2f} mV over the {window * 1e6:.0f} us "
                         f"before {time[end] * 1e6:.1f} us, not settled")
+    if not REGULATED[0] < level < REGULATED[1]:
+        raise WaveError(f"vout settles at {level:.4f} V before {time[end] * 1e6:.1f} us, out of regulation")
     return level

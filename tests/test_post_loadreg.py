@@ -57,3 +57,9 @@ def test_script_prints_figure(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode == 0
     assert result.stdout.startswith("dvout_mv = 2.5")
+
+
+def test_vout_out_of_regulation_fails():
+    # a false operating point leaves vout near vin with almost no load regulation
+    with pytest.raises(WaveError, match="out of regulation"):
+        post_loadreg.load_regulation(*bench(1.497, 1.490))

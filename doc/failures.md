@@ -59,3 +59,5 @@ Each entry is a failure met while building the design, with its cause and the fi
 **Line sensitivity bench blind to the corner's supply.** The first linesens deck stepped VIN from 1.5 V to 1.95 V and never used the corner's supply, which signoff refuses. The staircase now starts from the corner's supply, where the reference starts, and then steps over the whole range.
 
 **False operating point at power-up.** After the comparator change, trim sample 1 at tt started from an operating point with VIN at 0 V but VOUT at -1.3 V and fb at -5.6 kV, a false solution through the res_xhigh_po divider. The search then read every decision from that state and ended at code 31 with VOUT 30.6% high. The trim and calibration benches start from power-up, where every node is at 0 V, so their transients now start from zero (uic) instead of an operating point.
+
+**Load regulation read from a false operating point.** In one whole run the loadreg bench at slow started from an operating point with VOUT at 1.497 V, stayed there with the pass device fully on, and printed 7.0 mV as if it regulated. The deck now holds VOUT and fb at their targets for the operating point, as loadstep does, and the load-step post scripts refuse a settled VOUT outside 1.1 V to 1.3 V. The three corners then give 2.4 to 2.8 mV.

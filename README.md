@@ -59,7 +59,26 @@ The reference starts by itself as VIN ramps. While rst_n is low the code is 1000
 
 From `signoff run signoff/ldo.toml` on the schematics, every figure from a transistor simulation in ngspice. The run is named below the table. The worst value over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap) is given, with mismatch where the row has samples.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| vout_cal_typ, VOUT error after calibration at 20 uA, typical | at most 3% | 0.31% | tt | met |
+| vout_cal, the same at every corner | at most 3% | 0.31% | tt | met |
+| vout_cal_mismatch, the same with 10 mismatch samples a corner | at most 3% | 0.82% | fast, sample 8 | met |
+| vout_untrimmed, error at the reset code (stretch) | none | -4.4% to +4.9% | 30 samples | measured |
+| done_time, done with VOUT in band after the ramp | at most 1.5 ms | 0.97 ms | slow | met |
+| iq_typ, quiescent current after done | at most 2 uA | 1.21 uA | tt | met |
+| vref_line, Vref line sensitivity (schematic of the core) | at most 1.0 %/V | 0.153 %/V | slow, sample 1 | met |
+| load_reg, 20 to 100 uA at 1.5 V | at most 25 mV | 2.78 mV | fast | met |
+| undershoot, 1 to 50 uA in 100 ns | at most 200 mV | 160 mV | slow | met |
+| phase_margin, 1 to 100 uA | at least 45 deg | 67.1 deg | fast, 1 uA | met |
+| ref_startup_time, both multipliers and Vref settled | at most 100 us | 53 us | slow | met |
+| vout_cal_noload, calibration with no load | at most 3% | 0.59% | fast | met |
+| undershoot_after_release, 50 uA back 100 us after a release | at most 200 mV | 160 mV | slow | met |
+| vref_drift (stretch) | at most 150 ppm/C | 541 ppm/C | slow | missed |
+| psrr_dc (stretch) | at least 55 dB | 55.4 dB | fast | met |
+| model_vout, logic_bench, logic_reset, flow rows | | | | not built, pending |
+
+The run was `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 4e98924, which ended SIGNOFF OPEN. The trim search ended between codes 11 and 19 over its 30 samples, and the comparator's offset is 1.98 mV at 1 sigma with a kick of 3.7 mV (tt) to 4.3 mV (fast) on fb, from `signoff sim signoff/ldo.toml cmpos --samples 10` at those corners on the same commit.
 
 ## Use
 

@@ -20,6 +20,8 @@ rboot vbsrc vb 10k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vin) v(vout) v(done) v(vb) i(vsupply) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 
 stop when v(done) > 0.6

@@ -6,24 +6,25 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from waves import WaveError, read_table, run_folder  # noqa: E402
+
 VOUT_TARGET = 1.2
 BAND = 0.03
 WINDOW = 100e-6
 SETTLED = 1e-3
-COLUMNS = ("vin", "vout", "done", "vboot", "isupply", "trim4", "trim3", "trim2", "trim1", "trim0")
+VECTORS = {
+    "vin": "v(vin)", "vout": "v(vout)", "done": "v(done)", "vboot": "v(vb)", "isupply": "i(vsupply)",
+    "trim4": "v(xdut.trim4)", "trim3": "v(xdut.trim3)", "trim2": "v(xdut.trim2)",
+    "trim1": "v(xdut.trim1)", "trim0": "v(xdut.trim0)",
+}
 
 
 def read_record(path):
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 10 or data.shape[1] != 2 * len(COLUMNS):
-        raise ValueError(f"{path}: expected {2 * len(COLUMNS)} columns and some rows, found {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not numbers")
-    record = {"time": data[:, 0]}
-    record.update({name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)})
-    if np.any(np.diff(record["time"]) < 0):
-        raise ValueError(f"{path}: time runs backwards")
-    return record
+    table = read_table(path, list(VECTORS.values()))
+    if len(table["time"]) < 10:
+        raise WaveError(f"{path}: too short a record")
+    return {"time": table["time"], **{name: table[vector] for name, vector in VECTORS.items()}}
 
 
 def first_time(time, condition):
@@ -39,28 +40,28 @@ def figures(record):
     done_high = (record["done"] > vout / 2) & (vout > VOUT_TARGET / 2)
     done_rise = first_time(time, done_high)
     if done_rise is None:
-        raise ValueError("done never rises")
+        raise WaveError("done never rises")
     if not np.all(done_high[time >= done_rise]):
-        raise ValueError("done falls again after rising")
+        raise WaveError("done falls again after rising")
 
     outside = np.flatnonzero(np.abs(vout - VOUT_TARGET) > BAND * VOUT_TARGET)
     if outside.size and outside[-1] == len(time) - 1:
-        raise ValueError("vout ends outside the band")
+        raise WaveError("vout ends outside the band")
     in_band = time[outside[-1] + 1] if outside.size else time[0]
     ready = max(done_rise, in_band)
 
     removal = first_time(time, (time > done_rise) & (record["vboot"] < 0.3))
     if removal is None:
-        raise ValueError("vboot is never removed after done")
+        raise WaveError("vboot is never removed after done")
     # vout is judged over the last 100 us, and must be flat there
     start = time[-1] - WINDOW
     if start < removal:
-        raise ValueError("too little record after vboot is removed")
+        raise WaveError("too little record after vboot is removed")
     window = time >= start
     early = vout[window & (time < start + WINDOW / 5)].mean()
     late = vout[time >= time[-1] - WINDOW / 5].mean()
     if abs(late - early) > SETTLED:
-        raise ValueError(f"vout still moves by {1e3 * (late - early):.2f} mV over the last 100 us")
+        raise WaveError(f"vout still moves by {1e3 * (late - early):.2f} mV over the last 100 us")
     vout_final = vout[window].mean()
 
     last = len(time) - 1
@@ -77,10 +78,10 @@ def figures(record):
 
 
 def main(argv):
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(run_folder())
     try:
         result = figures(read_record(folder / "calibration.dat"))
-    except (OSError, ValueError) as error:
+    except WaveError as error:
         sys.exit(f"post_calibration: {error}")
 
     # with no load the supply current after done is the quiescent current

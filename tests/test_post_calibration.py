@@ -28,10 +28,9 @@ def record(vout_final=1.212, done_at=1.1e-3, settle_at=0.4e-3, peak=1.38, code=0
 
 
 def write(path, rec):
-    columns = []
-    for name in post.COLUMNS:
-        columns += [rec["time"], rec[name]]
-    np.savetxt(path, np.column_stack(columns))
+    names = ["time"] + list(post.VECTORS.values())
+    columns = [rec["time"]] + [rec[name] for name in post.VECTORS]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
 
 
 def test_known_record():
@@ -61,12 +60,12 @@ def test_code_bit_order():
 def test_done_that_never_rises_fails():
     rec = record()
     rec["done"][:] = 0
-    with pytest.raises(ValueError):
+    with pytest.raises(post.WaveError):
         post.figures(rec)
 
 
 def test_vout_ending_out_of_band_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(post.WaveError):
         post.figures(record(vout_final=1.3))
 
 
@@ -89,5 +88,5 @@ def test_vout_still_moving_fails():
     rec = record()
     late = rec["time"] > 1.15e-3
     rec["vout"][late] += (rec["time"][late] - 1.15e-3) * 20.0
-    with pytest.raises(ValueError, match="still moves"):
+    with pytest.raises(post.WaveError, match="still moves"):
         post.figures(rec)

@@ -58,8 +58,11 @@ def figures(record):
     if start < removal:
         raise WaveError("too little record after vboot is removed")
     window = time >= start
-    early = vout[window & (time < start + WINDOW / 5)].mean()
-    late = vout[time >= time[-1] - WINDOW / 5].mean()
+    early = vout[window & (time < start + WINDOW / 5)]
+    late = vout[time >= time[-1] - WINDOW / 5]
+    if min(early.size, late.size) < 3:
+        raise WaveError("too few points in the last 100 us to judge settling")
+    early, late = early.mean(), late.mean()
     if abs(late - early) > SETTLED:
         raise WaveError(f"vout still moves by {1e3 * (late - early):.2f} mV over the last 100 us")
     vout_final = vout[window].mean()

@@ -90,3 +90,10 @@ def test_vout_still_moving_fails():
     rec["vout"][late] += (rec["time"][late] - 1.15e-3) * 20.0
     with pytest.raises(post.WaveError, match="still moves"):
         post.figures(rec)
+
+
+def test_sparse_record_fails():
+    rec = record()
+    keep = (rec["time"] < 1.16e-3) | (rec["time"] >= rec["time"][-2])
+    with pytest.raises(post.WaveError, match="too few points"):
+        post.figures({name: values[keep] for name, values in rec.items()})

@@ -78,7 +78,7 @@ From `signoff run signoff/ldo.toml` on the schematics, every figure from a trans
 | psrr_dc (stretch) | at least 55 dB | 55.4 dB | fast | met |
 | model_vout, logic_bench, logic_reset, flow rows | | | | not built, pending |
 
-The run was `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit f57914d, which ended SIGNOFF OPEN. The trim search ended between codes 11 and 19 over its 30 samples, and the comparator's offset is 1.98 mV at 1 sigma with a kick of 3.7 mV (tt) to 4.3 mV (fast) on fb, from `signoff sim signoff/ldo.toml cmpos --samples 10` at those corners with the same comparator netlist.
+The run was `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit dd7e9c7, which ended SIGNOFF OPEN. The trim search ended between codes 11 and 19 over its 30 samples, and the comparator's offset is 1.98 mV at 1 sigma with a kick of 3.7 mV (tt) to 4.3 mV (fast) on fb, from `signoff sim signoff/ldo.toml cmpos --samples 10` at those corners with the same comparator netlist.
 
 ## Use
 

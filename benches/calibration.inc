@@ -1,10 +1,9 @@
-* power-up and calibration of ldo_top; the including deck sets load
+* power-up and calibration of ldo_top; the including deck adds its load
 xdut vin 0 vout clk rst_n vb done ldo_top
 
 * supply ramp over 100 us
 vsupply vsup 0 pwl(0 0 100u {vdd})
 rsupply vsup vin 1
-iload vout 0 {load}
 
 * 32.768 kHz clock with 10 ns edges
 vclock clksrc 0 pulse(0 1.2 0 10n 10n 15.249u 30.518u)

@@ -7,10 +7,10 @@ trim search on the comparator's own decisions
 
 xdut vin 0 vout fb fb vb cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog
 
-* supply ramp and 20 uA load
+* supply ramp, and 20 uA at 1.2 V through a resistor
 vsupply vsup 0 pwl(0 0 {tramp} {vdd})
 rsupply vsup vin 1
-iload vout 0 20u
+rload vout 0 60k
 
 * bootstrap reference
 vboot vbsrc 0 0.6

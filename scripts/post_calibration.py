@@ -13,6 +13,7 @@ VOUT_TARGET = 1.2
 BAND = 0.03
 WINDOW = 100e-6
 SETTLED = 1e-3
+FLOOR = -0.1
 VECTORS = {
     "vin": "v(vin)", "vout": "v(vout)", "done": "v(done)", "vboot": "v(vb)", "isupply": "i(vsupply)",
     "trim4": "v(xdut.trim4)", "trim3": "v(xdut.trim3)", "trim2": "v(xdut.trim2)",
@@ -36,6 +37,14 @@ def first_time(time, condition):
 
 def figures(record):
     time, vout = record["time"], record["vout"]
+
+    # a node pulled below ground at power-up starts the logic and the
+    # comparator from states that silicon never sees
+    for name in ("vout", "done"):
+        lowest = record[name].min()
+        if lowest < FLOOR:
+            raise WaveError(f"{name} goes to {lowest:.3f} V, below {FLOOR} V")
+
     ramp_end = first_time(time, record["vin"] >= 0.999 * record["vin"].max())
     done_high = (record["done"] > vout / 2) & (vout > VOUT_TARGET / 2)
     done_rise = first_time(time, done_high)

@@ -97,3 +97,23 @@ def test_sparse_record_fails():
     keep = (rec["time"] < 1.16e-3) | (rec["time"] >= rec["time"][-2])
     with pytest.raises(post.WaveError, match="too few points"):
         post.figures({name: values[keep] for name, values in rec.items()})
+
+
+def test_vout_below_ground_fails():
+    rec = record()
+    rec["vout"][rec["time"] < 30e-6] = -0.74
+    with pytest.raises(post.WaveError, match="vout goes to -0.740"):
+        post.figures(rec)
+
+
+def test_done_below_ground_fails():
+    rec = record()
+    rec["done"][rec["time"] < 30e-6] = -0.37
+    with pytest.raises(post.WaveError, match="done goes to -0.370"):
+        post.figures(rec)
+
+
+def test_small_dip_below_ground_passes():
+    rec = record()
+    rec["vout"][rec["time"] < 30e-6] = -0.05
+    assert post.figures(rec)["code"] == 0b10110

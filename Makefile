@@ -28,8 +28,37 @@ check:
 test:
 	bash .ci/run
 
-layout drc lvs pex:
-	@echo "make $@: the drawn core is not built yet (listed in signoff/pending)"; exit 1
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ldo_core.gds
+
+# magic goes on after a failed script, so the gds is removed first and must exist after
+build/layout/ldo_core.gds: layout/ldo_core.tcl
+	@rm -f $@
+	$(MAGIC) layout/ldo_core.tcl < /dev/null
+	@test -s $@
+
+drc: layout
+	$(MAGIC) layout/drc.tcl < /dev/null | tee build/layout/drc.log | grep '^drc\|errors:'
+	@grep -q '^ldo_core drc errors: 0$$' build/layout/drc.log
+
+lvs: layout
+	@rm -f build/layout/ldo_core_lvs.spice build/layout/lvs.log
+	$(MAGIC) layout/extract.tcl < /dev/null > build/layout/extract.log
+	cd build/layout && netgen -batch lvs "ldo_core_lvs.spice ldo_core" \
+		"../../spice/ldo_core.spice ldo_core" ../../layout/lvs_setup.tcl lvs.report > lvs.log
+	@grep -A1 '^Final result' build/layout/lvs.log
+	@grep -q '^Circuits match uniquely\.$$' build/layout/lvs.log
+	@! grep -qi 'property error' build/layout/lvs.log
+
+pex: layout
+	@rm -f build/layout/ldo_core_pex.spice
+	LDO_PEX=1 $(MAGIC) layout/extract.tcl < /dev/null > build/layout/pex.log
+	@test -s build/layout/ldo_core_pex.spice
+
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ldo_core.gds doc/ldo_core_layout.png
 
 model-check:
 	@echo "make model-check: the real-number model is not built yet (listed in signoff/pending)"; exit 1
@@ -52,3 +81,20 @@ logic-cosim: build/rtl/ldo_cal.vvp
 
 clean:
 	rm -rf build
+
+# crossings of the specification's ranges, run once outside CI
+CROSSINGS_CONFIG   := crossings/crossings.toml
+CROSSINGS_OUT      := build/signoff/crossings
+CROSSINGS_BENCHES  := linesens startup stab loadstep cmpos cal
+JOBS               ?= 2
+
+.PHONY: crossings
+
+# the exit status of signoff sim is not checked, because the table shows each failed run.
+# old results are removed first, so that a run that never starts leaves no stale table.
+crossings: rtl
+	@mkdir -p build/crossings
+	rm -rf $(CROSSINGS_OUT)
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j $(JOBS) --out $(CROSSINGS_OUT) 2>&1 | tee build/crossings/sim.log
+	$(PYTHON) scripts/crossings_table.py --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_OUT)/spec \
+		--sim-log build/crossings/sim.log --out doc/crossings.md

@@ -25,10 +25,14 @@ cload vref 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vref) v(xdut.xref.r1t) v(xdut.xref.r2t) i(vin) i(vvo)
+* the multipliers' resistor tops; ldo_core runs from its flat extraction,
+* where the schematic's xref.r1t is named xref_r1t
+save v(vin) v(vref) v(xdut.xref_r1t) v(xdut.xref_r2t) i(vin) i(vvo)
 
 tran 0.5u 1.4m
-wrdata startup_slow.txt v(vin) v(vref) v(xdut.xref.r1t) v(xdut.xref.r2t)
+let r1t = v(xdut.xref_r1t)
+let r2t = v(xdut.xref_r2t)
+wrdata startup_slow.txt v(vin) v(vref) r1t r2t
 meas tran iin_avg avg i(vin) from=1.3m to=1.4m
 let core_iq_na = -iin_avg * 1e9
 print core_iq_na
@@ -39,6 +43,8 @@ print core_vout_na
 alterparam ramp=10u
 reset
 tran 0.1u 410u
-wrdata startup_fast.txt v(vin) v(vref) v(xdut.xref.r1t) v(xdut.xref.r2t)
+let r1t = v(xdut.xref_r1t)
+let r2t = v(xdut.xref_r2t)
+wrdata startup_fast.txt v(vin) v(vref) r1t r2t
 .endc
 .end

@@ -10,7 +10,7 @@ from waves import WaveError, fail, read_table, run_folder  # noqa: E402
 
 # design values at tt and 27 C: Vref at code 10000 and the voltage across
 # each multiplier's resistor (I1 of 90 nA on 472 kOhm, I2 of 71 nA on 937 kOhm)
-DESIGN = {"v(vref)": 0.603, "v(xdut.xref.r1t)": 0.0426, "v(xdut.xref.r2t)": 0.0667}
+DESIGN = {"v(vref)": 0.603, "r1t": 0.0426, "r2t": 0.0667}
 TOLERANCE = 0.01
 RUNS = {"startup_slow.txt": 1e-3, "startup_fast.txt": 10e-6}
 

@@ -19,8 +19,12 @@ xmp1bc p1g p1c pb1 vin sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 
 
 * low-voltage cascode bias: the branch current across each resistor sets
 * the drain voltage of the main device under its cascode (about 0.15 V)
-xrp1 p1g p1c vss sky130_fd_pr__res_xhigh_po_0p35 l=160
-xrn1 n1t n1g vss sky130_fd_pr__res_xhigh_po_0p35 l=220
+* every resistor here and in ldo_vref is a serpentine of 4.32 um stripes
+* drawn side by side in one orientation, here 36, 49, 14 and 28 stripes for
+* rp1, rn1, r1 and r2; l is the length that extraction gives, 4.45 um a
+* stripe and 1.07 um for the ends, and keeps r1 at half of r2
+xrp1 p1g p1c vss sky130_fd_pr__res_xhigh_po_0p35 l=161.27
+xrn1 n1t n1g vss sky130_fd_pr__res_xhigh_po_0p35 l=219.12
 
 * diode of twelve units, matched to the twelve of the I1 copy for a
 * copy error near 1.5 %; cascodes are 5/2 so they keep gain at small headroom
@@ -88,7 +92,7 @@ xmn1b45 nb1 n1g r1t vss sky130_fd_pr__nfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58
 xmn1b46 nb1 n1g r1t vss sky130_fd_pr__nfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmn1b47 nb1 n1g r1t vss sky130_fd_pr__nfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmn1b48 nb1 n1g r1t vss sky130_fd_pr__nfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xr1 r1t vss vss sky130_fd_pr__res_xhigh_po_0p35 l=64
+xr1 r1t vss vss sky130_fd_pr__res_xhigh_po_0p35 l=63.37
 
 * bm2, plain, about 70 nA a branch; the 1 um nmos lets I2 rise about 10 %/V
 xmp2a1 n2g p2g vin vin sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -108,7 +112,7 @@ xmn2b5 p2g n2g r2t vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 
 xmn2b6 p2g n2g r2t vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn2b7 p2g n2g r2t vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn2b8 p2g n2g r2t vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xr2 r2t vss vss sky130_fd_pr__res_xhigh_po_0p35 l=127
+xr2 r2t vss vss sky130_fd_pr__res_xhigh_po_0p35 l=125.67
 
 * subtractor: the I1 copy sinks, the a*I2 copy sources, the diode takes Iref
 xmc11 nc1 n1g vss vss sky130_fd_pr__nfet_01v8 w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -150,13 +154,5 @@ xms1 p1g stx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.4
 xms2 p2g stx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsx1 stx n1g sx vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmsx2 sx n2g vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* wire loads
-cw_p1g p1g vss 3f
-cw_n1g n1g vss 3f
-cw_p2g p2g vss 3f
-cw_n2g n2g vss 3f
-cw_sub sub vss 3f
-cw_stx stx vss 2f
 
 .ends ldo_ref

@@ -4,14 +4,18 @@
 xmd vref vref lt vss sky130_fd_pr__nfet_01v8 w=7 l=1 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * ladder from ground: r0, half lsb, then 1, 2, 4, 8 and 16 lsb; one lsb
-* is 72 kOhm, 6.5 mV at vref with the diode's body effect
-xr0 vss l0 vss sky130_fd_pr__res_xhigh_po_0p35 l=103.1
-xrh l0 l1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.934
-xrb0 l1 l2 vss sky130_fd_pr__res_xhigh_po_0p35 l=9.84
-xrb1 l2 l3 vss sky130_fd_pr__res_xhigh_po_0p35 l=19.65
-xrb2 l3 l4 vss sky130_fd_pr__res_xhigh_po_0p35 l=39.2
-xrb3 l4 l5 vss sky130_fd_pr__res_xhigh_po_0p35 l=78.46
-xrb4 l5 lt vss sky130_fd_pr__res_xhigh_po_0p35 l=156.93
+* is 57.6 kOhm, 6.5 mV at vref with the diode's body effect
+* each is a serpentine of 4.32 um stripes, 23 for r0 and 1, 2, 4, 9, 18
+* and 36 for the rest; 9, 18 and 36 make up for the serpentine's fixed end
+* length and keep each step within 0.12 lsb of binary, and the lone stripe
+* of the half lsb is 0.44 lsb
+xr0 vss l0 vss sky130_fd_pr__res_xhigh_po_0p35 l=103.42
+xrh l0 l1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.32
+xrb0 l1 l2 vss sky130_fd_pr__res_xhigh_po_0p35 l=9.97
+xrb1 l2 l3 vss sky130_fd_pr__res_xhigh_po_0p35 l=18.87
+xrb2 l3 l4 vss sky130_fd_pr__res_xhigh_po_0p35 l=41.12
+xrb3 l4 l5 vss sky130_fd_pr__res_xhigh_po_0p35 l=81.17
+xrb4 l5 lt vss sky130_fd_pr__res_xhigh_po_0p35 l=161.27
 
 * shorting switches, on while their bit is 0; 1/0.15 keeps Ron near 1 kOhm
 xsh l0 gh l1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -34,9 +38,5 @@ xi3_p g3 trim3 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xi3_n g3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi4_p g4 trim4 vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xi4_n g4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* wire loads
-cw_vref vref vss 3f
-cw_lt lt vss 2f
 
 .ends ldo_vref

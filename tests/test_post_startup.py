@@ -11,7 +11,7 @@ import post_startup  # noqa: E402
 from waves import WaveError  # noqa: E402
 
 NAMES = list(post_startup.DESIGN)
-FINALS = {"v(vref)": 0.6, "v(xdut.xref.r1t)": 0.07, "v(xdut.xref.r2t)": 0.07}
+FINALS = {"v(vref)": 0.6, "r1t": 0.07, "r2t": 0.07}
 
 
 def run(ramp_end, taus, finals=FINALS, length=400e-6, step=0.1e-6, rising=True):
@@ -25,7 +25,7 @@ def run(ramp_end, taus, finals=FINALS, length=400e-6, step=0.1e-6, rising=True):
 
 
 def taus(vref=10e-6, r1=5e-6, r2=5e-6):
-    return {"v(vref)": vref, "v(xdut.xref.r1t)": r1, "v(xdut.xref.r2t)": r2}
+    return {"v(vref)": vref, "r1t": r1, "r2t": r2}
 
 
 def test_exponential_known_answer():
@@ -54,7 +54,7 @@ def test_time_counts_from_the_ramp_end():
 
 
 def test_multiplier_that_never_started_fails():
-    finals = dict(FINALS, **{"v(xdut.xref.r2t)": 0.001})
+    finals = dict(FINALS, **{"r2t": 0.001})
     with pytest.raises(WaveError):
         post_startup.run_settle_time(run(10e-6, taus(), finals=finals), 10e-6)
 

@@ -18,11 +18,9 @@ rboot bootsrc vboot 10k
 rclock 0 cmp_clk 1k
 ccmp cmp 0 2f
 
-* the comparator's set-reset latch is bistable with clk held low, and the
-* operating point can leave it halfway, drawing current from vout; the
-* divider through res_xhigh_po can also settle on a false point with vout
-* at vin, so vout and fb are held at their targets for the operating point
-.ic v(cmp)=0 v(xdut.xcmp.out_b)=1.2 v(vout)=1.2 v(fb)=0.6
+* the divider through res_xhigh_po can settle on a false point with vout at
+* vin, so vout and fb are held at their targets for the operating point
+.ic v(vout)=1.2 v(fb)=0.6
 
 xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog
 

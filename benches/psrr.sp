@@ -18,9 +18,11 @@ rboot bootsrc vboot 10k
 rclock 0 cmp_clk 1k
 ccmp cmp 0 2f
 
-* the comparator's set-reset latch is bistable with clk held low, and the
-* operating point can leave it halfway, drawing current from vout
-.nodeset v(cmp)=0 v(xdut.xcmp.out_b)=1.2
+* the divider through res_xhigh_po can settle on a false point with fb
+* thousands of volts below ground, and the comparator's set-reset latch has a
+* mid-supply solution like any bistable, which draws current from vout and
+* which a small-signal analysis cannot leave
+.nodeset v(vout)=1.2 v(fb)=0.6 v(cmp)=0 v(xdut.xcmp.out_b)=1.2
 
 xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog
 iload vout 0 20u

@@ -26,9 +26,9 @@ lbreak fb fbin 1g
 cinject inject fbin 1
 vinject inject 0 dc 0 ac 1
 
-* the break makes gmin stepping land on a false point without a hint, and
-* the comparator's set-reset latch, bistable with clk held low, can be left
-* halfway, drawing current from vout
+* the break makes gmin stepping land on a false point without a hint; the
+* comparator's set-reset latch has a mid-supply solution like any bistable,
+* which draws current from vout, and a transient cannot leave it here
 .nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6 v(cmp)=0 v(xdut.xcmp.out_b)=1.2
 
 .control

@@ -1,8 +1,30 @@
 .subckt ldo_ea vin vss vref fb gate vout ibias
 
-* bias, 80 nA in, 400 nA tail
+* bias, 80 nA in, 200 nA tail
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* load-adaptive tail
+* A replica of a hundredth of the pass device adds six times its current to
+* the tail, so the amplifier slews faster as the load grows while the idle
+* tail, which sets the phase margin at no load, stays near 300 nA. xadlim caps
+* the addition near 5 uA. Without the cap the operating point can latch with
+* the pass gate low, where the extra tail pulls the tail and mirror nodes to
+* ground and the pair no longer steers. The replica is kept at the pass
+* device's length because a longer one, less sensitive to VIN, gave up 50 to
+* 70 mV of the line and load steps.
+xadsense adapt gate vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xadiode adapt adapt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xadtail tail adapt adlim vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xadlim adlim ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* tail lift on a rise of VOUT
+* 100 nA at rest. A rise of VOUT lifts tailg through xctg for about 20 us
+* (10 MOhm), which multiplies this current while the gate is pulled up after
+* a load release or a supply step. A fall only removes these 100 nA.
+xtailup tail tailg vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrtg ibias tailg vss sky130_fd_pr__res_xhigh_po_0p35 l=1750
+xctg tailg vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * input pair, wide to hold the tail above 0.15 V at slow
 * the output is on the vref side, so fb above vref raises the gate
@@ -17,15 +39,22 @@ xldr gate mirror vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * Rz (150 kOhm) is far above 1/gm of the pass device at mid load (about
 * 6 kOhm), so the zero sits in the left half plane and adds phase at light
 * load, where the output pole is lowest. Above the zero the loop gain levels
-* off near beta*gm1*Rz, about -7 dB, and that is what limits Rz.
+* off near beta*gm1*Rz, below 0 dB at light load. With the adaptive tail at
+* 100 uA it is above 0 dB and the loop crosses near 4 MHz, still with more
+* than 60 degrees. Rz of 300 kOhm gave 40 degrees at no load but 25 at
+* 100 uA, and that is what limits Rz.
 xrz gate zero vss sky130_fd_pr__res_xhigh_po_1p41 l=101
 xcc zero vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 
 * tail boost
-* A fast drop of VOUT pulls the tail down through this capacitor, and the
-* vref-side device then sinks a burst from the gate well beyond the tail
-* current. It cuts the undershoot of a load step by 30 to 60 mV at slow.
-xboost tail vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
+* A fast drop of VOUT pulls the tail down through xboost, and the vref-side
+* device then sinks a burst from the gate well beyond the tail current.
+* xboostsw passes a fall freely but a rise only as its subthreshold current,
+* because the gate is at ibias. Tied straight to the tail, a rise of VOUT
+* lifted the tail, starved the pair for 5 to 8 us and let VOUT follow a
+* supply step up.
+xboost boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
+xboostsw tail ibias boost vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * gate clamp
 * A tenth of the pass device senses its current against a sink of about
@@ -44,6 +73,9 @@ xclamp gate pull vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=20 ad=0.58 as=0.58 pd
 * wire loads
 cw_gate gate vss 5f
 cw_tail tail vss 3f
+cw_adapt adapt vss 2f
+cw_tailg tailg vss 2f
+cw_boost boost vss 2f
 cw_mirror mirror vss 3f
 cw_sense sense vss 2f
 cw_pull pull vss 2f

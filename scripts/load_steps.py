@@ -34,7 +34,9 @@ def match_levels(spans, expected, tolerance=1e-7):
         raise WaveError(f"load plateaus are {shown} uA, not the bench's sequence")
 
 
-REGULATED = (1.1, 1.3)
+# the load benches run at the reset code, which leaves vout anywhere in the
+# trim range (about 15 % either way); vout at vin, 1.5 V or more, is refused
+REGULATED = (1.0, 1.4)
 
 
 def settled_level(time, vout, end, window=10e-6, drift=0.5e-3):

@@ -10,6 +10,7 @@ from waves import WaveError, fail, read_table, run_folder  # noqa: E402
 
 VOUT_LOW = 1.0
 VOUT_HIGH = 1.4
+PHASE_STEP = 90
 
 
 def crossings(x, y, level):
@@ -48,6 +49,14 @@ def margins(frequency, real, imaginary):
     if not -135 < phase[0] < 45:
         raise WaveError(f"loop phase is {phase[0]:.0f} deg at {frequency[0]:.3g} Hz, the feedback is not negative")
     log_frequency = np.log10(frequency)
+
+    # a pole or zero turns the phase by a few degrees a point at 20 points a
+    # decade; a larger step is an ac solve from a singular operating point
+    steps = np.abs(np.diff(phase))
+    if steps.max() > PHASE_STEP:
+        index = int(np.argmax(steps))
+        raise WaveError(f"loop phase steps by {steps[index]:.0f} deg between {frequency[index]:.3g} Hz "
+                        f"and {frequency[index + 1]:.3g} Hz, not a physical loop gain")
 
     unity = crossings(log_frequency, gain_db, 0.0)
     if not unity:

@@ -63,3 +63,8 @@ def test_vout_out_of_regulation_fails():
     # a false operating point leaves vout near vin with almost no load regulation
     with pytest.raises(WaveError, match="out of regulation"):
         post_loadreg.load_regulation(*bench(1.497, 1.490))
+
+
+def test_untrimmed_level_is_regulation():
+    # the reset code can leave vout 8 % high at a crossing, still regulating
+    assert post_loadreg.load_regulation(*bench(1.30, 1.295)) == pytest.approx(5.0, abs=0.01)

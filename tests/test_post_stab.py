@@ -131,3 +131,12 @@ def test_false_operating_point_fails(tmp_path):
     write(tmp_path / "stab.txt", poles(1000, 10, 10e3), vout=1.85)
     result = run_script(tmp_path)
     assert result.returncode != 0 and result.stdout == ""
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_jump_fails(sign):
+    # a garbled ac solve: the phase jumps by 150 deg between two points at 1 kHz
+    gain = poles(1e4, 10.0, 1e5)
+    gain[FREQUENCY > 1e3] *= np.exp(sign * 1j * np.radians(150))
+    with pytest.raises(WaveError, match="steps by 150 deg"):
+        post_stab.margins(FREQUENCY, gain.real, gain.imag)

@@ -26,10 +26,12 @@ lbreak fb fbin 1g
 cinject inject fbin 1
 vinject inject 0 dc 0 ac 1
 
-* the break makes gmin stepping land on a false point without a hint; the
+* the break makes gmin stepping land on a false point without a hint, and
+* at sf, 70 C and 1 uA even with vout and fb hinted it found the pass gate
+* low and vout at vin, so the gate is hinted 0.6 V below vin too; the
 * comparator's set-reset latch has a mid-supply solution like any bistable,
 * which draws current from vout, and a transient cannot leave it here
-.nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6 v(cmp)=0 v(xdut.xcmp.out_b)=1.2
+.nodeset v(vout)=1.2 v(fb)=0.6 v(fbin)=0.6 v(xdut.gate)={vdd-0.6} v(cmp)=0 v(xdut.xcmp.out_b)=1.2
 
 .control
 set num_threads=1

@@ -36,6 +36,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Input pair mismatch above the plan.** At 10 um2 per device the offset sigma was 2.1 mV. The kit's lvt threshold mismatch gives about 2.44 mV for the pair at that area. The pair is now 20 um2 each with larger latch devices, and the cmpos bench gives a sigma of 1.89 mV over 10 samples at tt. A 3 sigma input offset of 2.5 mV would need about 100 um2 per device and 150 fC of kick, so the design keeps 5.7 mV at 3 sigma, which is the 15 mV at VOUT of the error budget.
 
+**Comparator latch without a power-up state.** The NAND set-reset latch is bistable with the clock low, and an operating point without hints left both outputs near mid-supply, drawing 182 nA at tt and 1.74 uA at fast from VOUT. xmp24 and xmn22 are now twice as wide, which leads the operating point to out low (0.05, 0.02 and 3.7 nA at tt, slow and fast from the cmpidle bench) without loading the StrongARM's outputs. Three times the width, weaker opposite devices, mixed thresholds and unequal buffer thresholds were no better. With mismatch, 2 of 30 samples (10 a corner) still settled at mid-supply, 45 nA at slow and 3.1 uA at fast, because every bistable has a mid-supply solution that an operating point can land on. The stab and psrr benches keep their hints on the latch for that reason. From a supply ramp the latch always ends on a rail, but on either side, since the StrongARM resolves near 0.7 V of supply.
+
 ## Error amplifier and pass device
 
 **Pass device too weak.** The long-channel pfet_01v8 has |Vth| of about 1.06 V, and pass devices of 10 to 40 um at L = 0.5 to 1 um gave only 1 to 4 uA with 1.0 V on the gate at slow. The pass device is now 100 fingers of 1 um at L = 0.25 um, which pass 149 uA with the gate at 0.5 V at slow and leak about 0.6 nA with the gate 0.1 V below VIN at fast.
@@ -48,9 +50,52 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **False operating point in the stability bench.** The 1 GH and 1 F loop break let the operating point land at VOUT = 2.14 V with fbin at -5.6 kV (fast, 100 uA), and the loop gain read -60 dB. The bench gives .nodeset hints, and the stab post script fails when VOUT is outside 1.0 to 1.4 V, when the loop gain is under 0 dB or when the feedback is positive at DC.
 
-**Comparator latch halfway at the operating point.** With clk held low the comparator's set-reset latch is bistable, and an operating point can leave both outputs at 0.61 V, drawing about 1.45 uA from VOUT. At fast it flipped by itself 190 us into a transient and kicked VOUT by 50 mV, and it made the no-load phase margin read 50 degrees instead of 24. Benches that start from an operating point set the latch state with .nodeset or .ic. Benches that ramp the supply clock the comparator during the search, which settles the latch before DONE. The latch still has no defined power-up state of its own (open).
+**Comparator latch halfway at the operating point.** With clk held low the comparator's set-reset latch is bistable, and an operating point can leave both outputs at 0.61 V, drawing about 1.45 uA from VOUT. At fast it flipped by itself 190 us into a transient and kicked VOUT by 50 mV, and it made the no-load phase margin read 50 degrees instead of 24. Benches that start from an operating point set the latch state with .nodeset or .ic. Benches that ramp the supply clock the comparator during the search, which settles the latch before DONE. The latch has since been made asymmetric (below).
 
 **Ringing with no load after DONE.** The bleed turning off at DONE steps VOUT up by about 70 mV with no load, and the loop rings with a period of about 125 us (phase margin near 25 degrees at 0 uA, stab bench with iload = 0). At slow VOUT still moved by 1.5 mV in the last 100 us of a record that ended 400 us after DONE, and the calibration post script refused the run. The calibration record now runs 700 us past DONE.
+
+**Line step.** At 50 uA a 1 us step of VIN from 1.5 V to 1.95 V lifted VOUT by 450 mV at slow and fast, and the step back pulled it 298 mV low. During the edge the pass gate stays tied to VOUT through Cc and Rz, so the pass device acts as a diode and VOUT follows VIN. Bringing the gate back needs about 9 pC through Cc, far more than a 400 nA tail gives in a few microseconds, and the tail boost capacitor also lifted the tail on the rise and starved the pair for 5 to 8 us. Vref moved too (below). The attempts, worst of slow and fast, all from the linestep bench:
+
+| Attempt | Line step |
+|---|---|
+| Whole tail gate coupled to VOUT through 10 MOhm and 1.8 pF | 323 mV at fast, and slow never settled because the tail collapsed for 50 us after the step down |
+| The same with 2 MOhm | 323 mV |
+| Half the tail coupled | 302 mV |
+| 20 pF from VIN to the Cc and Rz node | 449 mV |
+| Both of the last two | 283 mV, but the 1 to 50 uA undershoot went to 409 mV |
+| Boost capacitor reaching the tail through a rectifying device, 720 nA tail | 304 mV |
+| The same with an 880 nA tail | 276 mV |
+| Tail adding six times a hundredth of the pass current | 134 mV, but the operating point could latch with the gate low and VOUT at VIN |
+| The same with the addition capped near 5 uA, a 200 nA fixed tail and a 100 nA lift on a rise of VOUT | 185 mV (fast), 184 mV (slow), 182 mV (tt) |
+
+**Vref kicked by a line step.** In the same case Vref jumped by about 75 mV within the edge. VOUT rising lifted the amplifier's tail through the boost capacitor, and the input device's gate capacitance then pushed charge into vref, a node of about 2 MOhm and 0.5 pF. A 1.8 pF MIM capacitor on vref in ldo_core holds the jump to 16 mV and lengthens start-up at slow from 54 us to 66 us. A 3.6 pF capacitor gave 10 mV and 76 us.
+
+**Full-range load steps.** From no load, 0 to 100 uA in 100 ns undershot 213 mV at slow and 236 mV at fast, and the release overshot 239 mV and 263 mV. The attempts, slow and fast, from the loadfull bench:
+
+| Attempt | Load step |
+|---|---|
+| 720 nA tail | 223 and 233 mV |
+| 720 nA tail with 3.6 pF of boost | 205 and 228 mV |
+| 1 uA tail with 5.4 pF of boost | 196 and 201 mV, with a false operating point in the stab bench at tt and 11 deg at no load |
+| Rectified boost through a plain nfet, then an lvt nfet | 226 and 236 mV, then 192 and 204 mV |
+| 880 nA tail with the rectified boost | 186 and 195 mV, with 15 deg at no load |
+| Load-adaptive tail, as for the line step | 181 and 194 mV (184 mV at tt) |
+
+**Loop gain at 100 uA.** The adaptive tail raises gm1 at heavy load, so the loop gain stays above 0 dB over the Rz plateau and the unity-gain frequency moves to about 4 MHz, where the gate's parasitic poles set the margin. The stab bench gives 66 deg at slow with 16.6 dB of gain margin, on the schematics of ldo_ea and ldo_pass with their estimated wire loads.
+
+**Phase margin at no load (stretch row, open).** With no load the output pole falls near 5 kHz, below the unity-gain frequency, and the stab bench gave 24 to 29 deg. The attempts, tt, slow and fast:
+
+| Attempt | No-load phase margin |
+|---|---|
+| Idle tail of 400 nA plus the 100 nA lift | 22.8, 33.4 and 23.8 deg |
+| Idle tail of 200 nA plus the lift | 30.4, 30.0 and 31.8 deg |
+| Rz of 300 kOhm | 40 to 41 deg, but 25 to 32 deg at 100 uA |
+| Rz of 210 kOhm | about 34 deg, and 42 deg at 100 uA at slow |
+| Rz of 300 kOhm with the adaptive tail capped near 1.2 uA | 40 deg, 48.7 deg at 100 uA at slow, but a line step of 229 mV |
+
+The design keeps the 200 nA tail and 150 kOhm. A load-dependent Rz or a small no-load bleed may reach 45 deg, and iq_typ leaves about 0.87 uA for one.
+
+**Supply rejection at slow (stretch row).** The short-channel replica of the adaptive tail follows VIN through the pass device's near-dropout behaviour at slow, and psrr_dc there fell from 60.6 dB to 50.6 dB. A replica at L = 0.5 um gave 55.2 dB but lost 20 to 50 mV on the line and load steps, so the short replica is kept.
 
 ## Whole circuit
 
@@ -61,3 +106,33 @@ Each entry is a failure met while building the design, with its cause and the fi
 **False operating point at power-up.** After the comparator change, trim sample 1 at tt started from an operating point with VIN at 0 V but VOUT at -1.3 V and fb at -5.6 kV, a false solution through the res_xhigh_po divider. The search then read every decision from that state and ended at code 31 with VOUT 30.6% high. The trim and calibration benches start from power-up, where every node is at 0 V, so their transients now start from zero (uic) instead of an operating point.
 
 **Load regulation read from a false operating point.** In one whole run the loadreg bench at slow started from an operating point with VOUT at 1.497 V, stayed there with the pass device fully on, and printed 7.0 mV as if it regulated. The deck now holds VOUT and fb at their targets for the operating point, as loadstep does, and the load-step post scripts refuse a settled VOUT outside 1.1 V to 1.3 V. The three corners then give 2.4 to 2.8 mV.
+
+## Drawn core
+
+**Resistor chains failing under mismatch.** The ladder and the multipliers' resistors were first drawn as chains of equal units in series (199 units of 4.87 um, then 104 of 9.84 um). With mismatch, 2 of 20 operating points stopped in a unit's body with "Error: 2.6e+266, 2 out of range for ^" and every run needed dynamic gmin stepping, which voids a signoff run. One device for each resistor converged directly in 20 of 20 runs. Each resistor is now one serpentine of equal 4.32 um stripes, all in one orientation with one-stripe dummies at the ends of each row, and the schematics carry the lengths that Magic extracts (l = 4.45 n + 1.07 um for n stripes).
+
+**Ladder weights from whole stripes.** The serpentine's fixed end length makes 2, 4, 8 and 16 stripes too short against the LSB of 2 stripes. The segments use 2, 4, 9, 18 and 36 stripes, which keeps each step within 0.12 LSB of binary, and the single-stripe half-LSB segment is 0.44 LSB.
+
+**False operating point from the resistor's terminal order.** Magic lists a resistor's right-hand end first. Where that end was opposite the schematic's first terminal, R2 reached 2.6 MV at time zero in 2 of 30 extracted runs at slow, one giving vref_line = 209.8 %/V and one stopping on a time step too small. The kit's resistor model is not symmetric between its ends, so the script orients every resistor with the schematic's first terminal at the right-hand end, and 30 of 30 runs then converge at each corner.
+
+**Stale cell in the layout script.** Magic's load picked up the previous run's ldo_core.mag and the script drew over it, which gave doubled rings and hundreds of DRC errors. The script deletes the old .mag and .gds first.
+
+**Generator boxes without implants.** The bounding box of a generated cell leaves out the implant, poly-contact and resistor marker layers, so offsets taken from a GDS dump were about 0.37 um off. The serpentine's end contacts also carry no metal1, so the script adds a contact and a metal1 pad at each end.
+
+**Shorted dummies kept by netgen.** netgen drops dummies whose pins are all on one net only in a flat netlist. ext2spice lvs resets the hierarchy options, so the extraction script sets them after it.
+
+**DRC on the first draws.** Two MIM capacitors 0.6 um apart broke capm.11, so both plates leave on metal4. Tracks now run 0.15 um past each trunk via (via2.4a), and single-track trunks are widened to meet the metal3 minimum area.
+
+**Open ladder taps.** Trunks were drawn only for nets on two or more channels, and the ladder taps and their switches share one channel, so LVS showed l0 to l5 on the switches only. Every net on more than one track now gets a trunk.
+
+**Planted fault not caught.** The switch nets were derived from the list of ladder segments, so swapping two taps relabelled the whole circuit and LVS still matched. The switch nets are now listed on their own.
+
+**Startup bench on the extracted core.** The extracted netlist is flat, so the schematic's xref.r1t is xref_r1t there, and the startup bench's columns went missing once signoff/ldo.toml took the layout. The deck now names each column once and reads the flat nets.
+
+## Crossings
+
+**Regulation window at the reset code.** At fs, 0 C and 1.5 V the loop regulates at 1.30 V at the reset code 10000 (untrimmed +8.4%), and the load-step post script refused the run as out of regulation (window 1.1 V to 1.3 V). The load benches run at the reset code, so the window now spans the trim range, 1.0 V to 1.4 V, which still refuses VOUT held at VIN.
+
+**False loop gain in the stability bench.** At ff, 0 C, 1.95 V with high passives and 100 uA, the operating point hit a singular matrix at the divider's inner nodes and fell back to gmin stepping, and the AC solve that followed read -943 deg. At fs, 70 C and 1.95 V with 100 uA the operating point put VOUT at 2.11 V with fb at -5.6 kV despite the .nodeset hints. Both came from intermediate amplifier netlists and did not recur on the final one. The stab post script now refuses a loop phase that steps by more than 90 deg between two points of the sweep, which no pole or zero does at 20 points a decade.
+
+**Pass gate hint in the stability bench.** On the final netlists the stab bench at sf, 70 C, 1.95 V and 1 uA still found an operating point with the pass gate low and VOUT at 1.947 V, despite the hints on VOUT and fb. The same deck run by hand outside signoff converged to VOUT = 1.14 V, so the landing depends on the simulator's settings. A .nodeset of the gate 0.6 V below VIN gives the regulating point at every crossing and signed corner.

@@ -2,7 +2,7 @@
 
 icefloe-ldo is a capacitor-less 1.2 V low-dropout regulator for the always-on domain of a wearable chip, in SKY130. It runs from a 1.5 V to 1.95 V rail, supplies up to 100 uA between 0 C and 70 C, and draws under 2 uA of its own at typical. At power-up it trims itself against the chip's bootstrap bandgap, which is powered only while the chip boots, and then holds a 5-bit code, so the always-on domain needs no fuses and no tester trim.
 
-The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po give I1 (cascoded) and I2 (plain and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147 chosen to null the first-order supply slope of Iref. Iref flows through a diode-connected nfet_01v8 on top of a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V. A five-transistor error amplifier with Miller compensation drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. A StrongARM comparator compares the divider tap with the bandgap during the trim search.
+The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po give I1 (cascoded) and I2 (plain and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147 chosen to null the first-order supply slope of Iref. Iref flows through a diode-connected nfet_01v8 on top of a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V, filtered by 1.8 pF. A five-transistor error amplifier with Miller compensation drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. The amplifier's tail is 200 nA plus a share of the pass current (capped near 5 uA), a lift when VOUT rises and a rectified boost when it falls, so that line and load steps stay within 200 mV at no more than 1.2 uA of quiescent current. A StrongARM comparator compares the divider tap with the bandgap during the trim search, and its latch settles out low at power-up. The reference, the ladder and the bleed (ldo_core) are drawn and extracted, and every bench simulates the extracted core.
 
 ## Block diagram
 
@@ -28,12 +28,12 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 
 | Cell | File | Contents |
 |---|---|---|
-| ldo_core | spice/ldo_core.spice | Leaf to be drawn: ldo_ref, ldo_vref and the bleed that loads VOUT while done is low |
+| ldo_core | spice/ldo_core.spice | Drawn leaf (layout/ldo_core.tcl): ldo_ref, ldo_vref, the 1.8 pF Vref filter and the bleed that loads VOUT while done is low |
 | ldo_ref | spice/ldo_ref.spice | BM1 (cascoded) and BM2 beta multipliers, subtracting mirror, shared start-up, output copies |
-| ldo_vref | spice/ldo_vref.spice | Diode on a res_xhigh_po ladder (R0, half-LSB, 1 to 16 LSB), NMOS shorting switches, one inverter per bit on VOUT |
-| ldo_ea | spice/ldo_ea.spice | nfet_01v8_lvt pair, pfet mirror, 20 pF Miller capacitor with nulling resistor, pass-gate clamp |
+| ldo_vref | spice/ldo_vref.spice | Diode on a res_xhigh_po ladder of equal stripes (R0, half-LSB, 1 to 16 LSB), NMOS shorting switches, one inverter per bit on VOUT |
+| ldo_ea | spice/ldo_ea.spice | nfet_01v8_lvt pair, pfet mirror, 20 pF Miller capacitor with nulling resistor, pass-gate clamp, load-adaptive tail with its lift and rectified boost |
 | ldo_pass | spice/ldo_pass.spice | pfet_01v8 pass device, 2 x 3 MOhm divider at 1.41 um with 5 pF across each half, 100 pF output capacitor |
-| ldo_cmp | spice/ldo_cmp.spice | StrongARM latch with NAND set-reset output, 20 um2 lvt input devices |
+| ldo_cmp | spice/ldo_cmp.spice | StrongARM latch with NAND set-reset output that settles out low, 20 um2 lvt input devices |
 | ldo_analog | spice/ldo_analog.spice | The four leaves |
 | ldo_logic | spice/ldo_logic.spice | ldo_cal in ngspice's d_cosim (Icarus), bridges with 10 ns edges, sky130_fd_sc_hd__buf_2 on every output |
 | ldo_top | spice/ldo_top.spice | ldo_analog and ldo_logic |
@@ -57,41 +57,63 @@ The reference starts by itself as VIN ramps. While rst_n is low the code is 1000
 
 ## Results
 
-From `signoff run signoff/ldo.toml` on the schematics, every figure from a transistor simulation in ngspice. The run is named below the table. The worst value over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap) is given, with mismatch where the row has samples.
+From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`, every figure from a transistor simulation in ngspice. Every bench that holds ldo_core, alone or inside ldo_analog or ldo_top, simulates the core extracted from its layout; ldo_ea, ldo_pass and ldo_cmp are schematics, and the comparator's own benches hold no core. The run is named below the table. The worst value over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap) is given, with mismatch where the row has samples.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| vout_cal_typ, VOUT error after calibration at 20 uA, typical | at most 3% | 0.31% | tt | met |
-| vout_cal, the same at every corner | at most 3% | 0.31% | tt | met |
-| vout_cal_mismatch, the same with 10 mismatch samples a corner | at most 3% | 0.82% | fast, sample 8 | met |
-| vout_untrimmed, error at the reset code (stretch) | none | -4.4% to +4.9% | 30 samples | measured |
-| done_time, done with VOUT in band after the ramp | at most 1.5 ms | 0.97 ms | slow | met |
-| iq_typ, quiescent current after done | at most 2 uA | 1.21 uA | tt | met |
-| vref_line, Vref line sensitivity (schematic of the core) | at most 1.0 %/V | 0.153 %/V | slow, sample 1 | met |
-| load_reg, 20 to 100 uA at 1.5 V | at most 25 mV | 2.78 mV | fast | met |
-| undershoot, 1 to 50 uA in 100 ns | at most 200 mV | 160 mV | slow | met |
-| phase_margin, 1 to 100 uA | at least 45 deg | 67.1 deg | fast, 1 uA | met |
-| ref_startup_time, both multipliers and Vref settled | at most 100 us | 53 us | slow | met |
-| vout_cal_noload, calibration with no load | at most 3% | 0.59% | fast | met |
-| undershoot_after_release, 50 uA back 100 us after a release | at most 200 mV | 160 mV | slow | met |
-| vref_drift (stretch) | at most 150 ppm/C | 541 ppm/C | slow | missed |
-| psrr_dc (stretch) | at least 55 dB | 55.4 dB | fast | met |
-| model_vout, logic_bench, logic_reset, flow rows | | | | not built, pending |
+| Row | Limit | Worst | Where | Netlist of ldo_core | Status |
+|---|---|---|---|---|---|
+| vout_cal_typ, VOUT error after calibration at 20 uA, typical | at most 3% | 0.517% | tt | extracted | met |
+| vout_cal, the same at every corner | at most 3% | 0.517% | tt | extracted | met |
+| vout_cal_mismatch, the whole circuit with 10 mismatch samples a corner | at most 3% | 0.884% | fast, sample 10 | extracted | met |
+| vout_untrimmed, error at the reset code (stretch) | extracted | -2.89% to +6.03% | 30 samples | extracted | measured |
+| done_time, done with VOUT in band after the ramp | at most 1.5 ms | 0.968 ms | not recorded | extracted | met |
+| iq_typ, quiescent current after done | at most 2 uA | 1.126 uA | tt | extracted | met |
+| vref_line, Vref line sensitivity | at most 1.0 %/V | 0.1373 %/V | fast, sample 8 | extracted | met |
+| load_reg, 20 to 100 uA at 1.5 V | at most 25 mV | 1.653 mV | fast | extracted | met |
+| undershoot, 1 to 50 uA in 100 ns | at most 200 mV | 144.9 mV | slow | extracted | met |
+| phase_margin, 1 to 100 uA | at least 45 deg | 66.17 deg | slow, 100 uA | extracted | met |
+| ref_startup_time, both multipliers and Vref settled | at most 100 us | 69.65 us | slow | extracted | met |
+| vout_cal_noload, calibration with no load | at most 3% | 0.274% | fast | extracted | met |
+| undershoot_after_release, 50 uA back 100 us after a release | at most 200 mV | 144.9 mV | slow | extracted | met |
+| line_step, VIN 1.5 V to 1.95 V and back in 1 us at 50 uA | at most 200 mV | 185.2 mV | fast | extracted | met |
+| load_step_full, 0 to 100 uA and back in 100 ns from no load | at most 200 mV | 194.1 mV | fast | extracted | met |
+| cmp_idle_current, comparator with its clock low, from an operating point | at most 10 nA | 3.66 nA | fast | none | met |
+| phase_margin_noload (stretch) | at least 45 deg | 29.98 deg | slow | extracted | missed |
+| vref_drift (stretch) | at most 150 ppm/C | 507.7 ppm/C | not recorded | extracted | missed |
+| psrr_dc (stretch) | at least 55 dB | 50.6 dB | slow | extracted | missed |
+| model_vout, logic_bench, logic_reset, flow rows | | | | | not built, pending |
 
-The run was `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit dd7e9c7, which ended SIGNOFF OPEN. The trim search ended between codes 11 and 19 over its 30 samples, and the comparator's offset is 1.98 mV at 1 sigma with a kick of 3.7 mV (tt) to 4.3 mV (fast) on fb, from `signoff sim signoff/ldo.toml cmpos --samples 10` at those corners with the same comparator netlist.
+The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS. The drawn core is 54,680 um2 (about 180.6 um x 303.7 um) and its extracted wiring adds 2,762 fF.
+
+The run was `.ci/run` on a clean clone of commit f402fcc, which ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/ldo.toml, in about 10 minutes on 8 cores. The comparator's offset is 1.98 mV at 1 sigma (-3.41 mV to +3.04 mV over 10 samples) with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the same netlists; doc/crossings.md gives its nominal offset and kick at the crossings.
+
+What extraction moved, at tt, from `signoff sim` of the same benches with `--schematic` against the extracted core:
+
+| Figure | Schematic | Extracted |
+|---|---|---|
+| vref_line, worst of 10 samples | 0.0488 %/V | 0.0434 %/V |
+| ref_startup_time | 50.25 us | 53.45 us |
+| ref_startup_time at slow | 65.75 us | 69.65 us |
+| cal, VOUT error after calibration (code 14) | 0.517% | 0.517% |
+| cal, VOUT peak at power-up | 1.720 V | 1.740 V |
+
+The extraction holds capacitance only, so the DC figures of calibration do not move. The startup bench reads the flat net names of the extracted core, so it runs only on the extracted netlist.
 
 ## Use
 
-Two commands cover normal work. The first runs a calibration from power-up at typical and prints the final code, the time to done and VOUT. The second runs the whole of CI, including the project's own tests and `signoff run`.
+Two commands cover normal work. The first runs a calibration from power-up at typical and prints the final code, the time to done and VOUT. The second runs the whole of CI: it draws the core, runs the project's own tests and `signoff run` on each configuration.
 
 ```
 make cal CORNER=tt
 make test
 ```
 
-`make sim BENCH=loadstep CORNER=ss TEMP=0 VIN=1.5` runs any one bench (CORNER takes tt, ss or ff) and prints its figures, each tagged with the netlist that gave it (schematic today). `make cal CORNER=ff TEMP=70` calibrates at another corner. `make check` runs the project's own tests alone.
+`make sim BENCH=loadstep CORNER=ss TEMP=0 VIN=1.5` runs any one bench (CORNER takes tt, ss or ff) and prints its figures, each tagged with the netlist that gave it (extracted where the bench holds ldo_core). `make sim` and `make cal` need the drawn core, so run `make layout` first. `make cal CORNER=ff TEMP=70` calibrates at another corner. `make check` runs the project's own tests alone.
 
-The project needs these tools on the path: `signoff`, ngspice 45 with the XSPICE d_cosim model and Icarus's ivlng.vpi, Icarus Verilog 13, make, and Python 3 with numpy and pytest. The sky130A kit is read from `$PDK_ROOT`. `.ci/run` installs make, Python, numpy and pytest from Debian's packages.
+The drawn core has its own targets. `make layout` runs the Magic script layout/ldo_core.tcl and writes build/layout/ldo_core.gds, `make drc` runs Magic's full rules, `make lvs` extracts the layout and compares it with spice/ldo_core.spice in netgen, `make pex` extracts its capacitance, and `make layout-png` redraws doc/ldo_core_layout.png through KLayout. signoff/core.toml signs off the core alone: DRC, LVS, extraction and vref_line on the extracted core.
+
+`make crossings JOBS=2` runs the shortest bench of each block once at the crossings of the specification's ranges that the signed corners leave out (crossings/crossings.toml), outside CI, and writes doc/crossings.md.
+
+The project needs these tools on the path: `signoff`, ngspice 45 with the XSPICE d_cosim model and Icarus's ivlng.vpi, Icarus Verilog 13, Magic and netgen with the kit's setup files, make, and Python 3 with numpy and pytest. The sky130A kit is read from `$PDK_ROOT`. `make layout-png` needs the Python named by `$PYTHON_EXE`, which has the klayout module. `.ci/run` installs make, Python, numpy and pytest from Debian's packages.
 
 `signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
 
@@ -99,26 +121,33 @@ The project needs these tools on the path: `signoff`, ngspice 45 with the XSPICE
 
 | Bench | Holds | Prints | Rows |
 |---|---|---|---|
-| cal | ldo_top, 100 us ramp, clock, vboot, rst_n, 20 uA | t_done_ms, vout_err_pct, code, vout_peak_v | vout_cal_typ, vout_cal, done_time |
+| cal | ldo_top, 100 us ramp, clock, vboot, rst_n, 60 kOhm load (20 uA at 1.2 V) | t_done_ms, vout_err_pct, code, vout_peak_v | vout_cal_typ, vout_cal, vout_cal_mismatch, done_time |
 | iq | ldo_top as cal, no load | iq_ua after done, vout_err_pct | iq_typ, vout_cal_noload |
-| trim | ldo_analog, comparator clocked through a buffer, trim through buf_2 cells on VOUT, search in .control | vout_err_pct, vout_untrimmed_pct, code, fb minus vboot at each decision | vout_cal_mismatch, vout_untrimmed |
+| trim | ldo_analog, comparator clocked through a buffer, trim through buf_2 cells on VOUT, search in .control, 60 kOhm load | vout_err_pct, vout_untrimmed_pct, code, fb minus vboot at each decision | vout_untrimmed |
 | linesens | ldo_core, VIN staircase from 1.5 V to 1.95 V | vref_ls_pct_per_v, (max - min) / (mean x 0.45 V) | vref_line |
 | startup | ldo_core, VIN ramps of 1 ms and 10 us | t_settle_us | ref_startup_time |
 | drift | ldo_core, 0 C to 70 C at a fixed code | vref_tc_ppm | vref_drift (stretch) |
 | loadreg | ldo_analog at 1.5 V | dvout_mv, 20 uA to 100 uA | load_reg |
 | loadstep | ldo_analog, 1 to 50 uA with 100 ns edges, and 50 to 0 to 50 uA with a 100 us gap | undershoot_mv, overshoot_mv | undershoot, undershoot_after_release |
-| stab | ldo_analog, loop broken at the amplifier's fb input | pm_deg, ugf_khz, gm_db | phase_margin |
+| loadfull | ldo_analog from no load settled, 0 to 100 uA, back to 0 after 200 us and 100 uA again 100 us later, 100 ns edges | peak_mv | load_step_full |
+| linestep | ldo_analog at 50 uA, VIN 1.5 V to 1.95 V and back with 1 us edges | deviation_mv | line_step |
+| stab | ldo_analog, loop broken at the amplifier's fb input, at 0, 1 and 100 uA | pm_deg, ugf_khz, gm_db | phase_margin, phase_margin_noload (stretch) |
 | psrr | ldo_analog at 20 uA | psrr_dc_db | psrr_dc (stretch) |
 | cmpos | ldo_cmp, inp through 1.5 MOhm and 10 pF, inn through 10 kOhm | offset_mv, kick_mv | none |
+| cmpidle | ldo_cmp with its clock low, from an operating point without hints and from a supply ramp | supply_op_na, supply_ramp_na | cmp_idle_current |
 
-Figures that need more than one ngspice measure are computed by the post scripts in scripts/, which have their own tests in tests/.
+Figures that need more than one ngspice measure are computed by the post scripts in scripts/, which have their own tests in tests/. Every bench that holds ldo_core, alone or inside ldo_analog or ldo_top, simulates the core extracted from the layout (signoff/ldo.toml names its GDS); ldo_ea, ldo_pass and ldo_cmp are simulated from their schematics.
 
 ## Not built yet
 
-The drawn core, the real-number model, the logic's self-checking bench and reset test, the OpenROAD flow, and the faults planted in the model, layout and logic are not built yet. Each is listed in signoff/pending, together with the rows that wait for them.
+The real-number model, the logic's self-checking bench and reset test, the OpenROAD flow, and the faults planted in the model and the logic are not built yet. Each is listed in signoff/pending, together with the rows that wait for them.
 
 ## Notes
 
 res_xhigh_po has no temperature coefficient in ngspice. Vref and VOUT depend on ratios of these resistors, so only the currents would move with the missing coefficient, and the drift figure leaves it out. The calibration logic runs as an event-driven model in d_cosim, so its own leakage is not in iq_ua. ngspice's devices make no noise in a transient, so no figure here includes noise.
 
-Design failures met on the way are kept in doc/failures.md, and the findings of the plan's review in doc/design_review.rst.
+At power-up VOUT peaks at about 1.74 V at tt (vout_peak_v of the cal bench on the extracted core, 1.72 V on the schematic) before the loop takes the gate. That is above the 1.55 V that icefloe-ldo architecture, section Ports, expects at code 31, and inside the 1.95 V rating of the always-on domain that the same section names. The specification sets no limit on it, and the always-on domain sees it before rst_n is released.
+
+With mismatch the comparator's latch can still settle at mid-supply from an operating point without hints (2 of 30 samples in the cmpidle bench), which signoff/pending lists. From a supply ramp it always ends on a rail.
+
+Design failures met on the way are kept in doc/failures.md, the findings of the plan's review and of the first cut's netlists in doc/design_review.rst, the crossings in doc/crossings.md and the drawn core in doc/ldo_core_layout.png.

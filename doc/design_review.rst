@@ -39,7 +39,7 @@ The state column gives the outcome of the ``signoff run`` recorded in the README
      - medium
      - The LSB is 6.5 mV at Vref at 27 C, x is held at or below 0.25 and the mirrors are sized for sigma(Iref)/Iref of 2.5% or less.
      - vout_untrimmed (stretch), the trim bench's final code
-     - untrimmed -2.89% to +6.03% over 30 samples
+     - codes 10 to 18 and untrimmed -2.89% to +6.03% over 30 samples
    * - 5
      - Model against transistors. One code is 10.6 to 14.9 mV at VOUT, above the 10 mV row, and a model without switch resistance, body effect and kickback splits codes.
      - medium

@@ -65,7 +65,7 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`, every f
 | vout_cal, the same at every corner | at most 3% | 0.517% | tt | extracted | met |
 | vout_cal_mismatch, the whole circuit with 10 mismatch samples a corner | at most 3% | 0.884% | fast, sample 10 | extracted | met |
 | vout_untrimmed, error at the reset code (stretch) | extracted | -2.89% to +6.03% | 30 samples | extracted | measured |
-| done_time, done with VOUT in band after the ramp | at most 1.5 ms | 0.968 ms | not recorded | extracted | met |
+| done_time, done with VOUT in band after the ramp | at most 1.5 ms | 0.968 ms | slow | extracted | met |
 | iq_typ, quiescent current after done | at most 2 uA | 1.126 uA | tt | extracted | met |
 | vref_line, Vref line sensitivity | at most 1.0 %/V | 0.1373 %/V | fast, sample 8 | extracted | met |
 | load_reg, 20 to 100 uA at 1.5 V | at most 25 mV | 1.653 mV | fast | extracted | met |
@@ -78,13 +78,13 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`, every f
 | load_step_full, 0 to 100 uA and back in 100 ns from no load | at most 200 mV | 194.1 mV | fast | extracted | met |
 | cmp_idle_current, comparator with its clock low, from an operating point | at most 10 nA | 3.66 nA | fast | none | met |
 | phase_margin_noload (stretch) | at least 45 deg | 29.98 deg | slow | extracted | missed |
-| vref_drift (stretch) | at most 150 ppm/C | 507.7 ppm/C | not recorded | extracted | missed |
+| vref_drift (stretch) | at most 150 ppm/C | 507.7 ppm/C | slow | extracted | missed |
 | psrr_dc (stretch) | at least 55 dB | 50.6 dB | slow | extracted | missed |
 | model_vout, logic_bench, logic_reset, flow rows | | | | | not built, pending |
 
 The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS. The drawn core is 54,680 um2 (about 180.6 um x 303.7 um) and its extracted wiring adds 2,762 fF.
 
-The run was `.ci/run` on a clean clone of commit f402fcc, which ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/ldo.toml, in about 10 minutes on 8 cores. The comparator's offset is 1.98 mV at 1 sigma (-3.41 mV to +3.04 mV over 10 samples) with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the same netlists; doc/crossings.md gives its nominal offset and kick at the crossings.
+The run was `.ci/run` on a clean clone of commit 1128b4a with an empty HOME, which ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/ldo.toml in 9.5 minutes on 8 cores. signoff marks a row "met on the schematic" when any cell of its bench is a schematic, which here means ldo_ea, ldo_pass or ldo_cmp. The trim search ended between codes 10 and 18 over its 30 samples. The comparator's offset is 1.98 mV at 1 sigma (-3.41 mV to +3.04 mV over 10 samples) with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the same netlists; doc/crossings.md gives its nominal offset and kick at the crossings.
 
 What extraction moved, at tt, from `signoff sim` of the same benches with `--schematic` against the extracted core:
 

@@ -63,14 +63,22 @@ layout-png: layout
 model-check:
 	@echo "make model-check: the real-number model is not built yet (listed in signoff/pending)"; exit 1
 
-logic pnr:
-	@echo "make $@: the logic bench, reset test and flow are not built yet (listed in signoff/pending)"; exit 1
+logic:
+	@echo "make logic: the logic bench and reset test are not built yet (listed in signoff/pending)"; exit 1
+
+pnr:
+	@echo "make pnr: the flow is not built yet (listed in signoff/pending)"; exit 1
 
 rtl: build/rtl/ldo_cal.vvp
 
+# the kit's functional models give the clock gate cell its behaviour in Icarus
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_MODELS  := $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
+IVERILOG     := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1
+
 build/rtl/ldo_cal.vvp: rtl/ldo_cal.sv rtl/ldo_cal_cosim.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -s ldo_cal_cosim -o $@ $^
+	$(IVERILOG) -s ldo_cal_cosim -o $@ $^ $(CELL_MODELS)
 
 # plain ngspice run of ldo_logic, outside signoff
 logic-cosim: build/rtl/ldo_cal.vvp

@@ -34,11 +34,12 @@ module ldo_cal #(
 
   assign reset_n = reset_sync[1];
 
-  // the clock stops once done is set, so the code and done hold until the next reset
-  ldo_cal_clock_gate clock_gate (
-      .clk      (clk),
-      .enable   (!done),
-      .gated_clk(gated_clk)
+  // the kit's integrated clock gate, so the flow times the gated clock; the clock
+  // stops once done is set, and the code and done hold until the next reset
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+      .CLK (clk),
+      .GATE(!done),
+      .GCLK(gated_clk)
   );
 
   // search
@@ -86,22 +87,5 @@ module ldo_cal #(
       endcase
     end
   end
-
-endmodule
-
-// latch-based clock gate; the enable passes while clk is low, so gated_clk has no glitch
-module ldo_cal_clock_gate (
-    input  logic clk,
-    input  logic enable,
-    output logic gated_clk
-);
-
-  logic enable_latched;
-
-  always_latch begin
-    if (!clk) enable_latched = enable;
-  end
-
-  assign gated_clk = clk & enable_latched;
 
 endmodule

@@ -60,14 +60,48 @@ pex: layout
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ldo_core.gds doc/ldo_core_layout.png
 
-model-check:
-	@echo "make model-check: the real-number model is not built yet (listed in signoff/pending)"; exit 1
+# model bench at one corner, its figures tagged model, schematic or extracted
+MODEL_CHECK_OUT := build/signoff/model-check
+
+model-check: rtl layout
+	@mkdir -p build
+	@rm -f build/sim.model.log
+	signoff sim $(CONFIG) model --corner $(corner_name) $(at_args) -j 2 --out $(MODEL_CHECK_OUT) \
+		> build/sim.model.log 2>&1; status=$$?; cat build/sim.model.log; exit $$status
+	@$(PYTHON) scripts/tag_figures.py build/sim.model.log
+
+# a model testbench with ldo_cal, compiled as the rtl target compiles ldo_cal
+MODEL_TB    ?= ldo_model_cal_tb
+MODEL_IMAGE ?= build/model/$(MODEL_TB).vvp
+
+.PHONY: model-image model-sweep
+
+model-image:
+	@mkdir -p $(dir $(MODEL_IMAGE))
+	$(IVERILOG) -s $(MODEL_TB) -o $(MODEL_IMAGE) model/$(MODEL_TB).sv model/ldo_model.sv rtl/ldo_cal.sv $(CELL_MODELS)
+
+# the model over the tables fitted at tt, slow and fast, outside CI
+model-sweep: rtl layout
+	$(PYTHON) scripts/model_sweep.py --out build/model_sweep --doc doc/model_sweep.md
+
+# calibration bench and reset test in Icarus; old logs are removed first, so that a failed
+# step leaves no count to read
+LOGIC_OUT ?= build/logic
+LOGIC_SOURCES = rtl/ldo_cal.sv $(CELL_MODELS)
 
 logic:
-	@echo "make logic: the logic bench and reset test are not built yet (listed in signoff/pending)"; exit 1
+	@mkdir -p $(LOGIC_OUT)
+	@rm -f $(LOGIC_OUT)/ldo_cal_tb.log $(LOGIC_OUT)/ldo_cal_reset_tb.log
+	@$(PYTHON) scripts/logic_ladder.py > $(LOGIC_OUT)/ladder.params
+	@$(IVERILOG) -s ldo_cal_tb -o $(LOGIC_OUT)/ldo_cal_tb.vvp benches/ldo_cal_tb.sv model/ldo_model.sv $(LOGIC_SOURCES)
+	@$(IVERILOG) -s ldo_cal_reset_tb -o $(LOGIC_OUT)/ldo_cal_reset_tb.vvp benches/ldo_cal_reset_tb.sv $(LOGIC_SOURCES)
+	@vvp -n $(LOGIC_OUT)/ldo_cal_tb.vvp +ldo_params=$(LOGIC_OUT)/ladder.params > $(LOGIC_OUT)/ldo_cal_tb.log
+	@vvp -n $(LOGIC_OUT)/ldo_cal_reset_tb.vvp > $(LOGIC_OUT)/ldo_cal_reset_tb.log
+	@$(PYTHON) scripts/logic_counts.py $(LOGIC_OUT)/ldo_cal_tb.log failures
+	@$(PYTHON) scripts/logic_counts.py $(LOGIC_OUT)/ldo_cal_reset_tb.log unknown_outputs unknown_outputs_reset_from_start
 
 pnr:
-	@echo "make pnr: the flow is not built yet (listed in signoff/pending)"; exit 1
+	bash scripts/pnr.sh
 
 rtl: build/rtl/ldo_cal.vvp
 
@@ -106,3 +140,16 @@ crossings: rtl
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j $(JOBS) --out $(CROSSINGS_OUT) 2>&1 | tee build/crossings/sim.log
 	$(PYTHON) scripts/crossings_table.py --config $(CROSSINGS_CONFIG) --runs $(CROSSINGS_OUT)/spec \
 		--sim-log build/crossings/sim.log --out doc/crossings.md
+
+# datasheet curves, outside CI; plots need Debian's python3-matplotlib
+PLOT_RUNS   := build/plots
+PLOT_CEXTRA := 0,10p,22p,47p,100p,150p,220p,470p,1n
+
+.PHONY: plots
+
+plots: rtl layout
+	rm -rf $(PLOT_RUNS)
+	signoff sim $(CONFIG) cal linestep loadstep loadfull linesens --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/transient
+	signoff sim $(CONFIG) stab --samples 0 --at iload=1e-6,1e-5,1e-4 --at cextra=$(PLOT_CEXTRA) -j $(JOBS) \
+		--out $(PLOT_RUNS)/stab > $(PLOT_RUNS)/stab.log || true
+	/usr/bin/python3 scripts/plots.py --runs $(PLOT_RUNS)/transient --stab $(PLOT_RUNS)/stab --out doc/plots

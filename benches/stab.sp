@@ -21,6 +21,10 @@ ccmp cmp 0 2f
 xdut vin 0 vout fb fbin vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog
 iload vout 0 {iload}
 
+* load capacitance beyond the regulator's own, for the datasheet's range
+.param cextra=0
+cextra vout 0 {cextra}
+
 * loop break: the inductor closes the loop at DC and opens it for AC
 lbreak fb fbin 1g
 cinject inject fbin 1

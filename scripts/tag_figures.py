@@ -2,19 +2,55 @@
 """Print the figures of one `signoff sim` log, each tagged with the netlist it came from."""
 import re
 import sys
+from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.+)$")
 FIGURE = re.compile(r"(?P<name>\w+)=(?P<value>[^,\s]+)")
+RUN_FOLDER = re.compile(r"runs in (?P<folder>.+)/spec$")
+
+# figures that the real-number model gives, by bench
+MODEL_FIGURES = {"model": {"vout_error_mv", "code_model", "vout_model_v", "margin_mv"}}
+
+# figures whose simulation held fewer cells than their bench
+HELD_CELLS = {"model": {"offset_mv": ["ldo_cmp"], "kick_mv": ["ldo_cmp"]}}
 
 
-def netlist_tag(text):
+def closing_line(text):
     for line in text.splitlines():
         if line.startswith("Not a sign-off."):
-            if "xtracted" in line:
-                return "extracted"
-            if "Schematic of" in line:
-                return "schematic"
+            return line
     raise ValueError("no line names the netlists that ran")
+
+
+def schematic_cells(text):
+    """Cells that ran from their schematics; signoff names none where every cell was extracted."""
+    line = closing_line(text)
+    if "Extracted netlists" in line:
+        return set()
+    match = re.search(r"Schematic of (?P<cells>[^;]+);", line)
+    if not match:
+        raise ValueError(f"no netlists named in: {line}")
+    return {cell.strip() for cell in match["cells"].split(",")}
+
+
+def held_cells(text):
+    """Cells of the run, from the netlists that signoff writes beside its run folder."""
+    match = RUN_FOLDER.search(closing_line(text))
+    if not match:
+        raise ValueError("no run folder in the log")
+    netlists = Path(match["folder"]) / "netlists"
+    cells = {path.name.split(".")[0] for path in netlists.glob("*.spice")}
+    if not cells:
+        raise ValueError(f"no netlists in {netlists}")
+    return cells
+
+
+def figure_tag(bench, name, schematic, held):
+    """model, or extracted where any cell that the figure's simulation held ran extracted."""
+    if name in MODEL_FIGURES.get(bench, ()):
+        return "model"
+    cells = HELD_CELLS.get(bench, {}).get(name, held)
+    return "extracted" if any(cell not in schematic for cell in cells) else "schematic"
 
 
 def figures(text):
@@ -28,7 +64,7 @@ def figures(text):
         pairs = FIGURE.findall(match["figures"])
         if not pairs:
             raise ValueError(f"unreadable figure line: {line}")
-        found += [(match["where"], name, value) for name, value in pairs]
+        found += [(match["bench"], match["where"], name, value) for name, value in pairs]
     if not found:
         raise ValueError("no figure in the log")
     return found
@@ -39,12 +75,12 @@ def main(argv):
         sys.exit("usage: tag_figures.py SIGNOFF_SIM_LOG")
     try:
         text = open(argv[1]).read()
-        tag = netlist_tag(text)
         rows = figures(text)
+        schematic, held = schematic_cells(text), held_cells(text)
     except (OSError, ValueError) as error:
         sys.exit(f"tag_figures: {error}")
-    for where, name, value in rows:
-        print(f"{name} = {value}  ({tag}, {where})")
+    for bench, where, name, value in rows:
+        print(f"{name} = {value}  ({figure_tag(bench, name, schematic, held)}, {where})")
 
 
 if __name__ == "__main__":

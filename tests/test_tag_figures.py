@@ -15,24 +15,80 @@ Not a sign-off. Schematic of ldo_core, sky130_fd_sc_hd__buf_2; runs in build/sig
 """
 
 
+MODEL_LOG = """model tt: vout_error_mv=0.016, code_model=14, code_transistor=14, beta=0.50008, offset_mv=0.041
+row model_vout, met: 0.016 mV (at most 10) at tt
+Not a sign-off. Schematic of ldo_ea, ldo_pass, ldo_cmp; runs in RUNS/spec
+"""
+
+
+def run_folder(tmp_path, netlists):
+    """A signoff out folder holding the netlists of one run, and the log that names it."""
+    folder = tmp_path / "runs"
+    (folder / "netlists" / "kit").mkdir(parents=True)
+    for name in netlists:
+        (folder / "netlists" / name).write_text("* netlist\n")
+    return folder
+
+
+def tags(tmp_path, text, netlists):
+    folder = run_folder(tmp_path, netlists)
+    log = tmp_path / "sim.log"
+    log.write_text(text.replace("build/signoff/ldo.sim.startup", str(folder)).replace("RUNS", str(folder)))
+    out = subprocess.run([sys.executable, SCRIPT, log], capture_output=True, text=True, check=True).stdout
+    return dict(line.split(" = ", 1) for line in out.splitlines())
+
+
 def test_figures_keep_names_values_and_order():
     assert tag_figures.figures(LOG) == [
-        ("tt temp=0.0 vdd=1.5", "t_settle_us", "41.2"),
-        ("tt temp=0.0 vdd=1.5", "vref_v", "0.601"),
+        ("startup", "tt temp=0.0 vdd=1.5", "t_settle_us", "41.2"),
+        ("startup", "tt temp=0.0 vdd=1.5", "vref_v", "0.601"),
     ]
 
 
-def test_schematic_and_extracted_tags():
-    assert tag_figures.netlist_tag(LOG) == "schematic"
-    extracted = LOG.replace("Schematic of ldo_core", "Extracted ldo_core")
-    assert tag_figures.netlist_tag(extracted) == "extracted"
+def test_schematic_cells_from_closing_line():
+    assert tag_figures.schematic_cells(LOG) == {"ldo_core", "sky130_fd_sc_hd__buf_2"}
+    assert tag_figures.schematic_cells(MODEL_LOG) == {"ldo_ea", "ldo_pass", "ldo_cmp"}
+    extracted = LOG.replace("Schematic of ldo_core, sky130_fd_sc_hd__buf_2", "Extracted netlists")
+    assert tag_figures.schematic_cells(extracted) == set()
 
 
 def test_cli_prints_tagged_figures(tmp_path):
+    out = tags(tmp_path, LOG, ["ldo_core.schematic.spice", "sky130_fd_sc_hd__buf_2.schematic.spice"])
+    assert out["t_settle_us"] == "41.2  (schematic, tt temp=0.0 vdd=1.5)"
+
+
+def test_extracted_core_among_schematics(tmp_path):
+    text = LOG.replace("Schematic of ldo_core, sky130_fd_sc_hd__buf_2", "Schematic of sky130_fd_sc_hd__buf_2")
+    out = tags(tmp_path, text, ["ldo_core.spice", "sky130_fd_sc_hd__buf_2.schematic.spice"])
+    assert out["t_settle_us"] == "41.2  (extracted, tt temp=0.0 vdd=1.5)"
+
+
+def test_model_bench_figures(tmp_path):
+    netlists = ["ldo_core.spice", "ldo_ea.schematic.spice", "ldo_pass.schematic.spice", "ldo_cmp.schematic.spice"]
+    out = tags(tmp_path, MODEL_LOG, netlists)
+    assert out["vout_error_mv"] == "0.016  (model, tt)"
+    assert out["code_model"] == "14  (model, tt)"
+    assert out["code_transistor"] == "14  (extracted, tt)"
+    assert out["beta"] == "0.50008  (extracted, tt)"
+    # the comparator's figures come from ldo_cmp alone
+    assert out["offset_mv"] == "0.041  (schematic, tt)"
+
+
+def test_model_bench_on_schematics(tmp_path):
+    netlists = ["ldo_core.schematic.spice", "ldo_ea.schematic.spice", "ldo_pass.schematic.spice",
+                "ldo_cmp.schematic.spice"]
+    text = MODEL_LOG.replace("Schematic of ldo_ea", "Schematic of ldo_core, ldo_ea")
+    out = tags(tmp_path, text, netlists)
+    assert out["code_transistor"] == "14  (schematic, tt)"
+    assert out["vout_error_mv"] == "0.016  (model, tt)"
+
+
+def test_missing_netlists_fail(tmp_path):
     log = tmp_path / "sim.log"
-    log.write_text(LOG)
-    out = subprocess.run([sys.executable, SCRIPT, log], capture_output=True, text=True, check=True).stdout
-    assert "t_settle_us = 41.2  (schematic, tt temp=0.0 vdd=1.5)" in out
+    log.write_text(MODEL_LOG.replace("RUNS", str(tmp_path / "none")))
+    result = subprocess.run([sys.executable, SCRIPT, log], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no netlists" in result.stderr
 
 
 @pytest.mark.parametrize("text", ["", "garbage\nmore garbage\n", LOG.splitlines()[0] + "\n"])

@@ -1,0 +1,109 @@
+`timescale 1ns / 1ps
+
+// every parameter comes from the file named by +ldo_params=FILE
+module ldo_model #(
+    parameter real STEP_NS = 100.0
+) (
+    input  logic [4:0] trim,
+    input  logic       done,
+    input  logic       cmp_clk,
+    input  real        vboot,
+    input  real        iload,
+    output logic       cmp,
+    output real        vout,
+    output real        fb,
+    output real        iq
+);
+
+  // fitted parameters
+  real fb_search[32];   // closed-loop fb at each code, done low, at iload_fit
+  real fb_done[32];     // the same with done high (half-LSB segment in)
+  real beta;            // fb / vout
+  real rout;            // load regulation, ohm at vout
+  real iload_fit;       // load of the fit
+  real tau;             // first-order settling of vout, s
+  real offset;          // fb - vboot at which cmp trips
+  real kick;            // dip of fb at a comparator decision
+  real tau_kick;        // recovery of the dip, s
+  real iq_search;       // supply current while done is low, bleed included
+  real iq_done;         // supply current after done
+
+  real fb_dip;
+
+  function automatic real vout_target();
+    return (done ? fb_done[trim] : fb_search[trim]) / beta - rout * (iload - iload_fit);
+  endfunction
+
+  assign iq = done ? iq_done : iq_search;
+
+  // parameter file
+  initial begin
+    string path, line, name;
+    int fd, index, found;
+    real value;
+
+    if (!$value$plusargs("ldo_params=%s", path)) $fatal(1, "ldo_model: no +ldo_params=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "ldo_model: cannot open %s", path);
+
+    found = 0;
+    for (int code = 0; code < 32; code++) begin
+      fb_search[code] = -1.0;
+      fb_done[code] = -1.0;
+    end
+
+    while ($fgets(line, fd) > 0) begin
+      if ($sscanf(line, "%s", name) != 1 || name.substr(0, 0) == "#") continue;
+      if (name == "fb_search" || name == "fb_done") begin
+        if ($sscanf(line, "%s %d %f", name, index, value) != 3 || index < 0 || index > 31)
+          $fatal(1, "ldo_model: bad table line '%s'", line);
+        if (name == "fb_search") fb_search[index] = value;
+        else fb_done[index] = value;
+      end else begin
+        if ($sscanf(line, "%s %f", name, value) != 2) $fatal(1, "ldo_model: bad line '%s'", line);
+        if (name == "beta") beta = value;
+        else if (name == "rout") rout = value;
+        else if (name == "iload_fit") iload_fit = value;
+        else if (name == "tau") tau = value;
+        else if (name == "offset") offset = value;
+        else if (name == "kick") kick = value;
+        else if (name == "tau_kick") tau_kick = value;
+        else if (name == "iq_search") iq_search = value;
+        else if (name == "iq_done") iq_done = value;
+        else $fatal(1, "ldo_model: unknown parameter %s", name);
+        found++;
+      end
+    end
+    $fclose(fd);
+
+    if (found != 9) $fatal(1, "ldo_model: %0d of 9 parameters in %s", found, path);
+    for (int code = 0; code < 32; code++)
+      if (fb_search[code] <= 0.0 || fb_done[code] <= 0.0)
+        $fatal(1, "ldo_model: code %0d missing from %s", code, path);
+    if (beta <= 0.0 || tau <= 0.0 || tau_kick <= 0.0) $fatal(1, "ldo_model: beta, tau and tau_kick must be positive");
+  end
+
+  // loop settling and the comparator's kick, in fixed steps from vout = 0
+  initial begin
+    vout = 0.0;
+    fb_dip = 0.0;
+    fb = 0.0;
+    #0;
+    forever begin
+      #(STEP_NS);
+      vout = vout_target() + (vout - vout_target()) * $exp(-STEP_NS * 1e-9 / tau);
+      fb_dip = fb_dip * $exp(-STEP_NS * 1e-9 / tau_kick);
+      fb = beta * vout - fb_dip;
+    end
+  end
+
+  // comparator: decides on the rising clock, the set-reset latch holds the decision
+  initial cmp = 1'b0;
+
+  always @(posedge cmp_clk) begin
+    cmp = (fb - vboot > offset);
+    fb_dip = fb_dip + kick;
+    fb = beta * vout - fb_dip;
+  end
+
+endmodule

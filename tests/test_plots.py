@@ -1,0 +1,63 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import plots  # noqa: E402
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def test_figure_value_reads_its_name(tmp_path):
+    path = write(tmp_path / "post.log", "pm_deg = 57.01\nugf_khz = 15.12\n")
+    assert plots.figure_value(path, "pm_deg") == pytest.approx(57.01)
+    assert plots.figure_value(path, "ugf_khz") == pytest.approx(15.12)
+
+
+@pytest.mark.parametrize("text", ["", "pm_deg = fast\n", "pm_deg = 1\npm_deg = 2\n", "gm_db = 3\n"])
+def test_figure_value_refuses_missing_garbled_or_repeated(tmp_path, text):
+    with pytest.raises(plots.PlotError):
+        plots.figure_value(write(tmp_path / "post.log", text), "pm_deg")
+
+
+def test_figure_value_refuses_missing_file(tmp_path):
+    with pytest.raises(plots.PlotError):
+        plots.figure_value(str(tmp_path / "none.log"), "pm_deg")
+
+
+def test_farads():
+    assert plots.farads("0.0") == 0.0
+    assert plots.farads("150p") == pytest.approx(150e-12)
+    assert plots.farads("1n") == pytest.approx(1e-9)
+    assert plots.farads("2.2e-10") == pytest.approx(2.2e-10)
+
+
+def test_stab_folders_sorted_by_capacitance(tmp_path):
+    for name in ("tt_cextra_1n_iload_1e-06", "tt_cextra_0.0_iload_1e-06", "tt_cextra_22p_iload_1e-06",
+                 "tt_cextra_22p_iload_0.0001"):
+        (tmp_path / "spec" / "stab" / name).mkdir(parents=True)
+    folders = plots.stab_folders(str(tmp_path), "tt", "1e-06")
+    assert list(folders) == [0.0, pytest.approx(22e-12), pytest.approx(1e-9)]
+
+
+def test_stab_folders_need_the_bare_run(tmp_path):
+    (tmp_path / "spec" / "stab" / "tt_cextra_22p_iload_1e-06").mkdir(parents=True)
+    with pytest.raises(plots.PlotError):
+        plots.stab_folders(str(tmp_path), "tt", "1e-06")
+
+
+def test_model_parameters_divides_by_beta(tmp_path):
+    lines = ["beta 0.5"] + [f"fb_done {code} {0.5 + 0.01 * code}" for code in range(32)]
+    vout = plots.model_parameters(write(tmp_path / "model.params", "\n".join(lines) + "\n"))
+    assert vout[0] == pytest.approx(1.0)
+    assert vout[31] == pytest.approx(1.62)
+
+
+def test_model_parameters_refuses_a_missing_code(tmp_path):
+    lines = ["beta 0.5"] + [f"fb_done {code} 0.6" for code in range(31)]
+    with pytest.raises(plots.PlotError):
+        plots.model_parameters(write(tmp_path / "model.params", "\n".join(lines) + "\n"))

@@ -38,6 +38,28 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Comparator latch without a power-up state.** The NAND set-reset latch is bistable with the clock low, and an operating point without hints left both outputs near mid-supply, drawing 182 nA at tt and 1.74 uA at fast from VOUT. xmp24 and xmn22 are now twice as wide, which leads the operating point to out low (0.05, 0.02 and 3.7 nA at tt, slow and fast from the cmpidle bench) without loading the StrongARM's outputs. Three times the width, weaker opposite devices, mixed thresholds and unequal buffer thresholds were no better. With mismatch, 2 of 30 samples (10 a corner) still settled at mid-supply, 45 nA at slow and 3.1 uA at fast, because every bistable has a mid-supply solution that an operating point can land on. The stab and psrr benches keep their hints on the latch for that reason. From a supply ramp the latch always ends on a rail, but on either side, since the StrongARM resolves near 0.7 V of supply.
 
+## Model and calibration logic in Icarus
+
+**String case in Icarus.** A case statement on the parameter name read from the model's file stopped vvp with "%cmp/u operand width mismatch". The model compares names in an if chain.
+
+**False unknowns in the logic bench.** Icarus 13's $isunknown of a concatenation returned 1 for known bits, which gave 414 false failures. The bench compares an XOR reduction with 1'bx.
+
+**Array parameters.** Icarus 13 rejects unpacked array parameters ("sorry: not supported"), so the bench's lists of offsets and restart points are initialised variables.
+
+**Make variable read too early.** The logic target's source list, defined with :=, expanded the kit's cell models before they were defined further down the Makefile. It is defined with =.
+
+**Reset held from time zero.** With rst_n low from time zero and no clock edge, Icarus never triggers the asynchronous reset, since it acts on an edge, and all 7 outputs stay unknown until the first clock edge. Silicon resets on the level. The reset test keeps this case as a listed miss on its own line, and its judged cases assert rst_n with an edge.
+
+## Logic flow
+
+**Slack per corner.** This OpenSTA has no report_worst_slack -corner, since it works with scenes. A hook after the flow's final report uses report_checks -scenes for each corner.
+
+**Reset input flagged.** check_setup listed rst_n as an input without delay although it had a false path. An input delay of 0 stands beside the false path.
+
+**Stale stages.** The flow reuses any stage it finds in its work folder, so a rerun could report an older result. The flow script empties the folder first.
+
+**Hold buffers on cmp.** With a minimum input delay of 0 on cmp the flow adds two delay cells (about 7.8 ns at slow) against the 3.5 ns clock latency. cmp moves only after cmp_clk rises, so this is pessimistic, and it costs nothing at 32 kHz.
+
 ## Error amplifier and pass device
 
 **Pass device too weak.** The long-channel pfet_01v8 has |Vth| of about 1.06 V, and pass devices of 10 to 40 um at L = 0.5 to 1 um gave only 1 to 4 uA with 1.0 V on the gate at slow. The pass device is now 100 fingers of 1 um at L = 0.25 um, which pass 149 uA with the gate at 0.5 V at slow and leak about 0.6 nA with the gate 0.1 V below VIN at fast.

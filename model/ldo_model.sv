@@ -36,17 +36,31 @@ module ldo_model #(
 
   assign iq = done ? iq_done : iq_search;
 
+  function automatic int parameter_slot(input string name);
+    if (name == "beta") return 0;
+    if (name == "rout") return 1;
+    if (name == "iload_fit") return 2;
+    if (name == "tau") return 3;
+    if (name == "offset") return 4;
+    if (name == "kick") return 5;
+    if (name == "tau_kick") return 6;
+    if (name == "iq_search") return 7;
+    if (name == "iq_done") return 8;
+    return -1;
+  endfunction
+
   // parameter file
   initial begin
     string path, line, name;
-    int fd, index, found;
+    int fd, index, slot;
+    logic [8:0] seen;
     real value;
 
     if (!$value$plusargs("ldo_params=%s", path)) $fatal(1, "ldo_model: no +ldo_params=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "ldo_model: cannot open %s", path);
 
-    found = 0;
+    seen = '0;
     for (int code = 0; code < 32; code++) begin
       fb_search[code] = -1.0;
       fb_done[code] = -1.0;
@@ -57,26 +71,32 @@ module ldo_model #(
       if (name == "fb_search" || name == "fb_done") begin
         if ($sscanf(line, "%s %d %f", name, index, value) != 3 || index < 0 || index > 31)
           $fatal(1, "ldo_model: bad table line '%s'", line);
+        if ((name == "fb_search" ? fb_search[index] : fb_done[index]) > 0.0)
+          $fatal(1, "ldo_model: %s %0d given twice", name, index);
         if (name == "fb_search") fb_search[index] = value;
         else fb_done[index] = value;
       end else begin
         if ($sscanf(line, "%s %f", name, value) != 2) $fatal(1, "ldo_model: bad line '%s'", line);
-        if (name == "beta") beta = value;
-        else if (name == "rout") rout = value;
-        else if (name == "iload_fit") iload_fit = value;
-        else if (name == "tau") tau = value;
-        else if (name == "offset") offset = value;
-        else if (name == "kick") kick = value;
-        else if (name == "tau_kick") tau_kick = value;
-        else if (name == "iq_search") iq_search = value;
-        else if (name == "iq_done") iq_done = value;
-        else $fatal(1, "ldo_model: unknown parameter %s", name);
-        found++;
+        slot = parameter_slot(name);
+        if (slot < 0) $fatal(1, "ldo_model: unknown parameter %s", name);
+        if (seen[slot]) $fatal(1, "ldo_model: %s given twice", name);
+        case (slot)
+          0: beta = value;
+          1: rout = value;
+          2: iload_fit = value;
+          3: tau = value;
+          4: offset = value;
+          5: kick = value;
+          6: tau_kick = value;
+          7: iq_search = value;
+          8: iq_done = value;
+        endcase
+        seen[slot] = 1'b1;
       end
     end
     $fclose(fd);
 
-    if (found != 9) $fatal(1, "ldo_model: %0d of 9 parameters in %s", found, path);
+    if (seen != '1) $fatal(1, "ldo_model: parameters missing from %s (found %b)", path, seen);
     for (int code = 0; code < 32; code++)
       if (fb_search[code] <= 0.0 || fb_done[code] <= 0.0)
         $fatal(1, "ldo_model: code %0d missing from %s", code, path);

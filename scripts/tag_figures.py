@@ -9,7 +9,7 @@ FIGURE = re.compile(r"(?P<name>\w+)=(?P<value>[^,\s]+)")
 RUN_FOLDER = re.compile(r"runs in (?P<folder>.+)/spec$")
 
 # figures that the real-number model gives, by bench
-MODEL_FIGURES = {"model": {"vout_error_mv", "code_model", "vout_model_v", "margin_mv"}}
+MODEL_FIGURES = {"model": {"vout_error_mv", "code_model", "vout_model_v", "margin_mv", "fit_error_mv"}}
 
 # figures whose simulation held fewer cells than their bench
 HELD_CELLS = {"model": {"offset_mv": ["ldo_cmp"], "kick_mv": ["ldo_cmp"]}}

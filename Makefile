@@ -152,4 +152,6 @@ plots: rtl layout
 	signoff sim $(CONFIG) cal linestep loadstep loadfull linesens --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/transient
 	signoff sim $(CONFIG) stab --samples 0 --at iload=1e-6,1e-5,1e-4 --at cextra=$(PLOT_CEXTRA) -j $(JOBS) \
 		--out $(PLOT_RUNS)/stab > $(PLOT_RUNS)/stab.log || true
-	/usr/bin/python3 scripts/plots.py --runs $(PLOT_RUNS)/transient --stab $(PLOT_RUNS)/stab --out doc/plots
+	signoff sim $(CONFIG) model -j $(JOBS) --out $(PLOT_RUNS)/model
+	/usr/bin/python3 scripts/plots.py --runs $(PLOT_RUNS)/transient --stab $(PLOT_RUNS)/stab \
+		--model $(PLOT_RUNS)/model --model-params ldo_params.txt --out doc/plots

@@ -5,7 +5,8 @@ import sys
 from pathlib import Path
 
 FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<figures>.+)$")
-FIGURE = re.compile(r"(?P<name>\w+)=(?P<value>[^,\s]+)")
+# a sampled run prints a range and its sigma, "offset_mv=-3.41..3.04(sigma 1.98)"
+FIGURE = re.compile(r"(?P<name>\w+)=(?P<value>[^,\s(]+)(?:\(sigma (?P<sigma>[^)\s]+)\))?")
 RUN_FOLDER = re.compile(r"runs in (?P<folder>.+)/spec$")
 
 # figures that the real-number model gives, by bench
@@ -64,7 +65,8 @@ def figures(text):
         pairs = FIGURE.findall(match["figures"])
         if not pairs:
             raise ValueError(f"unreadable figure line: {line}")
-        found += [(match["bench"], match["where"], name, value) for name, value in pairs]
+        found += [(match["bench"], match["where"], name, value + (f" (sigma {sigma})" if sigma else ""))
+                  for name, value, sigma in pairs]
     if not found:
         raise ValueError("no figure in the log")
     return found

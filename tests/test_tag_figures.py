@@ -103,3 +103,14 @@ def test_garbled_log_fails(tmp_path, text):
 def test_missing_log_fails(tmp_path):
     result = subprocess.run([sys.executable, SCRIPT, tmp_path / "none.log"], capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_sampled_run_keeps_range_and_sigma():
+    text = ("cmpos tt mismatch: offset_mv=-3.4111..3.0442(sigma 1.98), kick_mv=3.6746..3.7141(sigma 0.0134), "
+            "undecided=0\n")
+    rows = tag_figures.figures(text)
+    assert rows == [
+        ("cmpos", "tt mismatch", "offset_mv", "-3.4111..3.0442 (sigma 1.98)"),
+        ("cmpos", "tt mismatch", "kick_mv", "3.6746..3.7141 (sigma 0.0134)"),
+        ("cmpos", "tt mismatch", "undecided", "0"),
+    ]

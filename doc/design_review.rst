@@ -43,9 +43,9 @@ The state column gives the outcome of the ``signoff run`` recorded in the README
    * - 5
      - Model against transistors. One code is 10.6 to 14.9 mV at VOUT, above the 10 mV row, and a model without switch resistance, body effect and kickback splits codes.
      - medium
-     - The model will hold fb(code) from closed-loop simulation at each corner and Vos from the cmpos bench.
-     - model_vout
-     - not built
+     - The model holds fb at every code, with done low and high, from a closed-loop simulation of ldo_analog with the switches driven from VOUT at each corner, and the comparator's offset and kick from ldo_cmp behind the divider's source impedance.
+     - model bench, model_vout
+     - met, 0.017 mV at worst, with the model and the transistors ending on the same code at every corner
    * - 6
      - A trim search that compares v(fb) with vboot in the control script never sees the comparator's offset or kickback.
      - medium

@@ -53,11 +53,13 @@ def figures(record):
     if not np.all(done_high[time >= done_rise]):
         raise WaveError("done falls again after rising")
 
+    # a vout that ends outside the band never gives done with vout in band, so the
+    # time is left out and only the error is given, which the error's own row judges
     outside = np.flatnonzero(np.abs(vout - VOUT_TARGET) > BAND * VOUT_TARGET)
-    if outside.size and outside[-1] == len(time) - 1:
-        raise WaveError("vout ends outside the band")
-    in_band = time[outside[-1] + 1] if outside.size else time[0]
-    ready = max(done_rise, in_band)
+    ready = None
+    if not (outside.size and outside[-1] == len(time) - 1):
+        in_band = time[outside[-1] + 1] if outside.size else time[0]
+        ready = max(done_rise, in_band)
 
     removal = first_time(time, (time > done_rise) & (record["vboot"] < 0.3))
     if removal is None:
@@ -79,14 +81,16 @@ def figures(record):
     last = len(time) - 1
     bits = [record[f"trim{bit}"][last] > vout[last] / 2 for bit in range(4, -1, -1)]
     code = int("".join("1" if bit else "0" for bit in bits), 2)
-    return {
-        "t_done_ms": (ready - ramp_end) * 1e3,
+    result = {
         "vout_err_pct": abs(vout_final - VOUT_TARGET) / VOUT_TARGET * 100,
         "vout_final_v": vout_final,
         "code": code,
         "vout_peak_v": vout.max(),
         "isupply_ua": abs(record["isupply"][window].mean()) * 1e6,
     }
+    if ready is not None:
+        result = {"t_done_ms": (ready - ramp_end) * 1e3, **result}
+    return result
 
 
 def main(argv):
@@ -95,6 +99,8 @@ def main(argv):
         result = figures(read_record(folder / "calibration.dat"))
     except WaveError as error:
         sys.exit(f"post_calibration: {error}")
+    if "t_done_ms" not in result:
+        print("post_calibration: vout ends outside the band, so t_done_ms is not given", file=sys.stderr)
 
     # with no load the supply current after done is the quiescent current
     if "--quiescent" in argv:

@@ -64,9 +64,16 @@ def test_done_that_never_rises_fails():
         post.figures(rec)
 
 
-def test_vout_ending_out_of_band_fails():
-    with pytest.raises(post.WaveError):
-        post.figures(record(vout_final=1.3))
+def test_vout_ending_out_of_band_gives_no_done_time():
+    result = post.figures(record(vout_final=1.3))
+    assert "t_done_ms" not in result
+    assert result["vout_err_pct"] == pytest.approx(100 * 0.1 / 1.2, rel=1e-3)
+
+
+def test_vout_ending_low_out_of_band_gives_no_done_time():
+    result = post.figures(record(vout_final=1.14))
+    assert "t_done_ms" not in result
+    assert result["vout_err_pct"] == pytest.approx(5.0, rel=1e-3)
 
 
 def test_cli(tmp_path):

@@ -131,6 +131,8 @@ The design keeps the 200 nA tail and 150 kOhm. A load-dependent Rz or a small no
 
 **Power-up benches below ground.** The calibration bench loaded VOUT with an ideal 20 uA sink from time zero, which pulled VOUT to -0.74 V at tt and done to -0.37 V through the drain junctions before the pass device turned on. The cal and trim benches now load VOUT through 60 kOhm, which draws nothing at 0 V, and the calibration post script refuses a run in which VOUT or done goes below -0.1 V.
 
+**Planted divider fault read as no value.** The calibration post script refused a run whose VOUT ended outside the 3% band, so under the planted divider fault (VOUT 4.9% low at tt) the cal bench gave no figure at all, and signoff judged the fault not caught rather than vout_cal missed. The script now gives the VOUT error in every case and leaves out only the time to done, which needs VOUT in the band.
+
 ## Drawn core
 
 **Resistor chains failing under mismatch.** The ladder and the multipliers' resistors were first drawn as chains of equal units in series (199 units of 4.87 um, then 104 of 9.84 um). With mismatch, 2 of 20 operating points stopped in a unit's body with "Error: 2.6e+266, 2 out of range for ^" and every run needed dynamic gmin stepping, which voids a signoff run. One device for each resistor converged directly in 20 of 20 runs. Each resistor is now one serpentine of equal 4.32 um stripes, all in one orientation with one-stripe dummies at the ends of each row, and the schematics carry the lengths that Magic extracts (l = 4.45 n + 1.07 um for n stripes).

@@ -37,7 +37,8 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | ldo_analog | spice/ldo_analog.spice | The four leaves |
 | ldo_logic | spice/ldo_logic.spice | ldo_cal in ngspice's d_cosim (Icarus), bridges with 10 ns edges, sky130_fd_sc_hd__buf_2 on every output |
 | ldo_top | spice/ldo_top.spice | ldo_analog and ldo_logic |
-| ldo_cal | rtl/ldo_cal.sv | Reset synchroniser, 5-bit successive-approximation search, comparator clock, clock gate |
+| ldo_cal | rtl/ldo_cal.sv | Reset synchroniser, 5-bit successive-approximation search, comparator clock, the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) |
+| ldo_model | model/ldo_model.sv | Real-number model of the regulator, the ladder and the comparator, with its parameters read from a file that the model bench fits |
 
 ## Ports
 
@@ -57,14 +58,14 @@ The reference starts by itself as VIN ramps. While rst_n is low the code is 1000
 
 ## Results
 
-From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`, every figure from a transistor simulation in ngspice. Every bench that holds ldo_core, alone or inside ldo_analog or ldo_top, simulates the core extracted from its layout; ldo_ea, ldo_pass and ldo_cmp are schematics, and the comparator's own benches hold no core. The run is named below the table. The worst value over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap) is given, with mismatch where the row has samples.
+From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The analog figures come from transistor simulations in ngspice, model_vout from the real-number model against the transistors, the logic rows from Icarus and the flow rows from OpenROAD. Every bench that holds ldo_core, alone or inside ldo_analog or ldo_top, simulates the core extracted from its layout; ldo_ea, ldo_pass and ldo_cmp are schematics, and the comparator's own benches hold no core. The run is named below the table. The worst value over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap) is given, with mismatch where the row has samples.
 
 | Row | Limit | Worst | Where | Netlist of ldo_core | Status |
 |---|---|---|---|---|---|
 | vout_cal_typ, VOUT error after calibration at 20 uA, typical | at most 3% | 0.517% | tt | extracted | met |
 | vout_cal, the same at every corner | at most 3% | 0.517% | tt | extracted | met |
 | vout_cal_mismatch, the whole circuit with 10 mismatch samples a corner | at most 3% | 0.884% | fast, sample 10 | extracted | met |
-| vout_untrimmed, error at the reset code (stretch) | extracted | -2.89% to +6.03% | 30 samples | extracted | measured |
+| vout_untrimmed, error at the reset code (stretch) | none | -2.89% to +6.03% | 30 samples | extracted | measured |
 | done_time, done with VOUT in band after the ramp | at most 1.5 ms | 0.968 ms | slow | extracted | met |
 | iq_typ, quiescent current after done | at most 2 uA | 1.126 uA | tt | extracted | met |
 | vref_line, Vref line sensitivity | at most 1.0 %/V | 0.1373 %/V | fast, sample 8 | extracted | met |
@@ -80,11 +81,16 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`, every f
 | phase_margin_noload (stretch) | at least 45 deg | 29.98 deg | slow | extracted | missed |
 | vref_drift (stretch) | at most 150 ppm/C | 507.7 ppm/C | slow | extracted | missed |
 | psrr_dc (stretch) | at least 55 dB | 50.6 dB | slow | extracted | missed |
-| model_vout, logic_bench, logic_reset, flow rows | | | | | not built, pending |
+| model_vout, model against transistors, calibrated VOUT | at most 10 mV | 0.017 mV | fast, both on code 17 | extracted, and the model | met |
+| logic_bench, failures of the calibration bench around the model | 0 | 0 | Icarus | | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | Icarus | | met |
+| flow_setup_slack, ss_n40C_1v28 and ff_n40C_1v56, 5% derate | at least 0 | 15249.8 ns | slow | | met |
+| flow_hold_slack | at least 0 | 0.30 ns | fast | | met |
+| flow_violations, routed ldo_cal | 0 | 0 | | | met |
 
 The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS. The drawn core is 54,680 um2 (about 180.6 um x 303.7 um) and its extracted wiring adds 2,762 fF.
 
-The run was `.ci/run` on a clean clone of commit 1128b4a with an empty HOME, which ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/ldo.toml in 9.5 minutes on 8 cores. signoff marks a row "met on the schematic" when any cell of its bench is a schematic, which here means ldo_ea, ldo_pass or ldo_cmp. The trim search ended between codes 10 and 18 over its 30 samples. The comparator's offset is 1.98 mV at 1 sigma (-3.41 mV to +3.04 mV over 10 samples) with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the same netlists; doc/crossings.md gives its nominal offset and kick at the crossings.
+The run was `.ci/run` on a clean clone of commit 98a7b81 with an empty HOME, which ended SIGNOFF PASS for signoff/core.toml and for signoff/ldo.toml in 16 minutes on 8 cores, with every planted fault caught: the Miller capacitor (phase_margin), a dropped digit in the length of one divider unit (vout_cal), two ladder taps swapped in the layout (LVS) and an off-by-one in the search's slot count (logic_bench). The stretch rows phase_margin_noload, vref_drift and psrr_dc are missed and printed, and signoff/pending keeps the comparator latch under mismatch and the reset test's listed miss. signoff marks a row "met on the schematic" when any cell of its bench is a schematic, which here means ldo_ea, ldo_pass or ldo_cmp. The trim search ended between codes 10 and 18 over its 30 samples. The comparator's offset is 1.98 mV at 1 sigma (-3.41 mV to +3.04 mV over 10 samples) with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the same netlists; doc/crossings.md gives its nominal offset and kick at the crossings.
 
 What extraction moved, at tt, from `signoff sim` of the same benches with `--schematic` against the extracted core:
 
@@ -111,9 +117,11 @@ make test
 
 The drawn core has its own targets. `make layout` runs the Magic script layout/ldo_core.tcl and writes build/layout/ldo_core.gds, `make drc` runs Magic's full rules, `make lvs` extracts the layout and compares it with spice/ldo_core.spice in netgen, `make pex` extracts its capacitance, and `make layout-png` redraws doc/ldo_core_layout.png through KLayout. signoff/core.toml signs off the core alone: DRC, LVS, extraction and vref_line on the extracted core.
 
+The model and the logic have theirs. `make model-check CORNER=tt` fits the real-number model from block simulations at that corner, runs the calibration on the model and on the transistors, and prints the figures tagged model or extracted. `make model-sweep` runs the model over the fitted tables of the three corners (the whole trim transfer and a long spread of comparator offsets) and writes doc/model_sweep.md. `make logic` runs the calibration logic's self-checking bench and its reset test in Icarus, and `make pnr` takes ldo_cal through the stock OpenROAD flow in `$FLOW_HOME` and prints its slack and violations. `make plots` runs the benches for the datasheet's curves through `signoff sim` and redraws doc/plots/.
+
 `make crossings JOBS=2` runs the shortest bench of each block once at the crossings of the specification's ranges that the signed corners leave out (crossings/crossings.toml), outside CI, and writes doc/crossings.md.
 
-The project needs these tools on the path: `signoff`, ngspice 45 with the XSPICE d_cosim model and Icarus's ivlng.vpi, Icarus Verilog 13, Magic and netgen with the kit's setup files, make, and Python 3 with numpy and pytest. The sky130A kit is read from `$PDK_ROOT`. `make layout-png` needs the Python named by `$PYTHON_EXE`, which has the klayout module. `.ci/run` installs make, Python, numpy and pytest from Debian's packages.
+The project needs these tools on the path: `signoff`, ngspice 45 with the XSPICE d_cosim model and Icarus's ivlng.vpi, Icarus Verilog 13, Magic and netgen with the kit's setup files, Yosys and OpenROAD with the ORFS flow in `$FLOW_HOME`, make, and Python 3 with numpy, pytest and matplotlib. The sky130A kit is read from `$PDK_ROOT`. `make layout-png` needs the Python named by `$PYTHON_EXE`, which has the klayout module. `.ci/run` installs make, Python, numpy, pytest and matplotlib from Debian's packages.
 
 `signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
 
@@ -135,12 +143,11 @@ The project needs these tools on the path: `signoff`, ngspice 45 with the XSPICE
 | psrr | ldo_analog at 20 uA | psrr_dc_db | psrr_dc (stretch) |
 | cmpos | ldo_cmp, inp through 1.5 MOhm and 10 pF, inn through 10 kOhm | offset_mv, kick_mv | none |
 | cmpidle | ldo_cmp with its clock low, from an operating point without hints and from a supply ramp | supply_op_na, supply_ramp_na | cmp_idle_current |
+| model | command: the fit of ldo_model from ldo_analog and ldo_cmp, the calibration on the model in Icarus and on ldo_top in ngspice | vout_error_mv, both final codes, the fitted parameters | model_vout |
+| logic | command: the calibration bench around ldo_model and the reset test, in Icarus | failures, unknown_outputs | logic_bench, logic_reset |
+| flow | command: ldo_cal through the stock OpenROAD flow on sky130_fd_sc_hd | setup_slack_ns, hold_slack_ns, route_violations | flow_setup_slack, flow_hold_slack, flow_violations |
 
 Figures that need more than one ngspice measure are computed by the post scripts in scripts/, which have their own tests in tests/. Every bench that holds ldo_core, alone or inside ldo_analog or ldo_top, simulates the core extracted from the layout (signoff/ldo.toml names its GDS); ldo_ea, ldo_pass and ldo_cmp are simulated from their schematics.
-
-## Not built yet
-
-The real-number model, the logic's self-checking bench and reset test, the OpenROAD flow, and the faults planted in the model and the logic are not built yet. Each is listed in signoff/pending, together with the rows that wait for them.
 
 ## Notes
 
@@ -150,4 +157,4 @@ At power-up VOUT peaks at about 1.74 V at tt (vout_peak_v of the cal bench on th
 
 With mismatch the comparator's latch can still settle at mid-supply from an operating point without hints (2 of 30 samples in the cmpidle bench), which signoff/pending lists. From a supply ramp it always ends on a rail.
 
-Design failures met on the way are kept in doc/failures.md, the findings of the plan's review and of the first cut's netlists in doc/design_review.rst, the crossings in doc/crossings.md and the drawn core in doc/ldo_core_layout.png.
+The datasheet, doc/datasheet.md, is the IP's reference manual, with the electrical characteristics over the corners, the typical curves, the trim transfer and the known limitations. Design failures met on the way are kept in doc/failures.md, the findings of the plan's review and of the first cut's netlists in doc/design_review.rst, the crossings in doc/crossings.md, the model's sweeps in doc/model_sweep.md and the drawn core in doc/ldo_core_layout.png.

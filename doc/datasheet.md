@@ -157,13 +157,13 @@ The whole table, with the undershoot after a release and the comparator's offset
 
 ## Layout
 
-ldo_core (the reference, the ladder with its switches, the Vref filter and the bleed) is drawn by a Magic script from the kit's device generators, with common-centroid mirror arrays, dummies at the ends of every array, all resistors as serpentines of equal 4.32 um res_xhigh_po stripes in one orientation, guard rings and every port labelled on metal. It is 180.6 um x 303.7 um (54,680 um2), passes Magic's full DRC with 0 errors and matches its schematic in netgen, and its extracted wiring adds 2,762 fF. ldo_ea, ldo_pass and ldo_cmp are not drawn. The routed calibration logic is 67.9 um x 67.9 um (149 instances with taps, 18 flip-flops).
+ldo_core (the reference, the ladder with its switches, the Vref filter and the bleed) is drawn by a Magic script from the kit's device generators, with common-centroid mirror arrays, dummies at the ends of every array, all resistors as serpentines of equal 4.32 um res_xhigh_po stripes in one orientation, guard rings and every port labelled on metal. It is 180.6 um x 303.7 um (54,680 um2), passes Magic's full DRC with 0 errors and matches its schematic in netgen, and its extracted wiring adds 2,762 fF. ldo_ea, ldo_pass and ldo_cmp are not drawn. The routed calibration logic is 67.9 um x 67.9 um (149 instances with taps, 18 flip-flops), from the reports of `make pnr`.
 
 ![ldo_core layout](ldo_core_layout.png)
 
 ## Calibration logic timing
 
-ldo_cal goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make pnr`) with a 32.768 kHz clock, a 5% derate, and the kit's lowest-voltage Liberty views, ss_n40C_1v28 for setup and ff_n40C_1v56 for hold. The clock gate is the kit's dlclkp cell, which the flow times through. The worst setup slack is 15249.8 ns at slow, on the cmp input against half the clock period left to the comparator, and the longest register-to-register path is 15.0 ns. The worst hold slack is 0.30 ns at fast, on the reset synchroniser.
+ldo_cal goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make pnr`) with a 32.768 kHz clock, a 5% derate, and the kit's lowest-voltage Liberty views, ss_n40C_1v28 for setup and ff_n40C_1v56 for hold. The clock gate is the kit's dlclkp cell, which the flow times through. In the clean-clone run above, the worst setup slack is 15249.8 ns at slow, on the cmp input against half the clock period left to the comparator, and the flow's reports give 15.0 ns for the longest register-to-register path. The worst hold slack is 0.30 ns at fast, on the reset synchroniser.
 
 The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An OpenSTA run on the routed netlist of `make pnr` with each ss -40 C view from 1.28 V to 1.76 V, made once outside the project's targets, gave a clock-to-Q of 2.81 ns at 1.28 V against 1.70 ns at 1.40 V, and an alpha-power fit through the six views puts the delays at 1.2 V at 1.67 to 1.82 times those at 1.28 V. The longest register-to-register path would then take about 30 ns, against a period of 30.5 us, so the setup margin covers the lower supply many times over. Hold slack grows as the supply falls (0.51 ns at 1.76 V, 1.95 ns at 1.28 V at ss), so the fast view bounds hold. The extrapolation was not simulated at the transistor level.
 

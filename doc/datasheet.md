@@ -175,7 +175,7 @@ The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An Open
 
 **Missing clock.** Without clk the search never starts. The code stays 10000 with the half-LSB segment shorted, done stays low and the bleed keeps drawing about 4 uA, so VOUT holds its untrimmed value (-2.89% to +6.03% over 30 samples) and the bleed adds about 3.9 uA (tt) to the quiescent current.
 
-**Missing bootstrap reference.** With vboot at 0 V every decision reads fb above vboot, every bit is cleared and the search ends at code 00000, at the bottom of the trim range, where VOUT is 0.93 V (fast) to 1.06 V (slow), 12% to 23% low. An rst_n pulse after the bandgap has been powered down reruns the search against nothing and ends the same way, so the power-on reset must not pulse rst_n once the chip has booted.
+**Missing bootstrap reference.** With vboot at 0 V every decision reads fb above vboot, every bit is cleared and the search ends at code 00000, at the bottom of the trim range, where VOUT is 0.93 V (fast) to 1.06 V (slow), 12% to 23% low. An rst_n pulse after the bandgap has been powered down reruns the search against nothing and ends the same way, so the power-on reset must not pulse rst_n once the chip has booted. This case and the missing clock follow from the logic and the trim transfer above, and were not simulated as such.
 
 **Light load.** With no load the phase margin is about 30 deg (stretch row, missed), and the bleed turning off at done rings for a few hundred microseconds with no load. From 1 uA the margin is 66 deg or more.
 

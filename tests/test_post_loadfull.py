@@ -1,6 +1,5 @@
 import os
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -10,6 +9,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import post_loadfull  # noqa: E402
 from waves import WaveError  # noqa: E402
+
+sys.path.insert(0, HERE)
+from load_records import run_post, write  # noqa: E402
 
 STEP = 0.1e-6
 # the bench's load: none, 100 uA at 900 us, released at 1100 us, back at 1200 us, 100 ns edges
@@ -75,16 +77,8 @@ def test_other_load_fails():
         post_loadfull.figures(*bench(step_dip=0.1, release_rise=0.1, return_dip=0.1, heavy_level=50e-6))
 
 
-def write(path, time, vout, load):
-    with open(path, "w") as handle:
-        handle.write(" time v(vout) i(vsense)\n")
-        for row in zip(time, vout, load):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-
-
 def run_script(folder):
-    return subprocess.run([sys.executable, os.path.join(HERE, "..", "scripts", "post_loadfull.py")],
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    return run_post("post_loadfull.py", folder)
 
 
 def test_script_prints_figures(tmp_path):

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -9,6 +8,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
 import post_loadreg  # noqa: E402
 from waves import WaveError  # noqa: E402
+
+sys.path.insert(0, HERE)
+from load_records import run_post, write  # noqa: E402
 
 
 def bench(light, heavy, levels=(20e-6, 100e-6), drift=0.0):
@@ -40,16 +42,8 @@ def test_other_loads_fail():
         post_loadreg.load_regulation(*bench(1.2, 1.195, levels=(10e-6, 100e-6)))
 
 
-def write(path, time, vout, load):
-    with open(path, "w") as handle:
-        handle.write(" time v(vout) i(vsense)\n")
-        for row in zip(time, vout, load):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
-
-
 def run_script(folder):
-    return subprocess.run([sys.executable, os.path.join(HERE, "..", "scripts", "post_loadreg.py")],
-                          env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
+    return run_post("post_loadreg.py", folder)
 
 
 def test_script_prints_figure(tmp_path):

@@ -145,13 +145,17 @@ crossings: rtl
 PLOT_RUNS   := build/plots
 PLOT_CEXTRA := 0,10p,22p,47p,100p,150p,220p,470p,1n
 
+# the stab sweep exits 1 on a missed row, which the larger capacitances give by design;
+# any other status stops, and plots.py refuses a sweep with a run or a figure missing
+
 .PHONY: plots
 
 plots: rtl layout
 	rm -rf $(PLOT_RUNS)
 	signoff sim $(CONFIG) cal linestep loadstep loadfull linesens --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/transient
 	signoff sim $(CONFIG) stab --samples 0 --at iload=1e-6,1e-5,1e-4 --at cextra=$(PLOT_CEXTRA) -j $(JOBS) \
-		--out $(PLOT_RUNS)/stab > $(PLOT_RUNS)/stab.log || true
+		--out $(PLOT_RUNS)/stab > $(PLOT_RUNS)/stab.log; status=$$?; \
+		if [ $$status -gt 1 ]; then cat $(PLOT_RUNS)/stab.log; exit $$status; fi
 	signoff sim $(CONFIG) model -j $(JOBS) --out $(PLOT_RUNS)/model
 	/usr/bin/python3 scripts/plots.py --runs $(PLOT_RUNS)/transient --stab $(PLOT_RUNS)/stab \
-		--model $(PLOT_RUNS)/model --model-params ldo_params.txt --out doc/plots
+		--cextra $(PLOT_CEXTRA) --model $(PLOT_RUNS)/model --model-params ldo_params.txt --out doc/plots

@@ -2,6 +2,7 @@
 
 import argparse
 import glob
+import math
 import os
 import subprocess
 import sys
@@ -104,8 +105,9 @@ def linestep(runs, out, commit):
     return save(figure, out, "linestep.png", commit)
 
 
-def stab_folders(runs, corner, iload):
-    """Folders of the stab runs at one corner and load, by extra capacitance in farads."""
+def stab_folders(runs, corner, iload, expected=None):
+    """Folders of the stab runs at one corner and load, by extra capacitance in farads;
+    with expected, every capacitance that the sweep asked for must have its run."""
     prefix, suffix = f"{corner}_cextra_", f"_iload_{iload}"
     folders = {}
     for folder in glob.glob(os.path.join(runs, "spec", "stab", prefix + "*" + suffix)):
@@ -116,6 +118,12 @@ def stab_folders(runs, corner, iload):
             raise PlotError(f"{folder}: no capacitance in its name") from error
     if not folders or 0.0 not in folders:
         raise PlotError(f"{runs}: no stab run without extra capacitance at {corner}, iload {iload}")
+    if expected is not None:
+        missing = [value for value in expected if not any(math.isclose(value, found, rel_tol=1e-9, abs_tol=0.0)
+                                                          for found in folders)]
+        if missing or len(folders) != len(expected):
+            raise PlotError(f"{runs}: stab runs at {corner}, iload {iload} hold {sorted(folders)}, "
+                            f"not the sweep's {sorted(expected)}")
     return dict(sorted(folders.items()))
 
 
@@ -169,12 +177,12 @@ def farads(text):
 
 
 # phase margin against extra load capacitance
-def load_capacitance(stab_runs, out, commit):
+def load_capacitance(stab_runs, out, commit, expected=None):
     figure, axis = plt.subplots(figsize=SIZE)
     table = []
     for corner in CORNERS:
         for iload, style, name in (("1e-06", "-", "1 uA"), ("1e-05", "-.", "10 uA"), ("0.0001", "--", "100 uA")):
-            folders = stab_folders(stab_runs[corner], corner, iload)
+            folders = stab_folders(stab_runs[corner], corner, iload, expected)
             capacitance = np.array(list(folders))
             margins = [figure_value(os.path.join(folder, "post.log"), "pm_deg") for folder in folders.values()]
             axis.semilogx(np.maximum(capacitance, 1e-13) * 1e12, margins, color=COLOURS[corner], linestyle=style,
@@ -251,6 +259,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", required=True, help="signoff sim out folder of the transient benches")
     parser.add_argument("--stab", required=True, help="signoff sim out folder of the stab runs")
+    parser.add_argument("--cextra", required=True, help="the stab sweep's extra capacitances, comma-separated")
     parser.add_argument("--model", help="out folder of the model bench runs")
     parser.add_argument("--model-params", default="*.params")
     parser.add_argument("--out", required=True)
@@ -267,7 +276,11 @@ def main():
             vref_line(args.runs, args.out, commit),
             loopgain(stab_runs, args.out, commit),
         ]
-        path, table = load_capacitance(stab_runs, args.out, commit)
+        try:
+            expected = [farads(text) for text in args.cextra.split(",")]
+        except (ValueError, IndexError) as error:
+            raise PlotError(f"--cextra {args.cextra!r} is not a list of capacitances") from error
+        path, table = load_capacitance(stab_runs, args.out, commit, expected)
         written.append(path)
         if args.model:
             written.append(trim_transfer(args.model, args.model_params, args.out, commit))

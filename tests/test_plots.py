@@ -61,3 +61,18 @@ def test_model_parameters_refuses_a_missing_code(tmp_path):
     lines = ["beta 0.5"] + [f"fb_done {code} 0.6" for code in range(31)]
     with pytest.raises(plots.PlotError):
         plots.model_parameters(write(tmp_path / "model.params", "\n".join(lines) + "\n"))
+
+
+def test_stab_folders_hold_every_swept_capacitance(tmp_path):
+    for name in ("tt_cextra_0.0_iload_1e-06", "tt_cextra_22p_iload_1e-06", "tt_cextra_1n_iload_1e-06"):
+        (tmp_path / "spec" / "stab" / name).mkdir(parents=True)
+    folders = plots.stab_folders(str(tmp_path), "tt", "1e-06", [0.0, 1e-9, 22e-12])
+    assert list(folders) == [0.0, pytest.approx(22e-12), pytest.approx(1e-9)]
+
+
+@pytest.mark.parametrize("expected", [[0.0, 22e-12, 150e-12, 1e-9], [0.0, 1e-9], [0.0, 22e-12, 2.2e-9]])
+def test_stab_folders_refuse_a_sweep_with_a_run_missing_or_extra(tmp_path, expected):
+    for name in ("tt_cextra_0.0_iload_1e-06", "tt_cextra_22p_iload_1e-06", "tt_cextra_1n_iload_1e-06"):
+        (tmp_path / "spec" / "stab" / name).mkdir(parents=True)
+    with pytest.raises(plots.PlotError):
+        plots.stab_folders(str(tmp_path), "tt", "1e-06", expected)

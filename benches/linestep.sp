@@ -1,4 +1,4 @@
-line steps of the regulator at 50 uA, 1.5 V to 1.95 V and back in 1 us
+line steps of the regulator over the load range, 1.5 V to 1.95 V and back in 1 us
 .include $ROOT/spice/ldo_analog.spice
 
 * supply steps over the whole input range at every corner
@@ -24,7 +24,7 @@ ccmp cmp 0 2f
 .ic v(vout)=1.2 v(fb)=0.6
 
 xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog
-iload vout 0 50u
+iload vout 0 {iload}
 
 .control
 set num_threads=1

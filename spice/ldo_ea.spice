@@ -59,16 +59,19 @@ xboostsw tail ibias boost vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2
 * gate clamp
 * A tenth of the pass device senses its current against a sink of about
 * ibias/9. Below 70 to 120 nA in the pass device, well under the divider's
-* own current, the shortfall is mirrored up 160 times into a pull-down on
+* own current, the shortfall is mirrored up 320 times into a pull-down on
 * the gate, so the gate cannot wind up to VIN after a load release. The sink
 * is kept this small because the replica sees less drain voltage than the
 * pass device at 1.95 V, and DIBL then makes it read low.
+* The mirrors are small 0.5/0.5 units so that the 8 nA sink pulls sense
+* down within about 2 us when a fall of VIN turns the pass device off at
+* light load; 2/1 units took 10 us, and VOUT fell 217 mV at 1 uA at slow.
 xsense sense gate vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfloor sense ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshort sense sense vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshortm pull sense vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpulld pull pull vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclamp gate pull vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshort sense sense vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xshortm pull sense vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=8 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xpulld pull pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xclamp gate pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=40 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * wire loads
 cw_gate gate vss 5f

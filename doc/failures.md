@@ -103,6 +103,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 | 880 nA tail with the rectified boost | 186 and 195 mV, with 15 deg at no load |
 | Load-adaptive tail, as for the line step | 181 and 194 mV (184 mV at tt) |
 
+**Line step at light load.** At 1 uA the 1 us step of VIN from 1.95 V back to 1.5 V pulled VOUT 216.8 mV low at slow and 198.3 mV at tt (linestep bench, iload = 1e-6). The gate stays tied to VOUT through Cc, so the fall of VIN turns the pass device off, and at 1 uA the adaptive tail adds almost nothing. The gate clamp should take over, but its 8 nA sink needed about 10 us to pull the 2/1 um mirror gates down from VIN. With 0.5/0.5 um mirror units and the clamp at 40 units the clamp acts within about 3 us, and the worst of the three loads is 188.2 mV at slow (1 uA), 175.0 mV at tt and 185.0 mV at fast (50 uA). A 2 pF and a 6 pF capacitor from VIN to the gate were tried first and gave 220 and 224 mV at slow, because the gate then needs more charge from the amplifier. A tail addition driven from the clamp's pull node gave 188 to 193 mV, no better, and was left out.
+
 **Loop gain at 100 uA.** The adaptive tail raises gm1 at heavy load, so the loop gain stays above 0 dB over the Rz plateau and the unity-gain frequency moves to about 4 MHz, where the gate's parasitic poles set the margin. The stab bench gives 66 deg at slow with 16.6 dB of gain margin, on the schematics of ldo_ea and ldo_pass with their estimated wire loads.
 
 **Phase margin at no load (stretch row, open).** With no load the output pole falls near 5 kHz, below the unity-gain frequency, and the stab bench gave 24 to 29 deg. The attempts, tt, slow and fast:

@@ -5,21 +5,26 @@ TEMP    ?=
 VIN     ?=
 PYTHON  ?= python3
 
+SAMPLES ?= 0
+
 corner_name = $(patsubst ss,slow,$(patsubst ff,fast,$(CORNER)))
 at_args = $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN))
+
+# the nominal run alone unless SAMPLES=N asks for mismatch
+sample_args = --samples $(SAMPLES)
 
 .PHONY: all sim cal test check rtl logic-cosim layout drc lvs pex model-check logic pnr clean
 
 all: rtl
 
-sim: rtl
+sim: rtl layout
 	@mkdir -p build
-	signoff sim $(CONFIG) $(BENCH) --corner $(corner_name) $(at_args) | tee build/sim.$(BENCH).log
+	signoff sim $(CONFIG) $(BENCH) --corner $(corner_name) $(at_args) $(sample_args) | tee build/sim.$(BENCH).log
 	@$(PYTHON) scripts/tag_figures.py build/sim.$(BENCH).log
 
-cal: rtl
+cal: rtl layout
 	@mkdir -p build
-	signoff sim $(CONFIG) cal --corner $(corner_name) $(at_args) | tee build/sim.cal.log
+	signoff sim $(CONFIG) cal --corner $(corner_name) $(at_args) $(sample_args) | tee build/sim.cal.log
 	@$(PYTHON) scripts/tag_figures.py build/sim.cal.log
 
 check:

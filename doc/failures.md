@@ -121,6 +121,12 @@ The design keeps the 200 nA tail and 150 kOhm. A load-dependent Rz or a small no
 
 **Supply rejection at slow (stretch row).** The short-channel replica of the adaptive tail follows VIN through the pass device's near-dropout behaviour at slow, and psrr_dc there fell from 60.6 dB to 50.6 dB. A replica at L = 0.5 um gave 55.2 dB but lost 20 to 50 mV on the line and load steps, so the short replica is kept.
 
+The psrr bench with the transfer of each node printed at 10 Hz splits the figure. At slow, Vref moves 0.82 mV/V and fb 1.46 mV/V, so VOUT moves 2.9 mV/V (50.7 dB); at fast Vref moves 0.73 mV/V, fb 0.96 mV/V and VOUT 1.9 mV/V (54.3 dB). Vref alone would give 56.2 dB at slow, so the reference's own line sensitivity at the corners, not only the amplifier, bounds the row. The attempts:
+
+| Attempt | psrr_dc, slow and fast | Cost |
+|---|---|---|
+| Replica of the adaptive tail cascoded, its drain held near VOUT by a PMOS cascode biased from a diode on VOUT, so that its drain voltage follows the pass device's | 52.8 and 54.8 dB | load_step_full 207.2 mV at fast, and a false operating point of the stab bench at tt and 100 uA; not kept |
+
 ## Whole circuit
 
 **Wrong comparator decision 12 mV from the threshold.** In the first whole `signoff run`, trim sample 9 at fast kept bit 2 with fb 11.7 mV above vboot and ended at code 20 with VOUT 2.54% high, against 0.8% or less for every other sample. The decision went the wrong way while the minimum-size precharge devices (0.42/0.15 um) were still turning off and the tail was already conducting, so their threshold mismatch acted as input offset. At 1/1 um the same samples give 0.82% at worst at fast and 0.58% at slow. The cmpos bench never showed the fault, because its clock edge and mismatch draws differ from the trim bench's, so the trim bench's decision margins are the check for it.

@@ -126,6 +126,7 @@ The psrr bench with the transfer of each node printed at 10 Hz splits the figure
 | Attempt | psrr_dc, slow and fast | Cost |
 |---|---|---|
 | Replica of the adaptive tail cascoded, its drain held near VOUT by a PMOS cascode biased from a diode on VOUT, so that its drain voltage follows the pass device's | 52.8 and 54.8 dB | load_step_full 207.2 mV at fast, and a false operating point of the stab bench at tt and 100 uA; not kept |
+| Replica's drain lifted by a second diode-connected nfet in series with the tail mirror's diode, so that its drain voltage sits near the pass device's at slow | 53.2 and 54.8 dB | load_step_full 214 mV at fast; not kept |
 
 ## Whole circuit
 

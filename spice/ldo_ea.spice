@@ -32,8 +32,12 @@ xinr gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=
 xinf mirror fb tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * mirror load
-xldf mirror mirror vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xldr gate mirror vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2/1 rather than 4/2 or 8/4: the amplifier's systematic offset follows VIN
+* through the drain voltages of the two sides, and at this size it moves
+* against the reference's own line slope, which gives 58.9 dB of DC supply
+* rejection at slow (50.7 dB at 4/2, 46.7 dB at 8/4)
+xldf mirror mirror vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xldr gate mirror vin vin sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * miller compensation
 * Rz (150 kOhm) is far above 1/gm of the pass device at mid load (about

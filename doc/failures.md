@@ -127,6 +127,10 @@ The psrr bench with the transfer of each node printed at 10 Hz splits the figure
 |---|---|---|
 | Replica of the adaptive tail cascoded, its drain held near VOUT by a PMOS cascode biased from a diode on VOUT, so that its drain voltage follows the pass device's | 52.8 and 54.8 dB | load_step_full 207.2 mV at fast, and a false operating point of the stab bench at tt and 100 uA; not kept |
 | Replica's drain lifted by a second diode-connected nfet in series with the tail mirror's diode, so that its drain voltage sits near the pass device's at slow | 53.2 and 54.8 dB | load_step_full 214 mV at fast; not kept |
+| Mirror load of the amplifier at 8/4 um instead of 4/2 | 46.7 and 53.7 dB | not kept |
+| Mirror load at 2/1 um | 58.9 and 55.5 dB, 61.6 dB at tt | none on the steps (line_step 188.0 mV, load_step_full 195.0 mV, undershoot 142.2 mV) or the phase margin (69.7 deg or more from 1 uA); kept |
+
+The amplifier's systematic offset follows VIN through the drain voltages of its two sides, and with the 2/1 load it moves against the reference's line slope, so fb moves less than Vref (0.57 against 0.82 mV/V at slow). This is a cancellation of two slopes, and the margin at fast is 0.5 dB.
 
 ## Whole circuit
 

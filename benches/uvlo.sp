@@ -1,0 +1,38 @@
+threshold and supply current of the dropout flag
+
+* vout held at its regulated level, vin swept through the threshold and back
+vsupply vinsrc 0 pwl(0 1.2 1m 1.6 2m 1.2 2.01m {vdd})
+rsupply vinsrc vin 1
+.param vlogic = 1.2
+vregulated vout 0 {vlogic}
+
+vboot vbsrc 0 0.6
+rboot vbsrc vb 10k
+cboot vb 0 10p
+
+* done from the logic's buffer on vout, raised after the sweep
+vdone donesrc 0 pwl(0 0 2.2m 0 2.20001m {vlogic})
+rdone donesrc done 1k
+
+xdut vin vout 0 vb done vin_ok ldo_uvlo
+
+.tran 100n 2.5m
+
+.control
+set num_threads=1
+run
+meas tran rise_v find v(vin) when v(vin_ok)=0.6 rise=1
+meas tran fall_v find v(vin) when v(vin_ok)=0.6 fall=1
+meas tran vin_search avg i(vsupply) from=2.1m to=2.2m
+meas tran vout_search avg i(vregulated) from=2.1m to=2.2m
+meas tran vin_done avg i(vsupply) from=2.4m to=2.5m
+meas tran vout_done avg i(vregulated) from=2.4m to=2.5m
+meas tran flag_low_v max v(vin_ok) from=0 to=0.4m
+let threshold_rise_v = rise_v
+let threshold_fall_v = fall_v
+let search_vin_na = -vin_search * 1e9
+let search_vout_na = -vout_search * 1e9
+let done_na = -(vin_done + vout_done) * 1e9
+print threshold_rise_v threshold_fall_v search_vin_na search_vout_na done_na flag_low_v
+.endc
+.end

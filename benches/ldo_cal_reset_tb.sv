@@ -2,8 +2,10 @@
 
 module ldo_cal_reset_tb;
 
-  // the comparator's latch has no defined state before its first clock
+  // the comparator's latch has no defined state before its first clock, nor
+  // the dropout flag before its comparator is biased
   logic cmp = 1'bx;
+  logic vin_ok = 1'bx;
 
   // rst_n high at start
   logic       clk_high = 1'b0;
@@ -16,6 +18,7 @@ module ldo_cal_reset_tb;
       .clk    (clk_high),
       .rst_n  (rst_n_high),
       .cmp    (cmp),
+      .vin_ok (vin_ok),
       .trim   (trim_high),
       .cmp_clk(cmp_clk_high),
       .done   (done_high)
@@ -32,6 +35,7 @@ module ldo_cal_reset_tb;
       .clk    (clk_rst_unknown),
       .rst_n  (rst_n_rst_unknown),
       .cmp    (cmp),
+      .vin_ok (vin_ok),
       .trim   (trim_rst_unknown),
       .cmp_clk(cmp_clk_rst_unknown),
       .done   (done_rst_unknown)
@@ -48,6 +52,7 @@ module ldo_cal_reset_tb;
       .clk    (clk_clk_unknown),
       .rst_n  (rst_n_clk_unknown),
       .cmp    (cmp),
+      .vin_ok (vin_ok),
       .trim   (trim_clk_unknown),
       .cmp_clk(cmp_clk_clk_unknown),
       .done   (done_clk_unknown)
@@ -64,9 +69,27 @@ module ldo_cal_reset_tb;
       .clk    (clk_from_start),
       .rst_n  (rst_n_from_start),
       .cmp    (cmp),
+      .vin_ok (vin_ok),
       .trim   (trim_from_start),
       .cmp_clk(cmp_clk_from_start),
       .done   (done_from_start)
+  );
+
+  // a search clocked with the flag unknown, then rst_n asserted
+  logic       clk_flag_unknown = 1'b0;
+  logic       rst_n_flag_unknown = 1'b0;
+  logic [4:0] trim_flag_unknown;
+  logic       cmp_clk_flag_unknown;
+  logic       done_flag_unknown;
+
+  ldo_cal cal_flag_unknown (
+      .clk    (clk_flag_unknown),
+      .rst_n  (rst_n_flag_unknown),
+      .cmp    (cmp),
+      .vin_ok (vin_ok),
+      .trim   (trim_flag_unknown),
+      .cmp_clk(cmp_clk_flag_unknown),
+      .done   (done_flag_unknown)
   );
 
   function automatic int count_unknown(input string label, input logic [4:0] trim,
@@ -85,10 +108,22 @@ module ldo_cal_reset_tb;
   int unknown_from_start = 0;
 
   initial begin
-    #1000;
+    #100;
+    clk_flag_unknown = 1'b1;
+    #100;
+    clk_flag_unknown = 1'b0;
+    rst_n_flag_unknown = 1'b1;
+    repeat (4) begin
+      #100;
+      clk_flag_unknown = 1'b1;
+      #100;
+      clk_flag_unknown = 1'b0;
+    end
+    #100;
     rst_n_high = 1'b0;
     rst_n_rst_unknown = 1'b0;
     rst_n_clk_unknown = 1'b0;
+    rst_n_flag_unknown = 1'b0;
     #1000;
 
     unknown_outputs += count_unknown("rst_n high at start", trim_high, cmp_clk_high, done_high);
@@ -96,6 +131,8 @@ module ldo_cal_reset_tb;
                                      done_rst_unknown);
     unknown_outputs += count_unknown("clk and rst_n unknown at start", trim_clk_unknown,
                                      cmp_clk_clk_unknown, done_clk_unknown);
+    unknown_outputs += count_unknown("vin_ok unknown during a search", trim_flag_unknown,
+                                     cmp_clk_flag_unknown, done_flag_unknown);
     unknown_from_start = count_unknown("rst_n low from time zero", trim_from_start,
                                        cmp_clk_from_start, done_from_start);
 

@@ -8,6 +8,7 @@ module ldo_cal_tb;
   localparam int DONE_CYCLES = 31;
   localparam int DONE_TIMEOUT = 64;
   localparam int HOLD_CYCLES = 8;
+  localparam int FLAG_SYNC_CYCLES = 2;
   localparam int LONG_HOLD_CYCLES = 2048;
   localparam int BENCH_CYCLES = 40000;
 
@@ -22,8 +23,13 @@ module ldo_cal_tb;
   localparam int RESTARTS = 16;
   int restart_cycles[RESTARTS] = '{1, 2, 3, 6, 10, 11, 12, 13, 14, 17, 22, 27, 29, 30, 31, 40};
 
+  // clock edges after rst_n for which vin_ok stays low at the release
+  localparam int LATE_FLAGS = 5;
+  int late_flag_cycles[LATE_FLAGS] = '{1, 2, 3, 8, 40};
+
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
+  logic       vin_ok = 1'b1;
   logic       cmp;
   logic [4:0] trim;
   logic       cmp_clk;
@@ -38,6 +44,7 @@ module ldo_cal_tb;
       .clk    (clk),
       .rst_n  (rst_n),
       .cmp    (cmp),
+      .vin_ok (vin_ok),
       .trim   (trim),
       .cmp_clk(cmp_clk),
       .done   (done)
@@ -73,24 +80,27 @@ module ldo_cal_tb;
 
   // clock edges
   int clk_rises = 0;
-  int cycles_since_release = 0;
+  int cycles_since_start = 0;
   realtime clk_rise_time = 0.0;
   realtime clk_fall_time = 0.0;
 
   always @(posedge clk) begin
     clk_rises++;
     clk_rise_time = $realtime;
-    if (rst_n === 1'b1) cycles_since_release++;
+    if (rst_n === 1'b1) cycles_since_start++;
   end
 
   always @(negedge clk) clk_fall_time = $realtime;
 
-  always @(posedge rst_n) cycles_since_release = 0;
+  always @(posedge rst_n) cycles_since_start = 0;
+
+  // a search also starts when vin_ok rises after the release
+  always @(posedge vin_ok) if (rst_n === 1'b1) cycles_since_start = 0;
 
   // done timing
   always @(posedge done) begin
-    if (checking && (cycles_since_release != DONE_CYCLES || $realtime != clk_rise_time))
-      fail($sformatf("done rose %0d clock cycles after rst_n, not %0d", cycles_since_release,
+    if (checking && (cycles_since_start != DONE_CYCLES || $realtime != clk_rise_time))
+      fail($sformatf("done rose %0d clock cycles after the start, not %0d", cycles_since_start,
                      DONE_CYCLES));
   end
 
@@ -101,6 +111,8 @@ module ldo_cal_tb;
 
   always @(posedge rst_n) cmp_clk_pulses = 0;
 
+  always @(posedge vin_ok) if (rst_n === 1'b1) cmp_clk_pulses = 0;
+
   always @(negedge rst_n) cmp_clk_reset = 1'b1;
 
   always @(posedge cmp_clk) begin
@@ -109,9 +121,9 @@ module ldo_cal_tb;
     cmp_clk_reset = 1'b0;
     if (checking && done === 1'b1) fail("cmp_clk rose after done");
     else if (checking &&
-             cycles_since_release != FIRST_CMP_CLK_CYCLE + SLOT_CYCLES * (cmp_clk_pulses - 1))
-      fail($sformatf("cmp_clk pulse %0d rose %0d clock cycles after rst_n, not %0d", cmp_clk_pulses,
-                     cycles_since_release,
+             cycles_since_start != FIRST_CMP_CLK_CYCLE + SLOT_CYCLES * (cmp_clk_pulses - 1))
+      fail($sformatf("cmp_clk pulse %0d rose %0d clock cycles after the start, not %0d",
+                     cmp_clk_pulses, cycles_since_start,
                      FIRST_CMP_CLK_CYCLE + SLOT_CYCLES * (cmp_clk_pulses - 1)));
   end
 
@@ -172,8 +184,8 @@ module ldo_cal_tb;
 
   task automatic check_reset_outputs(input string label);
     if (trim !== 5'b10000 || done !== 1'b0 || cmp_clk !== 1'b0)
-      fail($sformatf("%s: in reset trim %b, done %b, cmp_clk %b, not 10000, 0, 0", label, trim,
-                     done, cmp_clk));
+      fail($sformatf("%s: trim %b, done %b, cmp_clk %b, not the reset code 10000, 0, 0", label,
+                     trim, done, cmp_clk));
   endtask
 
   task automatic enter_reset(input bit high_phase, input int cycles, input string label);
@@ -214,7 +226,10 @@ module ldo_cal_tb;
                      5'(expected), target, model.offset * 1e3));
     if (cmp_clk_pulses != 5)
       fail($sformatf("%s: %0d cmp_clk pulses before done, not 5", label, cmp_clk_pulses));
+    check_hold(code, hold_cycles, label);
+  endtask
 
+  task automatic check_hold(input logic [4:0] code, input int hold_cycles, input string label);
     repeat (hold_cycles) begin
       @(posedge clk);
       #1;
@@ -261,6 +276,70 @@ module ldo_cal_tb;
     #1000;
     rst_n = 1'b1;
     finish_search(target, HOLD_CYCLES, label);
+  endtask
+
+  // vin_ok low for some clock edges, with the reset code required from the edge
+  // after the synchroniser's
+  task automatic hold_flag_low(input int cycles, input int checked_from, input string label);
+    vin_ok = 1'b0;
+    for (int cycle = 1; cycle <= cycles; cycle++) begin
+      @(posedge clk);
+      #1;
+      if (cycle >= checked_from) check_reset_outputs(label);
+    end
+  endtask
+
+  // vin_ok low at the release of rst_n, then a full search once it rises
+  task automatic late_flag(input int cycles, input bit high_phase, input real target);
+    string label;
+
+    label = $sformatf("vin_ok low for %0d cycles after rst_n, %s phase", cycles,
+                      high_phase ? "high" : "low");
+    enter_reset(!high_phase, 2, label);
+    vboot = target;
+    vin_ok = 1'b0;
+    leave_reset(high_phase);
+    hold_flag_low(cycles, 1, label);
+    wait_phase(!high_phase);
+    vin_ok = 1'b1;
+    finish_search(target, HOLD_CYCLES, label);
+  endtask
+
+  // vin_ok lost part way through a search; the search must start again from
+  // the reset code and settle on the code of the new vboot
+  task automatic lost_flag(input int cycles, input bit high_phase, input int outage,
+                           input real first, input real second);
+    string label;
+
+    label = $sformatf("vin_ok lost after %0d cycles for %0d, %s phase", cycles, outage,
+                      high_phase ? "high" : "low");
+    enter_reset(1'b0, 2, label);
+    vboot = first;
+    leave_reset(1'b0);
+    repeat (high_phase ? cycles - 1 : cycles) @(posedge clk);
+    wait_phase(high_phase);
+    vboot = second;
+    hold_flag_low(outage, FLAG_SYNC_CYCLES + 1, label);
+    wait_phase(!high_phase);
+    vin_ok = 1'b1;
+    finish_search(second, HOLD_CYCLES, label);
+  endtask
+
+  // vin_ok lost after done, with vboot moved, must change nothing
+  task automatic flag_after_done(input bit high_phase, input real first, input real second);
+    string label;
+    logic [4:0] code;
+
+    label = $sformatf("vin_ok lost after done, %s phase", high_phase ? "high" : "low");
+    search(first, high_phase, HOLD_CYCLES, label);
+    code = trim;
+    wait_phase(high_phase);
+    vin_ok = 1'b0;
+    vboot = second;
+    check_hold(code, 3 * SLOT_CYCLES, label);
+    wait_phase(!high_phase);
+    vin_ok = 1'b1;
+    check_hold(code, DONE_TIMEOUT, label);
   endtask
 
   initial begin
@@ -313,6 +392,22 @@ module ldo_cal_tb;
       end
     short_reset(threshold(12) + MARGIN);
     searches++;
+
+    // the dropout flag at the release, in the settling phase and in every
+    // slot of every bit, and after done
+    for (int phase = 0; phase < 2; phase++) begin
+      for (int index = 0; index < LATE_FLAGS; index++) begin
+        late_flag(late_flag_cycles[index], phase, threshold(7 + 3 * index) - MARGIN);
+        searches++;
+      end
+      for (int cycles = 1; cycles <= DONE_CYCLES - FLAG_SYNC_CYCLES - 1; cycles++) begin
+        lost_flag(cycles, phase, FLAG_SYNC_CYCLES + 1 + cycles % 5, threshold(cycles) + MARGIN,
+                  threshold(31 - cycles) - MARGIN);
+        searches++;
+      end
+      flag_after_done(phase, threshold(9) + MARGIN, threshold(24) - MARGIN);
+      searches++;
+    end
 
     $display("searches = %0d", searches);
     $display("failures = %0d", failures);

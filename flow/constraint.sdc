@@ -10,6 +10,7 @@ set_timing_derate -late 1.05
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {clk rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_1 -pin Y [get_ports cmp]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [get_ports vin_ok]
 set_load 0.01 [all_outputs]
 
 # rst_n is asserted asynchronously and released through the two-stage synchroniser
@@ -21,6 +22,12 @@ set_false_path -from [get_ports rst_n]
 # The minimum of 0 is pessimistic for hold, since cmp moves only after cmp_clk rises.
 set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports cmp]
 set_input_delay -clock clk -min 0 [get_ports cmp]
+
+# vin_ok comes from a continuous comparator and may change at any time, so the
+# two-stage synchroniser takes its metastability. It is still timed like cmp, with
+# half the period before the edge, to keep the route to the first stage short.
+set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports vin_ok]
+set_input_delay -clock clk -min 0 [get_ports vin_ok]
 
 # every output reaches the analog blocks through a kit buffer on VOUT
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]

@@ -7,6 +7,7 @@ module ldo_cal #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic       vin_ok,
     output logic [4:0] trim,
     output logic       cmp_clk,
     output logic       done
@@ -21,6 +22,8 @@ module ldo_cal #(
 
   logic [1:0] reset_sync;
   logic       reset_n;
+  logic [1:0] vin_ok_sync;
+  logic       regulating;
   logic       gated_clk;
   state_t     state;
   logic [2:0] count;
@@ -42,6 +45,16 @@ module ldo_cal #(
       .GCLK(gated_clk)
   );
 
+  // dropout flag synchroniser
+  // reset by rst_n rather than reset_n, so that it fills on the same edges as
+  // the reset synchroniser and adds no cycle when VIN is already in range
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) vin_ok_sync <= 2'b00;
+    else vin_ok_sync <= {vin_ok_sync[0], vin_ok};
+  end
+
+  assign regulating = vin_ok_sync[1];
+
   // search
   // cmp_clk rises on the third edge of a slot and falls on the fourth, where cmp is
   // read; the comparator's set-reset latch holds the decision after cmp_clk falls
@@ -53,6 +66,13 @@ module ldo_cal #(
       trim      <= 5'b10000;
       cmp_clk   <= 1'b0;
       done      <= 1'b0;
+    end else if (!regulating && state != HOLD) begin
+      // restart from the reset code while the loop is in dropout
+      state     <= SETTLE;
+      count     <= '0;
+      bit_index <= 3'd4;
+      trim      <= 5'b10000;
+      cmp_clk   <= 1'b0;
     end else begin
       case (state)
         SETTLE: begin

@@ -1,13 +1,13 @@
-.subckt ldo_logic vout vss clk rst_n cmp trim4 trim3 trim2 trim1 trim0 cmp_clk done
+.subckt ldo_logic vout vss clk rst_n cmp vin_ok trim4 trim3 trim2 trim1 trim0 cmp_clk done
 
 * inputs
 * one threshold at half of the nominal vout, so that a slow edge never reads as unknown
-aadc [%vd(clk vss) %vd(rst_n vss) %vd(cmp vss)] [clk_d rst_n_d cmp_d] ldo_logic_adc
+aadc [%vd(clk vss) %vd(rst_n vss) %vd(cmp vss) %vd(vin_ok vss)] [clk_d rst_n_d cmp_d vin_ok_d] ldo_logic_adc
 .model ldo_logic_adc adc_bridge in_low=0.6 in_high=0.6
 
 * search, ldo_cal in Icarus
 * signoff replaces $ROOT with the project's root, so the image is found from any run folder
-acal [clk_d rst_n_d cmp_d] [trim4_d trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] ldo_logic_cal
+acal [clk_d rst_n_d cmp_d vin_ok_d] [trim4_d trim3_d trim2_d trim1_d trim0_d cmp_clk_d done_d] ldo_logic_cal
 .model ldo_logic_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ldo_cal.vvp"]
 
 * outputs

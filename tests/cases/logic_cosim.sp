@@ -21,7 +21,11 @@ bcmp cmp_src 0 v = (v(trim4)*16 + v(trim3)*8 + v(trim2)*4 + v(trim1)*2 + v(trim0
 rcmp cmp_src cmp 1k
 ccmp cmp 0 10f
 
-xlogic vout 0 clk rst_n cmp trim4 trim3 trim2 trim1 trim0 cmp_clk done ldo_logic
+* supply above the dropout threshold throughout
+vvin vin_ok_src 0 1.2
+rvin vin_ok_src vin_ok 1k
+
+xlogic vout 0 clk rst_n cmp vin_ok trim4 trim3 trim2 trim1 trim0 cmp_clk done ldo_logic
 
 * the real comparator as the load on cmp_clk and for the idle current
 vboot boot 0 0.6

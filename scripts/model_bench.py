@@ -20,7 +20,7 @@ model fit, closed-loop ldo_analog at 20 uA through every code with done low and 
 {includes}
 .include ldo_analog.spice
 
-xdut vin 0 vout fb fb vb cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog
+xdut vin 0 vout fb fb vb cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok ldo_analog
 
 * supply ramp, and 20 uA at 1.2 V through a resistor
 vsupply vsup 0 pwl(0 0 20u {{vdd}})

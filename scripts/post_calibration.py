@@ -88,7 +88,9 @@ def figures(record):
         "vout_peak_v": vout.max(),
         "isupply_ua": abs(record["isupply"][window].mean()) * 1e6,
     }
-    if ready is not None:
+    # on a slow ramp done may come before the ramp's end, where a time counted
+    # from that end means nothing
+    if ready is not None and ready >= ramp_end:
         result = {"t_done_ms": (ready - ramp_end) * 1e3, **result}
     return result
 
@@ -100,7 +102,8 @@ def main(argv):
     except WaveError as error:
         sys.exit(f"post_calibration: {error}")
     if "t_done_ms" not in result:
-        print("post_calibration: vout ends outside the band, so t_done_ms is not given", file=sys.stderr)
+        print("post_calibration: vout ends outside the band, or done comes before the ramp's end, "
+              "so t_done_ms is not given", file=sys.stderr)
 
     # with no load the supply current after done is the quiescent current
     if "--quiescent" in argv:

@@ -124,3 +124,21 @@ def test_small_dip_below_ground_passes():
     rec = record()
     rec["vout"][rec["time"] < 30e-6] = -0.05
     assert post.figures(rec)["code"] == 0b10110
+
+
+def slow_ramp(done_at, ramp=5e-3):
+    rec = record(done_at=done_at, end_after_done=max(150e-6, ramp + 150e-6 - done_at))
+    rec["vin"] = np.clip(rec["time"] / ramp, 0, 1) * 1.8
+    return rec
+
+
+def test_done_after_a_slow_ramp_counts_from_its_end():
+    # the ramp ends where vin reaches 99.9% of its final value, 5 us early here
+    assert post.figures(slow_ramp(5.4e-3))["t_done_ms"] == pytest.approx(0.405, abs=1e-3)
+
+
+def test_done_before_the_ramp_ends_gives_no_done_time():
+    result = post.figures(slow_ramp(4.6e-3))
+    assert "t_done_ms" not in result
+    assert result["vout_err_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert result["code"] == 0b10110

@@ -38,6 +38,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Comparator latch without a power-up state.** The NAND set-reset latch is bistable with the clock low, and an operating point without hints left both outputs near mid-supply, drawing 182 nA at tt and 1.74 uA at fast from VOUT. xmp24 and xmn22 are now twice as wide, which leads the operating point to out low (0.05, 0.02 and 3.7 nA at tt, slow and fast from the cmpidle bench) without loading the StrongARM's outputs. Three times the width, weaker opposite devices, mixed thresholds and unequal buffer thresholds were no better. With mismatch, 2 of 30 samples (10 a corner) still settled at mid-supply, 45 nA at slow and 3.1 uA at fast, because every bistable has a mid-supply solution that an operating point can land on. The stab and psrr benches keep their hints on the latch for that reason. From a supply ramp the latch always ends on a rail, but on either side, since the StrongARM resolves near 0.7 V of supply.
 
+**Dropout flag falling with VOUT.** The first flag comparator had a pfet_01v8 mirror load. At slow its diode node sat at 0.22 V with VOUT at 1.2 V (uvlo bench, operating point), little above the 0.10 V tail, because the device needs about 1 V of gate drive at 50 nA. On the calramp bench at slow the flag rose at VIN = 1.39 V, but fell again whenever a trial code took VOUT down to about 1.15 V, so the search started again and again and done never rose in 8 ms. With pfet_01v8_lvt mirror devices the diode node sits at 0.68 V with VOUT at 1.2 V and 0.50 V at 1.0 V, and once vboot is powered the flag changes only where VIN crosses its threshold (at 1.389 V on the same bench).
+
 ## Model and calibration logic in Icarus
 
 **String case in Icarus.** A case statement on the parameter name read from the model's file stopped vvp with "%cmp/u operand width mismatch". The model compares names in an if chain.

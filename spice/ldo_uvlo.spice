@@ -14,13 +14,13 @@ xrb1 tap b1 vss sky130_fd_pr__res_xhigh_po_1p41 l=203
 xrb2 b1 b2 vss sky130_fd_pr__res_xhigh_po_1p41 l=203
 xrb3 b2 foot vss sky130_fd_pr__res_xhigh_po_1p41 l=203
 
-* divider switch
+* divider switch, about 2 kOhm on
 * At the foot, because a pmos at the top would see a gate from the VOUT
 * domain, 0.75 V under its source at 1.95 V, and never turn off. Once done
 * is high the tap floats up to VIN.
 xdsw foot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* bias, about 100 nA from vout
+* bias, about 100 nA from vout through 6 MOhm
 * Its own resistor rather than a copy of the reference's ibias, so that the
 * comparator decides whenever vout is up, even with the reference not yet
 * started at a low VIN.
@@ -29,12 +29,14 @@ xbias bias bias off vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xtail tail bias off vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff off en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair, 8 um2 each for about 2 mV of offset at 1 sigma
+* input pair, lvt so that the tail still sits near 0.1 V at slow
 * the tap is on the mirror's diode side, so out rises with VIN
 xin1 diode tap tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xin2 out vboot tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror load
+* lvt, because a pfet_01v8 needs about 1 V of gate drive at 50 nA, which
+* pulled the diode node down to the tail with VOUT at 1.0 V to 1.2 V
 xld1 diode diode vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xld2 out diode vout vout sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

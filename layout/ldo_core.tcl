@@ -76,7 +76,8 @@ proc draw_row {groups x0 y0} {
             if {$kind eq "mos"} {
                 lassign $dev kind type w l g s d
                 set dw [expr {$l + 0.58}]
-                set bb [place sky130_fd_pr__${type}_01v8 [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0] $cx $by]
+                if {$type eq "nlvt"} { set gen nfet_01v8_lvt } else { set gen ${type}_01v8 }
+                set bb [place sky130_fd_pr__$gen [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0] $cx $by]
                 # centre the fet on its slot of diffusion width and gap
                 set mid [expr {$cx + $dw / 2.0 + $gap / 2.0}]
                 set shift [expr {$mid - ([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
@@ -256,6 +257,7 @@ proc row_nets {groups side} {
 # device lists
 proc nfet {w l g s d} { return [list mos nfet $w $l $g $s $d] }
 proc pfet {w l g s d} { return [list mos pfet $w $l $g $s $d] }
+proc nlvt {w l g s d} { return [list mos nlvt $w $l $g $s $d] }
 proc repeat {n item} { return [lrepeat $n $item] }
 
 # pattern letters picked from a table of devices
@@ -287,7 +289,7 @@ set refp [dict create R [pfet 7 8 sub vin sub] V [pfet 7 8 sub vin pov] O [pfet 
 # its ends the other way round r2 found a false operating point of
 # megavolts at power-up in 2 of 30 runs at slow
 set dummy {res vss vss 1}
-set ladder [list $dummy {res l0 vss 23} {res l1 l0 1} {res l2 l1 2} {res l3 l2 4} \
+set ladder [list $dummy {res l0 vss 19} {res l1 l0 1} {res l2 l1 2} {res l3 l2 4} \
     {res l4 l3 9} {res l5 l4 18} {res lt l5 36} $dummy]
 set mult [list $dummy {res p1c p1g 36} {res n1g n1t 49} {res vss r1t 14} {res vss r2t 28} $dummy]
 
@@ -317,7 +319,7 @@ foreach i {0 1 2 3 4} {
 
 set misc [list [nfet 0.42 1 stx vss p1g] [nfet 0.42 1 stx vss p2g] \
     [nfet 5 0.5 n1g sx stx] [nfet 5 0.5 n2g vss sx] \
-    [nfet 7 1 vref lt vref] [nfet 7 1 vref lt vref] \
+    [nlvt 1 1 vref md vref] [nlvt 1 1 vref lt md] [nlvt 1 1 vref lt md] [nlvt 1 1 vref md vref] \
     [nfet 1 0.5 bleed bm vout]]
 set bleed [concat [list [nfet 7 0.5 vss vss vss]] [repeat 38 [nfet 7 0.5 n2g vss bm]] [list [nfet 7 0.5 vss vss vss]]]
 

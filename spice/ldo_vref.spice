@@ -1,15 +1,22 @@
 .subckt ldo_vref vref vout vss trim4 trim3 trim2 trim1 trim0 done
 
-* diode on top of the ladder, body at vss; 14/1 puts Vgs near 0.45 V at 75 nA
-xmd vref vref lt vss sky130_fd_pr__nfet_01v8 w=7 l=1 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* diode on top of the ladder, body at vss: four lvt units of 1/1, two
+* strings of two, so W/L is 1 at 4 um2 of gate
+* in moderate inversion its Vgs falls about 0.5 mV/C, little enough that the
+* ladder's PTAT part nulls it at 0.6 V; a wide standard diode falls
+* 0.8 mV/C and would need about 0.67 V
+xmd1 vref vref md vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd2 md vref lt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd3 vref vref md vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd4 md vref lt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ladder from ground: r0, half lsb, then 1, 2, 4, 8 and 16 lsb; one lsb
 * is 57.6 kOhm, 6.5 mV at vref with the diode's body effect
-* each is a serpentine of 4.32 um stripes, 23 for r0 and 1, 2, 4, 9, 18
+* each is a serpentine of 4.32 um stripes, 19 for r0 and 1, 2, 4, 9, 18
 * and 36 for the rest; 9, 18 and 36 make up for the serpentine's fixed end
 * length and keep each step within 0.12 lsb of binary, and the lone stripe
 * of the half lsb is 0.44 lsb
-xr0 vss l0 vss sky130_fd_pr__res_xhigh_po_0p35 l=103.42
+xr0 vss l0 vss sky130_fd_pr__res_xhigh_po_0p35 l=85.62
 xrh l0 l1 vss sky130_fd_pr__res_xhigh_po_0p35 l=4.32
 xrb0 l1 l2 vss sky130_fd_pr__res_xhigh_po_0p35 l=9.97
 xrb1 l2 l3 vss sky130_fd_pr__res_xhigh_po_0p35 l=18.87

@@ -2,7 +2,8 @@ vref drift of ldo_core over 0 to 70 C
 
 * res_xhigh_po loses its temperature coefficient in ngspice, so only the
 * currents and the diode move with temperature here; the ladder and the
-* multiplier resistors stay at their 27 C values
+* multiplier resistors stay at their 27 C values; the drift_tc bench runs
+* this circuit again with the kit's coefficient put back
 
 vin vin 0 pwl(0 0 20u {vdd})
 

@@ -319,7 +319,7 @@ foreach i {0 1 2 3 4} {
 
 set misc [list [nfet 0.42 1 stx vss p1g] [nfet 0.42 1 stx vss p2g] \
     [nfet 5 0.5 n1g sx stx] [nfet 5 0.5 n2g vss sx] \
-    [nlvt 1 1 vref md vref] [nlvt 1 1 vref lt md] [nlvt 1 1 vref lt md] [nlvt 1 1 vref md vref] \
+    [nlvt 1.2 1 vref md vref] [nlvt 1.2 1 vref lt md] [nlvt 1.2 1 vref lt md] [nlvt 1.2 1 vref md vref] \
     [nfet 1 0.5 bleed bm vout]]
 set bleed [concat [list [nfet 7 0.5 vss vss vss]] [repeat 38 [nfet 7 0.5 n2g vss bm]] [list [nfet 7 0.5 vss vss vss]]]
 

@@ -1,17 +1,17 @@
 .subckt ldo_vref vref vout vss trim4 trim3 trim2 trim1 trim0 done
 
-* diode on top of the ladder, body at vss: four lvt units of 1/1, two
-* strings of two, so W/L is 1 at 4 um2 of gate
+* diode on top of the ladder, body at vss: four lvt units of 1.2/1, two
+* strings of two, so W/L is 1.2 at 4.8 um2 of gate
 * in moderate inversion its Vgs falls about 0.5 mV/C, little enough that the
-* ladder's PTAT part nulls it at 0.6 V; a wide standard diode falls
+* ladder's PTAT part nulls it near 0.6 V; a wide standard diode falls
 * 0.8 mV/C and would need about 0.67 V
-xmd1 vref vref md vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd2 md vref lt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd3 vref vref md vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmd4 md vref lt vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd1 vref vref md vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmd2 md vref lt vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmd3 vref vref md vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmd4 md vref lt vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
 * ladder from ground: r0, half lsb, then 1, 2, 4, 8 and 16 lsb; one lsb
-* is 57.6 kOhm, 6.5 mV at vref with the diode's body effect
+* is 57.6 kOhm, 6.35 mV at vref at 27 C with the diode's body effect
 * each is a serpentine of 4.32 um stripes, 19 for r0 and 1, 2, 4, 9, 18
 * and 36 for the rest; 9, 18 and 36 make up for the serpentine's fixed end
 * length and keep each step within 0.12 lsb of binary, and the lone stripe

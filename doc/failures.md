@@ -24,7 +24,18 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Weak bleed.** A bleed mirror of m = 15 gave 1.6 uA. At m = 38 it sinks 3.9 uA at tt, 3.2 uA at slow and 4.8 uA at fast.
 
-**Vref drift (stretch row, open).** The drift bench gives 528 ppm/C at tt, 541 at slow and 503 at fast, against 150 ppm/C. Vref falls about 0.32 mV/C because the diode's Vgs falls about 0.8 mV/C while the ladder's PTAT part (about 0.15 V) rises only about 0.5 mV/C. A wider diode lowers Vgs but makes it fall faster in subthreshold, so this topology cannot null the drift at 0.6 V. Note that res_xhigh_po has no temperature coefficient in ngspice.
+**Vref drift (stretch row, open).** The drift bench gives 528 ppm/C at tt, 541 at slow and 503 at fast, against 150 ppm/C. Vref falls about 0.32 mV/C because the diode's Vgs falls about 0.8 mV/C while the ladder's PTAT part (about 0.15 V) rises only about 0.5 mV/C. A wider diode lowers Vgs but makes it fall faster in subthreshold, so this topology cannot null the drift at 0.6 V. Note that res_xhigh_po has no temperature coefficient in ngspice. With the lvt diode of the next entry the drift bench gives 122.7 ppm/C at tt, 130.3 at slow and 104.4 at fast.
+
+**Vref drift with the resistor's coefficient.** signoff's model set drops the temperature coefficient of res_xhigh_po. With every body's length scaled by the kit's tc1 and tc2 (drift_tc bench), the 14/1 standard diode gave 374.6 ppm/C at tt, 391.6 at slow and 346.0 at fast, against 150 ppm/C. Vref does move with absolute resistance, because Iref rises as the resistors fall and the diode's Vgs follows Iref. Vgs fell 0.78 mV/C and the ladder's part rose 0.55 mV/C at code 10000. A standard diode, wide or narrow, nulls the drift only with Vref near 0.67 V, so the conclusion of the entry above holds for it. A low-threshold diode in moderate inversion falls about 0.5 mV/C, and its zero-drift point lies near 0.6 V. The attempts, drift_tc at tt, slow and fast:
+
+| Attempt | vref_drift_tc |
+|---|---|
+| Four nfet_01v8_lvt units of 1/1 um, two strings of two (W/L of 1), with r0 shortened from 23 to 19 stripes to keep Vref near 0.6 V at code 10000 | 40.4 ppm/C at tt, extracted core; about 30 and 58 ppm/C at slow and fast in plain ngspice sweeps of the schematic with signoff's corner headers |
+| The same units at 1.2/1 um (W/L of 1.2) | 22.0, 25.5 and 37.5 ppm/C, extracted core |
+
+The second is kept. The drift is nulled at code 10000 only. Each code adds about 5 mV of PTAT voltage to the ladder and about 1.7 mV of Vref rise over 0 to 70 C, so a part trimmed far from code 16 drifts more. After one calibration at 27 C the vout_temp bench (8 samples) gives a worst VOUT error of 1.30% at tt, 1.82% at slow and 2.00% at fast over 27, 0 and 70 C, where the 14/1 diode gave 2.34%, 2.10% and 2.22% without mismatch. The lvt diode also widens the spread of Vref over the corners (0.611 V at slow and 0.574 V at fast at 27 C, against 0.617 V and 0.600 V), and the untrimmed VOUT at fast is now -3.0% to -6.7% (trim bench, 3 samples), still inside the trim range. The LSB fell from 6.66 to 6.35 mV at 27 C because the new diode has less body effect on top of the ladder.
+
+**Multiplier 1 not started with the other model set's coefficient.** With tc1 = -2.47e-3 /K, the figure that the drift_tc bench prints as vref_tc_combined_ppm, BM1 did not start at tt and 60 C. Vref stayed at 0.21 to 0.24 V for supply ramps of 10 to 50 us and fell to 0.04 V for a 200 us ramp. BM2 started, and the start-up stack released while n1g was still lifted by the kick, after which BM1 decayed. It happened with the 14/1 diode as well (10289 ppm/C) and with the lvt diode (9601 ppm/C), at no other temperature of the drift and with the kit's own coefficient at no corner. It is not fixed, and vref_tc_combined_ppm at tt is therefore no drift figure. The startup bench does not scale the resistors.
 
 ## Comparator and logic
 

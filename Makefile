@@ -158,4 +158,4 @@ plots: rtl layout
 		if [ $$status -gt 1 ]; then cat $(PLOT_RUNS)/stab.log; exit $$status; fi
 	signoff sim $(CONFIG) model -j $(JOBS) --out $(PLOT_RUNS)/model
 	/usr/bin/python3 scripts/plots.py --runs $(PLOT_RUNS)/transient --stab $(PLOT_RUNS)/stab \
-		--cextra $(PLOT_CEXTRA) --model $(PLOT_RUNS)/model --model-params ldo_params.txt --out doc/plots
+		--cextra $(PLOT_CEXTRA) --model $(PLOT_RUNS)/model --model-levels levels.txt --out doc/plots

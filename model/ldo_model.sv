@@ -15,45 +15,184 @@ module ldo_model #(
     output real        iq
 );
 
-  // fitted parameters
-  real fb_search[32];   // closed-loop fb at each code, done low, at iload_fit
-  real fb_done[32];     // the same with done high (half-LSB segment in)
-  real beta;            // fb / vout
-  real rout;            // load regulation, ohm at vout
-  real iload_fit;       // load of the fit
-  real tau;             // first-order settling of vout, s
-  real offset;          // fb - vboot at which cmp trips
-  real kick;            // dip of fb at a comparator decision
-  real tau_kick;        // recovery of the dip, s
-  real iq_search;       // supply current while done is low, bleed included
-  real iq_done;         // supply current after done
+  localparam int COUNT = 50;
+  localparam real ABSOLUTE_ZERO = 273.15;
+
+  // conditions of the fit, and the resistor's temperature coefficient about 25 C
+  real temp_fit, vin_fit, tc1, tc2;
+
+  // reference: Iref at the fit, its VIN slope, temperature terms and exponent on resistor scale
+  real iref, iref_vin, iref_t1, iref_t2, iref_res;
+
+  // diode: Vgs at iref, temperature terms, slope per factor e of current (PTAT), body effect
+  real vgs, vgs_t1, vgs_t2, vgs_slope, vgs_body, vgs_body_t1, vgs_body2, vgs_cross, vs_ref;
+
+  // ladder: ground segment, then each switched segment (half LSB, bits 0 to 4) and the on-resistance
+  // of its switch with the gate at vout_point; a switch's gate is driven from vout through its inverter
+  real ladder_r0, segment[6], switch_on[6], switch_vt, switch_body;
+
+  // divider, amplifier with pass device, load
+  real beta, ea_offset, ea_offset_t1, ea_offset_t2, ea_cm, ea_gain, rout, vref_point, vout_point;
+  real iload_fit, bleed, tau;
+
+  // comparator
+  real offset, kick, tau_kick;
+
+  real iq_search, iq_done;
+
+  // operating conditions, which a testbench may change
+  real temperature;
+  real vin;
+  bit  resistor_tc = 1'b0;
+
+  // fb of every code with done low at iload_fit, which the logic's bench reads as its thresholds
+  real fb_search[32];
 
   real fb_dip;
 
+  // circuit equations
+  function automatic real resistor_scale();
+    real delta = temperature - 25.0;
+    return resistor_tc ? 1.0 + tc1 * delta + tc2 * delta * delta : 1.0;
+  endfunction
+
+  function automatic real reference_current();
+    real delta = temperature - temp_fit;
+    return iref * (1.0 + iref_vin * (vin - vin_fit)) * (1.0 + iref_t1 * delta + iref_t2 * delta * delta)
+        * $pow(resistor_scale(), -iref_res);
+  endfunction
+
+  // walked up from ground: a switch is on while its segment is out, its gate at drive (vout) and its
+  // source at the node below, whose voltage also lifts its threshold
+  function automatic real ladder(input logic [4:0] code, input logic half, input real drive, input real current);
+    logic [5:0] inserted = {code, half};
+    real top = current * ladder_r0 * resistor_scale();
+    real overdrive;
+    for (int index = 0; index < 6; index++)
+      if (inserted[index]) top += current * segment[index] * resistor_scale();
+      else begin
+        overdrive = drive - top - switch_vt - switch_body * top;
+        if (overdrive < 0.05) overdrive = 0.05;
+        top += current * switch_on[index] * (vout_point - switch_vt) / overdrive;
+      end
+    return top / current;
+  endfunction
+
+  function automatic real diode(input real current, input real source);
+    real delta = temperature - temp_fit;
+    real log_current = $ln(current / iref);
+    real body = source - vs_ref;
+    return vgs + vgs_t1 * delta + vgs_t2 * delta * delta
+        + vgs_slope * (temperature + ABSOLUTE_ZERO) / (temp_fit + ABSOLUTE_ZERO) * log_current
+        + (vgs_body + vgs_body_t1 * delta) * body + vgs_body2 * body * body + vgs_cross * log_current * body;
+  endfunction
+
+  function automatic real reference_voltage(input logic [4:0] code, input logic half, input real drive);
+    real current = reference_current();
+    real source = current * ladder(code, half, drive, current);
+    return diode(current, source) + source;
+  endfunction
+
+  // loop open: vout = vout_point + gain*(vref - fb - vos) - rout*(load - iload_fit), with fb = beta*vout
+  function automatic real loop_vout(input logic [4:0] code, input logic half, input real load, input real drive);
+    real vref = reference_voltage(code, half, drive);
+    real delta = temperature - temp_fit;
+    real vos = ea_offset + ea_offset_t1 * delta + ea_offset_t2 * delta * delta + ea_cm * (vref - vref_point);
+    return (vout_point + ea_gain * (vref - vos) - rout * (load - iload_fit)) / (1.0 + ea_gain * beta);
+  endfunction
+
+  // the switches see vout itself, so the settled level is found by iteration
+  function automatic real settled_vout(input logic [4:0] code, input logic half, input real load);
+    real level = vout_point;
+    repeat (4) level = loop_vout(code, half, load, level);
+    return level;
+  endfunction
+
   function automatic real vout_target();
-    return (done ? fb_done[trim] : fb_search[trim]) / beta - rout * (iload - iload_fit);
+    return loop_vout(trim, done, iload + (done ? 0.0 : bleed), vout);
   endfunction
 
   assign iq = done ? iq_done : iq_search;
 
+  // parameter file
   function automatic int parameter_slot(input string name);
-    if (name == "beta") return 0;
-    if (name == "rout") return 1;
-    if (name == "iload_fit") return 2;
-    if (name == "tau") return 3;
-    if (name == "offset") return 4;
-    if (name == "kick") return 5;
-    if (name == "tau_kick") return 6;
-    if (name == "iq_search") return 7;
-    if (name == "iq_done") return 8;
+    string names[COUNT] = '{
+        "temp_fit", "vin_fit", "tc1", "tc2", "iref", "iref_vin", "iref_t1", "iref_t2", "iref_res",
+        "vgs", "vgs_t1", "vgs_t2", "vgs_slope", "vgs_body", "vgs_body_t1", "vgs_body2", "vgs_cross",
+        "vs_ref", "ladder_r0", "ladder_half", "ladder_bit0", "ladder_bit1", "ladder_bit2",
+        "ladder_bit3", "ladder_bit4", "ladder_half_ron", "ladder_bit0_ron", "ladder_bit1_ron",
+        "ladder_bit2_ron", "ladder_bit3_ron", "ladder_bit4_ron", "switch_vt", "switch_body", "beta",
+        "ea_offset",
+        "ea_offset_t1", "ea_offset_t2", "ea_cm", "ea_gain", "rout", "vref_point", "vout_point", "iload_fit", "bleed", "tau", "offset", "kick",
+        "tau_kick", "iq_search", "iq_done"};
+    for (int slot = 0; slot < COUNT; slot++) if (names[slot] == name) return slot;
     return -1;
   endfunction
 
-  // parameter file
+  task automatic assign_parameter(input int slot, input real value);
+    case (slot)
+      0: temp_fit = value;
+      1: vin_fit = value;
+      2: tc1 = value;
+      3: tc2 = value;
+      4: iref = value;
+      5: iref_vin = value;
+      6: iref_t1 = value;
+      7: iref_t2 = value;
+      8: iref_res = value;
+      9: vgs = value;
+      10: vgs_t1 = value;
+      11: vgs_t2 = value;
+      12: vgs_slope = value;
+      13: vgs_body = value;
+      14: vgs_body_t1 = value;
+      15: vgs_body2 = value;
+      16: vgs_cross = value;
+      17: vs_ref = value;
+      18: ladder_r0 = value;
+      19: segment[0] = value;
+      20: segment[1] = value;
+      21: segment[2] = value;
+      22: segment[3] = value;
+      23: segment[4] = value;
+      24: segment[5] = value;
+      25: switch_on[0] = value;
+      26: switch_on[1] = value;
+      27: switch_on[2] = value;
+      28: switch_on[3] = value;
+      29: switch_on[4] = value;
+      30: switch_on[5] = value;
+      31: switch_vt = value;
+      32: switch_body = value;
+      33: beta = value;
+      34: ea_offset = value;
+      35: ea_offset_t1 = value;
+      36: ea_offset_t2 = value;
+      37: ea_cm = value;
+      38: ea_gain = value;
+      39: rout = value;
+      40: vref_point = value;
+      41: vout_point = value;
+      42: iload_fit = value;
+      43: bleed = value;
+      44: tau = value;
+      45: offset = value;
+      46: kick = value;
+      47: tau_kick = value;
+      48: iq_search = value;
+      49: iq_done = value;
+    endcase
+  endtask
+
+  task automatic fill_thresholds();
+    for (int code = 0; code < 32; code++)
+      fb_search[code] = beta * settled_vout(5'(code), 1'b0, iload_fit + bleed);
+  endtask
+
   initial begin
     string path, line, name;
-    int fd, index, slot;
-    logic [8:0] seen;
+    int fd, slot;
+    logic [COUNT-1:0] seen;
     real value;
 
     if (!$value$plusargs("ldo_params=%s", path)) $fatal(1, "ldo_model: no +ldo_params=FILE");
@@ -61,46 +200,26 @@ module ldo_model #(
     if (fd == 0) $fatal(1, "ldo_model: cannot open %s", path);
 
     seen = '0;
-    for (int code = 0; code < 32; code++) begin
-      fb_search[code] = -1.0;
-      fb_done[code] = -1.0;
-    end
-
     while ($fgets(line, fd) > 0) begin
       if ($sscanf(line, "%s", name) != 1 || name.substr(0, 0) == "#") continue;
-      if (name == "fb_search" || name == "fb_done") begin
-        if ($sscanf(line, "%s %d %f", name, index, value) != 3 || index < 0 || index > 31)
-          $fatal(1, "ldo_model: bad table line '%s'", line);
-        if ((name == "fb_search" ? fb_search[index] : fb_done[index]) > 0.0)
-          $fatal(1, "ldo_model: %s %0d given twice", name, index);
-        if (name == "fb_search") fb_search[index] = value;
-        else fb_done[index] = value;
-      end else begin
-        if ($sscanf(line, "%s %f", name, value) != 2) $fatal(1, "ldo_model: bad line '%s'", line);
-        slot = parameter_slot(name);
-        if (slot < 0) $fatal(1, "ldo_model: unknown parameter %s", name);
-        if (seen[slot]) $fatal(1, "ldo_model: %s given twice", name);
-        case (slot)
-          0: beta = value;
-          1: rout = value;
-          2: iload_fit = value;
-          3: tau = value;
-          4: offset = value;
-          5: kick = value;
-          6: tau_kick = value;
-          7: iq_search = value;
-          8: iq_done = value;
-        endcase
-        seen[slot] = 1'b1;
-      end
+      if ($sscanf(line, "%s %f", name, value) != 2) $fatal(1, "ldo_model: bad line '%s'", line);
+      slot = parameter_slot(name);
+      if (slot < 0) $fatal(1, "ldo_model: unknown parameter %s", name);
+      if (seen[slot]) $fatal(1, "ldo_model: %s given twice", name);
+      assign_parameter(slot, value);
+      seen[slot] = 1'b1;
     end
     $fclose(fd);
 
     if (seen != '1) $fatal(1, "ldo_model: parameters missing from %s (found %b)", path, seen);
-    for (int code = 0; code < 32; code++)
-      if (fb_search[code] <= 0.0 || fb_done[code] <= 0.0)
-        $fatal(1, "ldo_model: code %0d missing from %s", code, path);
-    if (beta <= 0.0 || tau <= 0.0 || tau_kick <= 0.0) $fatal(1, "ldo_model: beta, tau and tau_kick must be positive");
+    if (iref <= 0.0 || beta <= 0.0 || ea_gain <= 0.0 || tau <= 0.0 || tau_kick <= 0.0)
+      $fatal(1, "ldo_model: iref, beta, ea_gain, tau and tau_kick must be positive");
+
+    temperature = temp_fit;
+    vin = vin_fit;
+    if ($value$plusargs("ldo_temp=%f", value)) temperature = value;
+    if ($test$plusargs("ldo_resistor_tc")) resistor_tc = 1'b1;
+    fill_thresholds();
   end
 
   // loop settling and the comparator's kick, in fixed steps from vout = 0

@@ -1,22 +1,145 @@
 #!/usr/bin/env python3
-"""Model bench: fits ldo_model at one corner and compares its calibration with the transistors'."""
+"""Model bench: fits ldo_model block by block at one corner and checks it against the transistors."""
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import model_fit  # noqa: E402
+import res_tc  # noqa: E402
 from model_fit import FitError  # noqa: E402
-from waves import WaveError  # noqa: E402
+from waves import WaveError, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+TEMPERATURE = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
-FIT_DECK = """\
-model fit, closed-loop ldo_analog at 20 uA through every code with done low and high
+# temperatures of the block fits and of the check after a calibration at 27 C
+FIT_TEMPS = (0.0, 27.0, 70.0)
+CALIBRATION_TEMP = 27.0
+CHECK_TEMPS = (0.0, 70.0)
+
+CONTROL_HEAD = """\
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+# ldo_ref is read from the extracted core, whose vref is held at 0 V: the diode and
+# ladder then draw nothing, and the cascoded output copy hardly notices the 0.6 V it
+# loses. The amplifier loads ibias as it does in the circuit.
+CORE_DECK = """\
+model fit, reference current of ldo_core with vref held
+{includes}
+
+xcore vin vout 0 0 0 0 0 0 done vref ibias ldo_core
+xea vinea 0 eain eain eagate eaout biasd ldo_ea
+
+vsupply vin 0 {supply}
+vsupplyea vinea 0 {vdd}
+vhold vref 0 0
+vvout vout 0 {high}
+veaout eaout 0 {high}
+veain eain 0 {vref_point}
+vdone done 0 pwl(0 0 {done_at} 0 {done_edge} {high})
+vbias ibias biasd 0
+
+{control}
+{runs}
+.endc
+.end
+"""
+
+VREF_DECK = """\
+model fit, ldo_vref fed by an ideal current
+{header}
+.include {vref_netlist}
+
+xvref vref vout 0 vt4n vt3n vt2n vt1n vt0n donen ldo_vref
+iin 0 vref 75n
+vvout vout 0 {high}
+vt4 vt4n 0 0
+vt3 vt3n 0 0
+vt2 vt2n 0 0
+vt1 vt1n 0 0
+vt0 vt0n 0 0
+vdone donen 0 0
+
+{control}
+{runs}
+.endc
+.end
+"""
+
+DIVIDER_DECK = """\
+model fit, divider of ldo_pass with vout held and the pass device off
+{includes}
+
+xpass vin vout 0 vin fb ldo_pass
+vsupply vin 0 {vdd}
+vvout vout 0 {vout_point}
+
+{control}
+op
+echo divider $&v(vout) $&v(fb) $&i(vvout)
+.endc
+.end
+"""
+
+# vout is held at 2*vref + shift, and the sweep finds the fb at which the pass device
+# carries exactly the load, which is where the open loop would sit at that vout
+AMPLIFIER_DECK = """\
+model fit, ldo_ea with ldo_pass, loop open and vout held
+{includes}
+
+xea vin 0 vref fbin gate vout ibias ldo_ea
+xpass vin vout 0 gate fb ldo_pass
+
+vsupply vin 0 {vdd}
+vrefsrc vref 0 {vref_point}
+vdiff fbin vref 0
+iib vin ibias {ibias:.6g}
+iload vout 0 {iload:.6g}
+evout vhalf 0 vref 0 2
+vshift vheld vhalf 0
+vam vout vheld 0
+
+{control}
+{runs}
+.endc
+.end
+"""
+
+LOOP_DECK = """\
+model fit, loop gain of ldo_ea with ldo_pass at the fit's operating point
+{includes}
+
+xea vin 0 vref fbin gate vout ibias ldo_ea
+xpass vin vout 0 gate fb ldo_pass
+
+vsupply vin 0 {vdd}
+vrefsrc vref 0 {vref_point}
+vfb fbin 0 dc {fb:.9g} ac 1
+iib vin ibias {ibias:.6g}
+rload vout 0 {rload:g}
+
+{control}
+op
+echo point $&v(vout)
+ac dec 20 100 10meg
+wrdata loop.dat real(v(fb)) imag(v(fb))
+.endc
+.end
+"""
+
+CHECK_DECK = """\
+model check, closed-loop ldo_analog at 20 uA
 {includes}
 .include ldo_analog.spice
 
@@ -53,7 +176,7 @@ set wr_singlescale
 set wr_vecnames
 save {vectors}
 tran 100n {stop:.9g} uic
-wrdata fit.dat {vectors}
+wrdata check.dat {vectors}
 .endc
 .end
 """
@@ -71,13 +194,43 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def includes(env):
+def includes(env, header=None, netlist=None):
     """Models and corner, the leaf cells as signoff gives them, and the kit's standard cells."""
     cells = Path(env["PDK_ROOT"]) / CELLS
-    for path in (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cells):
+    paths = (header or env["SIGNOFF_HEADER"], netlist or env["SIGNOFF_NETLIST"], cells)
+    for path in paths:
         if not Path(path).is_file():
             raise BenchError(f"{path} is missing")
-    return "\n".join(f".include {path}" for path in (env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], cells))
+    return "\n".join(f".include {path}" for path in paths)
+
+
+def corner_conditions(header):
+    """Supply and temperature of the corner, from signoff's header."""
+    text = Path(header).read_text()
+    temps = TEMPERATURE.findall(text)
+    supply = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)
+    if len(temps) != 1 or len(supply) != 1:
+        raise BenchError(f"{header} names {len(temps)} temperatures and {len(supply)} supplies, not one each")
+    try:
+        return float(supply[0]), float(temps[0])
+    except ValueError:
+        raise BenchError(f"{header}: unreadable supply or temperature") from None
+
+
+def header_at(env, folder, temp):
+    """A copy of the header at another temperature."""
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
+    path = folder / f"header_{temp:g}.spice"
+    path.write_text(TEMPERATURE.sub(f".temp {temp:g}", text))
+    return path
+
+
+def scaled_netlist(env, folder, temp):
+    """A copy of the cells with every res_xhigh_po body scaled for temp, and the scale."""
+    text, count = res_tc.scale_netlist(Path(env["SIGNOFF_NETLIST"]).read_text(), temp)
+    path = folder / f"cells_tc_{temp:g}.spice"
+    path.write_text(text)
+    return path, res_tc.factor(temp)
 
 
 def upper_levels(folder):
@@ -95,16 +248,19 @@ def with_includes(deck, lines):
     return f"{title}\n{lines}\n{body}"
 
 
-def ngspice(folder, deck, output):
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
+def ngspice(folder, deck, outputs, name="run"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)]
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed in {folder}: {errors[0] if errors else 'exit ' + str(result.returncode)}")
-    if not (folder / output).is_file():
-        raise BenchError(f"ngspice wrote no {output} in {folder}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise BenchError(f"ngspice wrote no {output} in {folder}")
+    return text
 
 
 def figures_of(text, names, source):
@@ -125,6 +281,17 @@ def figures_of(text, names, source):
     return found
 
 
+def echoed(text, word, count):
+    """Numbers of the one echo line that starts with word."""
+    lines = [line.split() for line in text.splitlines() if line.split()[:1] == [word]]
+    if len(lines) != 1 or len(lines[0]) != count + 1:
+        raise BenchError(f"ngspice printed {len(lines)} '{word}' lines, not one of {count} numbers")
+    try:
+        return [float(value) for value in lines[0][1:]]
+    except ValueError:
+        raise BenchError(f"unreadable '{word}' line") from None
+
+
 def post(script, folder, names, *arguments):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / script), *arguments], cwd=ROOT,
                             env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
@@ -134,65 +301,256 @@ def post(script, folder, names, *arguments):
     return figures_of(result.stdout, names, script)
 
 
-def run_fit(env, folder):
-    upper_levels(folder)
-    holds = model_fit.schedule()
-    vectors = " ".join(model_fit.VECTORS)
-    deck = FIT_DECK.format(includes=includes(env), sources="\n".join(model_fit.sources(holds)),
-                           vectors=vectors, stop=holds[-1]["stop"])
-    ngspice(folder, deck, "fit.dat")
-    return model_fit.fit(model_fit.read_fit(folder / "fit.dat"), holds)
+# ---------------------------------------------------------------- block fits
+
+def fit_temps(temp_fit):
+    return sorted(set(FIT_TEMPS) | {temp_fit})
+
+
+def run_core(env, folder, vdd, temp_fit):
+    """Iref, ibias, the bleed and the core's supply currents at each temperature, plain and scaled."""
+    def deck(netlist, temps):
+        runs = []
+        for temp in temps:
+            runs += [f"option temp={temp:g}", "tran 200n 500u",
+                     f"wrdata core_{temp:g}.dat {' '.join(model_fit.CORE_VECTORS)}"]
+        return CORE_DECK.format(includes=includes(env, netlist=netlist), supply=model_fit.core_supply(vdd),
+                                vdd=vdd, high=model_fit.HIGH, vref_point=model_fit.VREF_POINT,
+                                done_at=model_fit.CORE_DONE_AT, done_edge=model_fit.CORE_DONE_AT + 10e-9,
+                                control=CONTROL_HEAD, runs="\n".join(runs))
+
+    temps = fit_temps(temp_fit)
+    plain = folder / "core"
+    ngspice(plain, deck(None, temps), [f"core_{temp:g}.dat" for temp in temps])
+    runs = {temp: model_fit.core_currents(plain / f"core_{temp:g}.dat") for temp in temps}
+    scaled = {}
+    for temp in CHECK_TEMPS:
+        part = folder / f"core_tc_{temp:g}"
+        part.mkdir(parents=True, exist_ok=True)
+        netlist, scale = scaled_netlist(env, part, temp)
+        ngspice(part, deck(netlist, [temp]), [f"core_{temp:g}.dat"])
+        scaled[temp] = (scale, model_fit.core_currents(part / f"core_{temp:g}.dat"))
+    return model_fit.fit_reference(runs, scaled, vdd, temp_fit)
+
+
+def run_vref(env, folder, reference, temp_fit):
+    """Ladder segments with their switches and the diode's Vgs, from ldo_vref's schematic."""
+    netlist = ROOT / "spice" / "ldo_vref.spice"
+    source = model_fit.diode_source(netlist.read_text())
+    iref_by_temp = reference["iref_by_temp"]
+    lines = model_fit.vref_control(iref_by_temp, temp_fit, source)
+    deck = VREF_DECK.format(header=f".include {env['SIGNOFF_HEADER']}", vref_netlist=netlist,
+                            high=model_fit.HIGH, control=CONTROL_HEAD, runs="\n".join(lines))
+    part = folder / "vref"
+    temps = sorted(iref_by_temp)
+    text = ngspice(part, deck, [f"diode_{temp:g}_{code}.dat" for temp in temps for code in model_fit.DIODE_CODES])
+    resistances = model_fit.read_ladder(text, iref_by_temp[temp_fit])
+    ladder = model_fit.fit_ladder(resistances, iref_by_temp[temp_fit])
+    vs_ref = reference["iref"] * resistances[("bit4", model_fit.HIGH)]
+    diode = model_fit.fit_diode(model_fit.read_diode(part, temps, source), temp_fit, reference["iref"], vs_ref)
+    return {**ladder, **diode}
+
+
+def run_divider(env, folder, vdd):
+    text = ngspice(folder / "divider", DIVIDER_DECK.format(includes=includes(env), vdd=vdd,
+                                                           vout_point=model_fit.VOUT_POINT, control=CONTROL_HEAD), [])
+    vout, fb, current = echoed(text, "divider", 3)
+    return model_fit.fit_divider(vout, fb, -current)
+
+
+def amplifier_deck(env, vdd, ibias, runs, iload=model_fit.ILOAD):
+    return AMPLIFIER_DECK.format(includes=includes(env), vdd=vdd, vref_point=model_fit.VREF_POINT, ibias=ibias,
+                                 iload=iload, control=CONTROL_HEAD, runs="\n".join(runs))
+
+
+def run_amplifier(env, folder, vdd, reference, temp_fit):
+    """Offset, common-mode term, gain, output resistance and settling of ldo_ea with ldo_pass."""
+    part = folder / "amplifier"
+    ibias_by_temp = reference["ibias_by_temp"]
+    span, step = model_fit.COARSE_SPAN, model_fit.COARSE_STEP
+    coarse = [f"option temp={temp_fit:g}",
+              f"dc vdiff {-span:.6g} {span + step / 2:.6g} {step:.6g}", "wrdata coarse.dat i(vam)"]
+    ngspice(part, amplifier_deck(env, vdd, ibias_by_temp[temp_fit], coarse), ["coarse.dat"], "coarse")
+    table = read_table(part / "coarse.dat", ["i(vam)"])
+    centre = model_fit.crossing(table["time"], table["i(vam)"])
+
+    span, step = model_fit.FINE_SPAN, model_fit.FINE_STEP
+    levels = model_fit.vref_levels(vdd)
+    outer = f"vrefsrc {levels[0]:.9g} {levels[-1] + 0.5 * (levels[1] - levels[0]):.9g} {levels[1] - levels[0]:.9g}"
+    sweep = f"dc vdiff {centre - span:.6g} {centre + span + step / 2:.6g} {step:.6g}"
+    runs = [f"option temp={temp_fit:g}"]
+    for index, shift in enumerate(model_fit.VOUT_SHIFTS):
+        runs += [f"alter vshift dc={shift:g}", f"{sweep} {outer}", f"wrdata grid_{index}.dat i(vam)"]
+    runs += ["alter vshift dc=0", f"alter iload dc={model_fit.ILOAD + model_fit.LOAD_STEP:.6g}", sweep,
+             "wrdata load.dat i(vam)", f"alter iload dc={model_fit.ILOAD:.6g}"]
+    wide = f"dc vdiff {centre - 4 * span:.6g} {centre + 4 * span + step / 2:.6g} {step:.6g}"
+    for temp in sorted(ibias_by_temp):
+        runs += [f"option temp={temp:g}", f"alter iib dc={ibias_by_temp[temp]:.6g}", wide,
+                 f"wrdata temp_{temp:g}.dat i(vam) i(vsupply)"]
+    ngspice(part, amplifier_deck(env, vdd, ibias_by_temp[temp_fit], runs), ["load.dat"], "fine")
+
+    points = []
+    for index, shift in enumerate(model_fit.VOUT_SHIFTS):
+        table = model_fit.read_nested(part / f"grid_{index}.dat", ["i(vam)"])
+        sweeps = model_fit.split_sweeps(table, "i(vam)", len(levels))
+        for vref, (diff, current) in zip(levels, sweeps):
+            at = model_fit.crossing(diff, current)
+            points.append((vref, 2 * vref + shift, vref + at))
+    temp_points = {}
+    for temp in sorted(ibias_by_temp):
+        table = read_table(part / f"temp_{temp:g}.dat", ["i(vam)", "i(vsupply)"])
+        at = model_fit.crossing(table["time"], table["i(vam)"])
+        temp_points[temp] = model_fit.VREF_POINT + at
+        if temp == temp_fit:
+            quiescent = -float(np.interp(at, table["time"], table["i(vsupply)"])) - model_fit.ILOAD
+    table = read_table(part / "load.dat", ["i(vam)"])
+    fb_load = model_fit.VREF_POINT + model_fit.crossing(table["time"], table["i(vam)"])
+    fb_point = temp_points[temp_fit]
+    amplifier = model_fit.fit_amplifier(points, temp_points, ((model_fit.ILOAD, fb_point),
+                                        (model_fit.ILOAD + model_fit.LOAD_STEP, fb_load)), temp_fit)
+
+    loop = folder / "loop"
+    text = ngspice(loop, LOOP_DECK.format(includes=includes(env), vdd=vdd, vref_point=model_fit.VREF_POINT,
+                                          fb=fb_point, ibias=ibias_by_temp[temp_fit],
+                                          rload=model_fit.VOUT_POINT / model_fit.ILOAD, control=CONTROL_HEAD),
+                   ["loop.dat"])
+    (point,) = echoed(text, "point", 1)
+    if abs(point - model_fit.VOUT_POINT) > 0.05:
+        raise FitError(f"the loop's operating point sits at {point:.3f} V, not {model_fit.VOUT_POINT} V")
+    table = read_table(loop / "loop.dat", ["real(v(fb))", "imag(v(fb))"])
+    gain = -(table["real(v(fb))"] + 1j * table["imag(v(fb))"])
+    return {**amplifier, "tau": model_fit.loop_tau(table["time"], gain), "ea_quiescent": quiescent}
 
 
 def run_comparator(env, folder):
-    folder.mkdir(parents=True, exist_ok=True)
+    part = folder / "cmpos"
     deck = with_includes((ROOT / "benches" / "cmpos.sp").read_text(), includes(env))
-    ngspice(folder, deck, "cmpos.txt")
-    return post("post_cmpos.py", folder, ("offset_mv", "kick_mv"))
+    ngspice(part, deck, ["cmpos.txt"])
+    figures = post("post_cmpos.py", part, ("offset_mv", "kick_mv"))
+    data = np.loadtxt(part / "cmpos.txt")
+    time, inp, clock = data[:, 0], data[:, 1], data[:, 5]
+    rising = np.flatnonzero((clock[:-1] < 0.6) & (clock[1:] >= 0.6))
+    if rising.size < 2:
+        raise FitError("the comparator bench has fewer than two clock edges")
+    edge = float(time[rising[len(rising) // 2] + 1])
+    _, tau_kick = model_fit.kick_recovery(time, inp, edge, 4e-6)
+    return {"offset": 1e-3 * figures["offset_mv"], "kick": 1e-3 * figures["kick_mv"], "tau_kick": tau_kick}
+
+
+def fit_parameters(env, folder):
+    vdd, temp_fit = corner_conditions(env["SIGNOFF_HEADER"])
+    reference = run_core(env, folder, vdd, temp_fit)
+    vref = run_vref(env, folder, reference, temp_fit)
+    divider = run_divider(env, folder, vdd)
+    amplifier = run_amplifier(env, folder, vdd, reference, temp_fit)
+    comparator = run_comparator(env, folder)
+    parameters = {
+        **reference, **vref, **divider, **amplifier, **comparator,
+        "temp_fit": temp_fit, "tc1": res_tc.TC1, "tc2": res_tc.TC2,
+        "vref_point": model_fit.VREF_POINT, "vout_point": model_fit.VOUT_POINT, "iload_fit": model_fit.ILOAD,
+    }
+    common = reference["core_done"] + amplifier["ea_quiescent"]
+    parameters["iq_done"] = common
+    parameters["iq_search"] = common + reference["core_search"] - reference["core_done"]
+    return parameters
+
+
+# ---------------------------------------------------------------- checks
+
+def run_check(env, folder, holds, name, header=None, netlist=None):
+    upper_levels(folder)
+    vectors = " ".join(model_fit.VECTORS)
+    deck = CHECK_DECK.format(includes=includes(env, header, netlist), sources="\n".join(model_fit.sources(holds)),
+                             vectors=vectors, stop=holds[-1]["stop"])
+    ngspice(folder, deck, ["check.dat"], name)
+    return model_fit.read_check(folder / "check.dat")
 
 
 def run_calibration(env, folder):
     upper_levels(folder)
     deck = (ROOT / "benches" / "cal.sp").read_text()
     deck = deck.replace("$ROOT/spice/ldo_top.spice", "ldo_top.spice").replace("$ROOT", str(ROOT))
-    ngspice(folder, with_includes(deck, includes(env)), "calibration.dat")
+    ngspice(folder, with_includes(deck, includes(env)), ["calibration.dat"])
     return post("post_calibration.py", folder, ("code", "vout_final_v"))
 
 
-def run_model(folder, parameters):
-    """ldo_cal with ldo_model in Icarus, through the cal bench's sequence."""
-    image = folder / "ldo_model_cal.vvp"
+def model_image(folder, testbench):
+    image = folder / f"{testbench}.vvp"
     build = subprocess.run(["make", "-s", "--no-print-directory", "-C", str(ROOT), "model-image",
-                            f"MODEL_IMAGE={image}"], capture_output=True, text=True)
-    (folder / "compile.log").write_text(build.stdout + build.stderr)
+                            f"MODEL_TB={testbench}", f"MODEL_IMAGE={image}"], capture_output=True, text=True)
+    (folder / f"{testbench}.compile.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0 or not image.is_file():
-        raise BenchError(f"the model testbench does not compile: {build.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image), f"+ldo_params={parameters}"], cwd=folder,
+        raise BenchError(f"{testbench} does not compile: {build.stderr.strip()}")
+    return image
+
+
+def run_testbench(folder, testbench, parameters, *arguments):
+    image = model_image(folder, testbench)
+    run = subprocess.run(["vvp", "-n", str(image), f"+ldo_params={parameters}", *arguments], cwd=folder,
                          capture_output=True, text=True)
-    (folder / "model.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise BenchError(f"the model testbench failed: {(run.stdout + run.stderr).strip()[-300:]}")
-    return figures_of(run.stdout, ("code", "vout_v", "margin_mv"), "the model testbench")
+    (folder / f"{testbench}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        raise BenchError(f"{testbench} failed: {(run.stdout + run.stderr).strip()[-300:]}")
+    return run.stdout
 
 
-def fit_figures(fitted, comparator):
-    """Figures of the fitted model that a datasheet quotes."""
-    fb_done, vout_done, vout_search = fitted["fb_done"], fitted["vout_done"], fitted["vout_search"]
-    codes = len(vout_done)
-    return {
-        "beta": fitted["beta"],
-        "lsb_mv": 1e3 * (vout_done[-1] - vout_done[0]) / (codes - 1),
-        "half_lsb_mv": 1e3 * sum(done - search for done, search in zip(vout_done, vout_search)) / codes,
-        "tau_us": 1e6 * fitted["tau"],
-        "offset_mv": comparator["offset_mv"],
-        "kick_mv": comparator["kick_mv"],
-        "kick_loop_mv": 1e3 * fitted["kick_loop"],
-        "fit_error_mv": 1e3 * max(abs(fb / fitted["beta"] - vout) for fb, vout in zip(fb_done, vout_done)),
-    }
+def read_levels(text):
+    """VOUT and fb of the model at every code with done low and high, and the temperature check."""
+    levels = {}
+    held = {}
+    code = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("level", "calibrated", "held"):
+            continue
+        try:
+            if words[0] == "level" and len(words) == 5:
+                key = (int(words[1]), int(words[2]))
+                if key in levels or not 0 <= key[0] < model_fit.CODES or key[1] not in (0, 1):
+                    raise ValueError
+                levels[key] = (float(words[3]), float(words[4]))
+            elif words[0] == "calibrated" and len(words) == 2 and code is None:
+                code = int(words[1])
+            elif words[0] == "held" and len(words) == 3:
+                held[float(words[1])] = float(words[2])
+            else:
+                raise ValueError
+        except ValueError:
+            raise BenchError(f"bad line from the model's check testbench: {line}") from None
+    if len(levels) != 2 * model_fit.CODES:
+        raise BenchError(f"the model's check testbench gave {len(levels)} of {2 * model_fit.CODES} levels")
+    if code is None or sorted(held) != sorted(CHECK_TEMPS):
+        raise BenchError("the model's check testbench gave no calibrated code or no held levels")
+    return levels, code, held
 
 
-def model_figures(model):
-    return {"code_model": int(model["code"]), "vout_model_v": model["vout_v"], "margin_mv": model["margin_mv"]}
+def fit_error(model_levels, transistor):
+    """Worst VOUT error of the model over every code, with done high and with done low, in mV."""
+    high = max(abs(model_levels[(code, 1)][0] - transistor["vout_done"][code]) for code in range(model_fit.CODES))
+    low = max(abs(model_levels[(code, 0)][0] - transistor["vout_search"][code]) for code in range(model_fit.CODES))
+    return 1e3 * high, 1e3 * low
+
+
+def decision_figures(code, transistor, model_levels, offset, vboot=0.6):
+    """The transistors' smallest margin at fb on their own search path, and the model's fb error there."""
+    trials = model_fit.decision_trials(code)
+    margins = [transistor["fb_search"][trial] - vboot - offset for trial in trials]
+    errors = [model_levels[(trial, 0)][1] - transistor["fb_search"][trial] for trial in trials]
+    worst = int(np.argmin(np.abs(margins)))
+    return {"margin_mv": 1e3 * abs(margins[worst]), "margin_code": trials[worst],
+            "decision_error_mv": 1e3 * max(abs(error) for error in errors)}
+
+
+def write_levels(path, model_levels, transistor):
+    """VOUT of the model and the transistors at each code with done high, for the datasheet's plot."""
+    lines = ["# code, VOUT of the model and of the transistors (V), done high, 20 uA"]
+    lines += [f"{code} {model_levels[(code, 1)][0]:.6f} {transistor['vout_done'][code]:.6f}"
+              for code in range(model_fit.CODES)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def temperature_error(held_model, held_transistor):
+    return 1e3 * max(abs(held_model[temp] - held_transistor[temp]) for temp in CHECK_TEMPS)
 
 
 def comparison(transistor, model):
@@ -203,6 +561,25 @@ def comparison(transistor, model):
     }
 
 
+def parameter_figures(parameters, check, model_levels):
+    """Fitted figures that a datasheet quotes, with the check run's own beside the model's."""
+    last = model_fit.CODES - 1
+    lsb = (model_levels[(last, 1)][0] - model_levels[(0, 1)][0]) / last
+    return {
+        "iref_na": 1e9 * parameters["iref"], "vgs_mv": 1e3 * parameters["vgs"],
+        "lsb_mv": 1e3 * lsb, "beta": parameters["beta"],
+        "ea_offset_mv": 1e3 * parameters["ea_offset"], "ea_gain": parameters["ea_gain"],
+        "rout_kohm": 1e-3 * parameters["rout"],
+        "rout_closed_ohm": parameters["rout"] / (1 + parameters["ea_gain"] * parameters["beta"]),
+        "rout_check_ohm": check["rout_closed"], "tau_us": 1e6 * parameters["tau"],
+        "tau_check_us": 1e6 * check["tau_step"], "offset_mv": 1e3 * parameters["offset"],
+        "kick_mv": 1e3 * parameters["kick"], "kick_check_mv": 1e3 * check["kick_loop"],
+        "iq_done_ua": 1e6 * parameters["iq_done"], "iq_check_ua": 1e6 * check["iq_done"],
+        "diode_residual_mv": 1e3 * parameters["diode_residual"],
+        "ladder_residual_mv": 1e3 * parameters["iref"] * parameters["ladder_residual"],
+    }
+
+
 def main():
     # figures are printed as far as the steps got, and a failed step still fails the bench
     result = {}
@@ -210,17 +587,39 @@ def main():
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
-        fitted = run_fit(env, folder / "fit")
-        comparator = run_comparator(env, folder / "cmpos")
-        result.update(fit_figures(fitted, comparator))
-        parameters = folder / "ldo_params.txt"
-        model_fit.write_parameters(parameters, {
-            **fitted, "offset": 1e-3 * comparator["offset_mv"], "kick": 1e-3 * comparator["kick_mv"]})
-        model = run_model(folder, parameters)
-        result.update(model_figures(model))
+        parameters = fit_parameters(env, folder)
+        path = folder / "ldo_params.txt"
+        model_fit.write_parameters(path, parameters)
+
+        text = run_testbench(folder, "ldo_model_check_tb", path)
+        model_levels, code_hot, held_model = read_levels(text)
+        model = figures_of(run_testbench(folder, "ldo_model_cal_tb", path), ("code", "vout_v", "margin_mv"),
+                           "ldo_model_cal_tb")
+        result.update({"code_model": int(model["code"]), "vout_model_v": model["vout_v"],
+                       "margin_model_mv": model["margin_mv"]})
+
+        check = model_fit.check_levels(run_check(env, folder / "check", model_fit.schedule(), "run"))
+        result["fit_error_mv"], result["search_error_mv"] = fit_error(model_levels, check)
+        write_levels(folder / "levels.txt", model_levels, check)
+
+        held_transistor = {}
+        for temp in CHECK_TEMPS:
+            part = folder / f"check_tc_{temp:g}"
+            part.mkdir(parents=True, exist_ok=True)
+            netlist, _ = scaled_netlist(env, part, temp)
+            holds = model_fit.held_schedule(code_hot)
+            record = run_check(env, part, holds, "run", header_at(env, part, temp), netlist)
+            held_transistor[temp] = model_fit.level(record, holds[0], "vout")
+            result[f"vout_{temp:g}c_model_v"] = held_model[temp]
+            result[f"vout_{temp:g}c_transistor_v"] = held_transistor[temp]
+        result["code_27c"] = code_hot
+        result["temp_error_mv"] = temperature_error(held_model, held_transistor)
+
         transistor = run_calibration(env, folder / "cal")
         result = {**comparison(transistor, model), **result}
-    except (BenchError, FitError, WaveError, OSError) as error:
+        result.update(decision_figures(int(transistor["code"]), check, model_levels, parameters["offset"]))
+        result.update(parameter_figures(parameters, check, model_levels))
+    except (BenchError, FitError, WaveError, OSError, res_tc.CoefficientError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         status = 1
     for name, value in result.items():

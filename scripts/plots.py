@@ -214,21 +214,23 @@ def vref_line(runs, out, commit):
     return save(figure, out, "vref_line.png", commit)
 
 
-def model_parameters(path):
-    table = {}
-    beta = None
+def model_levels(path):
+    """VOUT of the model and of the transistors at each code with done high, from the model bench."""
+    model, transistor = {}, {}
     with open(path) as handle:
         for line in handle:
             parts = line.split()
             if not parts or parts[0].startswith("#"):
                 continue
-            if parts[0] == "fb_done" and len(parts) == 3:
-                table[int(parts[1])] = float(parts[2])
-            elif parts[0] == "beta" and len(parts) == 2:
-                beta = float(parts[1])
-    if beta is None or sorted(table) != list(range(32)):
-        raise PlotError(f"{path}: no beta or not 32 codes of fb_done")
-    return np.array([table[code] / beta for code in range(32)])
+            try:
+                if len(parts) != 3 or int(parts[0]) in model:
+                    raise ValueError
+                model[int(parts[0])], transistor[int(parts[0])] = float(parts[1]), float(parts[2])
+            except ValueError:
+                raise PlotError(f"{path}: bad line '{line.strip()}'") from None
+    if sorted(model) != list(range(32)):
+        raise PlotError(f"{path}: not 32 codes")
+    return np.array([model[code] for code in range(32)]), np.array([transistor[code] for code in range(32)])
 
 
 # VOUT against the code
@@ -238,12 +240,15 @@ def trim_transfer(model_runs, pattern, out, commit):
     for corner in CORNERS:
         found = glob.glob(os.path.join(model_runs, "spec", "model", corner, pattern))
         if len(found) != 1:
-            raise PlotError(f"{model_runs}: {len(found)} parameter files at {corner}")
-        axis.plot(codes, model_parameters(found[0]), color=COLOURS[corner], marker="o", markersize=3, label=corner)
+            raise PlotError(f"{model_runs}: {len(found)} level tables at {corner}")
+        model, transistor = model_levels(found[0])
+        axis.plot(codes, model, color=COLOURS[corner], linewidth=1, label=f"{corner}, model")
+        axis.plot(codes, transistor, color=COLOURS[corner], linestyle="none", marker="o", markersize=3,
+                  label=f"{corner}, transistors")
     axis.axhline(1.2, color="black", linewidth=0.6)
     axis.set_xlabel("trim code, done high")
     axis.set_ylabel("VOUT at 20 uA (V)")
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     return save(figure, out, "trim_transfer.png", commit)
 
@@ -261,7 +266,7 @@ def main():
     parser.add_argument("--stab", required=True, help="signoff sim out folder of the stab runs")
     parser.add_argument("--cextra", required=True, help="the stab sweep's extra capacitances, comma-separated")
     parser.add_argument("--model", help="out folder of the model bench runs")
-    parser.add_argument("--model-params", default="*.params")
+    parser.add_argument("--model-levels", default="levels.txt")
     parser.add_argument("--out", required=True)
     args = parser.parse_args()
 
@@ -283,7 +288,7 @@ def main():
         path, table = load_capacitance(stab_runs, args.out, commit, expected)
         written.append(path)
         if args.model:
-            written.append(trim_transfer(args.model, args.model_params, args.out, commit))
+            written.append(trim_transfer(args.model, args.model_levels, args.out, commit))
     except (PlotError, WaveError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -50,17 +50,22 @@ def test_stab_folders_need_the_bare_run(tmp_path):
         plots.stab_folders(str(tmp_path), "tt", "1e-06")
 
 
-def test_model_parameters_divides_by_beta(tmp_path):
-    lines = ["beta 0.5"] + [f"fb_done {code} {0.5 + 0.01 * code}" for code in range(32)]
-    vout = plots.model_parameters(write(tmp_path / "model.params", "\n".join(lines) + "\n"))
-    assert vout[0] == pytest.approx(1.0)
-    assert vout[31] == pytest.approx(1.62)
+def test_model_levels_known_answer(tmp_path):
+    lines = ["# code model transistors"] + [f"{code} {1.0 + 0.0135 * code} {1.001 + 0.0135 * code}"
+                                           for code in reversed(range(32))]
+    model, transistor = plots.model_levels(write(tmp_path / "levels.txt", "\n".join(lines) + "\n"))
+    assert model[0] == pytest.approx(1.0)
+    assert model[31] == pytest.approx(1.4185)
+    assert transistor[0] == pytest.approx(1.001)
 
 
-def test_model_parameters_refuses_a_missing_code(tmp_path):
-    lines = ["beta 0.5"] + [f"fb_done {code} 0.6" for code in range(31)]
+@pytest.mark.parametrize("lines", [[f"{code} 1.2 1.2" for code in range(31)],
+                                   [f"{code} 1.2 1.2" for code in range(32)] + ["3 1.2 1.2"],
+                                   [f"{code} 1.2" for code in range(32)],
+                                   [f"{code} 1.2 volts" for code in range(32)]])
+def test_model_levels_refuse_a_missing_repeated_or_garbled_code(tmp_path, lines):
     with pytest.raises(plots.PlotError):
-        plots.model_parameters(write(tmp_path / "model.params", "\n".join(lines) + "\n"))
+        plots.model_levels(write(tmp_path / "levels.txt", "\n".join(lines) + "\n"))
 
 
 def test_stab_folders_hold_every_swept_capacitance(tmp_path):

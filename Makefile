@@ -80,7 +80,7 @@ model-image:
 	@mkdir -p $(dir $(MODEL_IMAGE))
 	$(IVERILOG) -s $(MODEL_TB) -o $(MODEL_IMAGE) model/$(MODEL_TB).sv model/ldo_model.sv rtl/ldo_cal.sv $(CELL_MODELS)
 
-# the model over the tables fitted at tt, slow and fast, outside CI
+# the model over its fits at tt, slow and fast, outside CI
 model-sweep: rtl layout
 	$(PYTHON) scripts/model_sweep.py --out build/model_sweep --doc doc/model_sweep.md
 

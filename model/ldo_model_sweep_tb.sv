@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// ldo_model over its fitted tables
+// ldo_model over its fitted parameters
 module ldo_model_sweep_tb;
 
   localparam real CLOCK_HALF_NS = 15259.0;

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sweeps of ldo_model over the tables fitted at tt, slow and fast, recorded in doc/model_sweep.md."""
+"""Sweeps of ldo_model over its fits at tt, slow and fast, recorded in doc/model_sweep.md."""
 import argparse
 import re
 import subprocess
@@ -228,7 +228,7 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     failed = False
 
-    # fitted tables and the comparator's mismatch, from transistor simulations
+    # block fits and the comparator's mismatch, from transistor simulations
     status = run(["signoff", "sim", CONFIG, "model", "--corner", ",".join(CORNERS), "-j", args.jobs,
                   "--out", str(out / "model")], out / "model.log")
     failed |= status != 0

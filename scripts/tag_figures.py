@@ -10,10 +10,18 @@ FIGURE = re.compile(r"(?P<name>\w+)=(?P<value>[^,\s(]+)(?:\(sigma (?P<sigma>[^)\
 RUN_FOLDER = re.compile(r"runs in (?P<folder>.+)/spec$")
 
 # figures that the real-number model gives, by bench
-MODEL_FIGURES = {"model": {"vout_error_mv", "code_model", "vout_model_v", "margin_mv", "fit_error_mv"}}
+MODEL_FIGURES = {"model": {"vout_error_mv", "code_model", "vout_model_v", "margin_model_mv", "fit_error_mv",
+                           "search_error_mv", "temp_error_mv", "vout_0c_model_v", "vout_70c_model_v", "code_27c",
+                           "decision_error_mv", "lsb_mv", "rout_closed_ohm"}}
 
-# figures whose simulation held fewer cells than their bench
-HELD_CELLS = {"model": {"offset_mv": ["ldo_cmp"], "kick_mv": ["ldo_cmp"]}}
+# figures whose simulation held fewer cells than their bench; ldo_vref's own figures come from
+# its schematic, which is no cell of the configuration, so they list none
+HELD_CELLS = {"model": {
+    "offset_mv": ["ldo_cmp"], "kick_mv": ["ldo_cmp"], "iref_na": ["ldo_core", "ldo_ea"], "vgs_mv": [],
+    "diode_residual_mv": [], "ladder_residual_mv": [], "beta": ["ldo_pass"], "ea_offset_mv": ["ldo_ea", "ldo_pass"],
+    "ea_gain": ["ldo_ea", "ldo_pass"], "rout_kohm": ["ldo_ea", "ldo_pass"], "tau_us": ["ldo_ea", "ldo_pass"],
+    "iq_done_ua": ["ldo_core", "ldo_ea", "ldo_pass"],
+}}
 
 
 def closing_line(text):

@@ -69,7 +69,8 @@ def test_model_bench_figures(tmp_path):
     assert out["vout_error_mv"] == "0.016  (model, tt)"
     assert out["code_model"] == "14  (model, tt)"
     assert out["code_transistor"] == "14  (extracted, tt)"
-    assert out["beta"] == "0.50008  (extracted, tt)"
+    # the divider's ratio comes from ldo_pass alone
+    assert out["beta"] == "0.50008  (schematic, tt)"
     assert out["fit_error_mv"] == "0.067  (model, tt)"
     # the comparator's figures come from ldo_cmp alone
     assert out["offset_mv"] == "0.041  (schematic, tt)"

@@ -50,6 +50,18 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Reset held from time zero.** With rst_n low from time zero and no clock edge, Icarus never triggers the asynchronous reset, since it acts on an edge, and all 7 outputs stay unknown until the first clock edge. Silicon resets on the level. The reset test keeps this case as a listed miss on its own line, and its judged cases assert rst_n with an edge.
 
+**Switches driven from VOUT.** The first block fit read the ladder with the inverters' supply at 1.2 V. In the circuit that supply is VOUT itself, about 1.0 V at code 0, where each closed switch has less overdrive. The model came out 0.87 mV low at fb at code 0 at tt. The ladder is now read at five levels of VOUT (0.9 V to 1.5 V).
+
+**One threshold for every switch step.** The next fit gave each segment's step its own on-resistance against the drive, with one threshold. It left the model 1.38 mV low at VOUT at code 0 at fast (fit_error_mv 1.376 mV, above the 1 mV goal), where VOUT is 0.93 V. A closed switch also sees the voltage of the node below it, which moves with every code below. The model now walks the ladder up from ground, and each closed switch takes its overdrive from the drive less the node below, with a threshold that rises with that node (body effect). The same fast run then gave errors of -0.04 to +0.18 mV at every code.
+
+**Open-loop sweeps under signoff's settings.** The amplifier's sweeps of fb in 2 uV steps took 6 minutes at tt under signoff's ngspice settings, with dynamic gmin stepping at about 2000 points, against 18 s in a plain run. The sweeps use 10 uV steps over a narrower window, and the crossing is read from a cubic through four points.
+
+**Held VOUT above VIN.** At slow the amplifier's grid held VOUT up to 1.50 V with VIN at 1.5 V, and the pass device never carried the load. The grid's highest VOUT is held 0.15 V below VIN.
+
+**Iref read with vref held.** Iref is read from the extracted core with vref held at 0 V. At tt it is 75.25 nA there, while the core loaded by its own diode and ladder at code 31 runs at about 75.20 nA. The schematic of ldo_ref alone moves by only 0.02% between 0 V and 0.7 V on its output, so the cause is not found. It leaves a model error that rises with the code, about +0.4 mV at fb at code 31 at tt, inside model_fit_error.
+
+**Settling time.** The model's tau is the group delay of the closed loop from the open loop's gain (2.6 us at tt). A step of eight codes in the closed-loop run settles with 9.7 us to 63%, because the amplifier slews. Both are printed. Neither decides a code, because each bit waits four clock cycles.
+
 ## Logic flow
 
 **Slack per corner.** This OpenSTA has no report_worst_slack -corner, since it works with scenes. A hook after the flow's final report uses report_checks -scenes for each corner.

@@ -62,6 +62,8 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 **Settling time.** The model's tau is the group delay of the closed loop from the open loop's gain (2.6 us at tt). A step of eight codes in the closed-loop run settles with 9.7 us to 63%, because the amplifier slews. Both are printed. Neither decides a code, because each bit waits four clock cycles.
 
+**Model sweep with the block model.** `make model-sweep` ran the model bench at the three corners, but the spread of 1000 searches at tt had not finished after 11 minutes in Icarus. The model now solves the ladder, the diode and the loop at every 100 ns step, where the table model read one entry. The run was stopped, and the Model sweep report still holds the sweep of the table model. Computing the settled level only when the code, done, the load or the temperature changes would remove most of that work.
+
 ## Logic flow
 
 **Slack per corner.** This OpenSTA has no report_worst_slack -corner, since it works with scenes. A hook after the flow's final report uses report_checks -scenes for each corner.

@@ -85,7 +85,7 @@ model-image:
 	@mkdir -p $(dir $(MODEL_IMAGE))
 	$(IVERILOG) -s $(MODEL_TB) -o $(MODEL_IMAGE) model/$(MODEL_TB).sv model/ldo_model.sv rtl/ldo_cal.sv $(CELL_MODELS)
 
-# the model over the tables fitted at tt, slow and fast, outside CI
+# the model over its fits at tt, slow and fast, outside CI
 model-sweep: rtl layout
 	$(PYTHON) scripts/model_sweep.py --out build/model_sweep --doc doc/model_sweep.md
 
@@ -163,4 +163,4 @@ plots: rtl layout
 		if [ $$status -gt 1 ]; then cat $(PLOT_RUNS)/stab.log; exit $$status; fi
 	signoff sim $(CONFIG) model -j $(JOBS) --out $(PLOT_RUNS)/model
 	/usr/bin/python3 scripts/plots.py --runs $(PLOT_RUNS)/transient --stab $(PLOT_RUNS)/stab \
-		--cextra $(PLOT_CEXTRA) --model $(PLOT_RUNS)/model --model-params ldo_params.txt --out doc/plots
+		--cextra $(PLOT_CEXTRA) --model $(PLOT_RUNS)/model --model-levels levels.txt --out doc/plots

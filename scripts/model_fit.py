@@ -130,9 +130,10 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 
 
 def diode_source(netlist, cell="ldo_vref", port="vref"):
-    """Source net of the diode-connected nfet whose drain and gate are the cell's vref port."""
+    """Net at the foot of the diode on the cell's vref port: the nfets gated by vref, followed
+    from vref down through their drains and sources, in strings of one or more units."""
     inside = False
-    found = []
+    devices = []
     for line in netlist.splitlines():
         words = line.split()
         if not words:
@@ -145,12 +146,21 @@ def diode_source(netlist, cell="ldo_vref", port="vref"):
             inside = False
             continue
         if inside and words[0][0].lower() == "x" and len(words) >= 6 and "nfet" in words[5].lower():
-            drain, gate, source = words[1:4]
-            if drain == port and gate == port:
-                found.append(source)
-    if len(found) != 1:
-        raise FitError(f"{cell} holds {len(found)} diode-connected nfets on {port}, not one")
-    return found[0]
+            devices.append(tuple(words[1:4]))
+    level, foot = {port}, None
+    while True:
+        sources = {source for drain, gate, source in devices if gate == port and drain in level}
+        if not sources:
+            break
+        if len(sources) != 1:
+            raise FitError(f"the diode on {port} in {cell} branches to {len(sources)} nets")
+        level = sources
+        foot = next(iter(sources))
+        if foot == port:
+            raise FitError(f"the diode on {port} in {cell} loops back to {port}")
+    if foot is None:
+        raise FitError(f"{cell} holds no diode-connected nfet on {port}")
+    return foot
 
 
 def code_levels(code, done):

@@ -137,7 +137,7 @@ def test_upper_levels_carry_the_root(tmp_path):
 
 
 def test_check_deck_keeps_the_analog_instance_line():
-    assert ("xdut vin 0 vout fb fb vb cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done ldo_analog"
+    assert ("xdut vin 0 vout fb fb vb cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok ldo_analog"
             in bench.CHECK_DECK.splitlines())
 
 

@@ -87,11 +87,15 @@ def test_reference_fit_recovers_slopes_and_exponent(tmp_path):
 
 def test_diode_source_is_found_in_the_schematic():
     assert fit.diode_source((ROOT / "spice" / "ldo_vref.spice").read_text()) == "lt"
+    stacked = (".subckt ldo_vref vref vout vss\nxa vref vref m vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n"
+               "xb m vref foot vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1\n"
+               "xs foot g vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    assert fit.diode_source(stacked) == "foot"
     two = (".subckt ldo_vref vref vout vss\nxa vref vref a vss sky130_fd_pr__nfet_01v8 w=1 l=1\n"
            "xb vref vref b vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
-    with pytest.raises(fit.FitError, match="2 diode"):
+    with pytest.raises(fit.FitError, match="branches to 2"):
         fit.diode_source(two)
-    with pytest.raises(fit.FitError, match="0 diode"):
+    with pytest.raises(fit.FitError, match="no diode"):
         fit.diode_source(".subckt ldo_ref vref vss\n.ends\n")
 
 

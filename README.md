@@ -113,7 +113,7 @@ make cal CORNER=tt
 make test
 ```
 
-`make sim BENCH=loadstep CORNER=ss TEMP=0 VIN=1.5` runs any one bench (CORNER takes tt, ss or ff) and prints its figures, each tagged with the netlist that gave it (extracted where the bench holds ldo_core). `make sim` and `make cal` need the drawn core, so run `make layout` first. `make cal CORNER=ff TEMP=70` calibrates at another corner. `make check` runs the project's own tests alone.
+`make sim BENCH=loadstep CORNER=ss TEMP=0 VIN=1.5` runs any one bench (CORNER takes tt, ss or ff) and prints its figures, each tagged with the netlist that gave it (extracted where the bench holds ldo_core). `make sim` and `make cal` build the drawn core and the logic image first, and run the nominal case unless `SAMPLES=N` asks for N mismatch samples. `make cal CORNER=ff TEMP=70` calibrates at another corner. `make check` runs the project's own tests alone.
 
 The drawn core has its own targets. `make layout` runs the Magic script layout/ldo_core.tcl and writes build/layout/ldo_core.gds, `make drc` runs Magic's full rules, `make lvs` extracts the layout and compares it with spice/ldo_core.spice in netgen, `make pex` extracts its capacitance, and `make layout-png` redraws doc/ldo_core_layout.png through KLayout. signoff/core.toml signs off the core alone: DRC, LVS, extraction and vref_line on the extracted core.
 

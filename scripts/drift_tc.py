@@ -76,7 +76,7 @@ def run_set(folder, title, circuit, header, netlist_text, temps, tc1, tc2):
         run.mkdir(parents=True, exist_ok=True)
         scaled, _ = res_tc.scale_netlist(netlist_text, temp, tc1, tc2)
         (run / "cells.spice").write_text(scaled)
-        ngspice(run, deck(title, circuit, header, run / "cells.spice", temp), "vref.txt")
+        ngspice(run, deck(title, circuit, header, run / "cells.spice", temp), ["vref.txt"])
         rows.append(read_point(run / "vref.txt", temp))
     return np.array(rows)
 

@@ -249,6 +249,8 @@ def with_includes(deck, lines):
 
 
 def ngspice(folder, deck, outputs, name="run"):
+    if isinstance(outputs, str):
+        raise BenchError(f"outputs of {name} must be a list of file names, not '{outputs}'")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     with open(folder / f"{name}.log", "w") as log:

@@ -139,7 +139,7 @@ def main():
         run = folder / "search"
         run.mkdir(parents=True, exist_ok=True)
         includes = (header, scaled_netlist(run, netlist, CALIBRATION_TEMP), cells, analog)
-        ngspice(run, search_deck(trim, includes), "run.log")
+        ngspice(run, search_deck(trim, includes), ["run.log"])
         found = figures_of((run / "run.log").read_text(), ("code", "vout_final_v"), "the search")
         code = int(found["code"])
         if code != found["code"]:
@@ -153,7 +153,7 @@ def main():
             run = folder / f"hold_{temp:g}c"
             run.mkdir(parents=True, exist_ok=True)
             includes = (header, scaled_netlist(run, netlist, temp), cells, analog)
-            ngspice(run, hold_deck(trim, includes, code, temp), "hold.txt")
+            ngspice(run, hold_deck(trim, includes, code, temp), ["hold.txt"])
             held = figures_of((run / "hold.txt").read_text(), ("vout_early", "vout_late"), f"the run at {temp:g} C")
             vouts[temp] = settled(held["vout_early"], held["vout_late"], temp)
             figures[f"vout_{temp:g}c_v"] = vouts[temp]

@@ -55,10 +55,11 @@ def test_missing_point_fails(tmp_path):
         drift_tc.read_point(tmp_path / "vref.txt", 40)
 
 
-def fake_ngspice(folder, deck, output):
+def fake_ngspice(folder, deck, outputs):
     """Vref of 0.6 V times the resistor's length over 100 um, so the drift is the coefficient's."""
     length = float(re.search(r"l=(\S+)", (folder / "cells.spice").read_text())[1])
     temp = float(re.search(r"option temp=(\S+)", deck)[1])
+    (output,) = outputs
     (folder / output).write_text(f"{temp:g} {0.6 * length / 100:.7f} {0.6065 * length / 100:.7f}\n")
 
 

@@ -87,7 +87,8 @@ def bench(tmp_path, monkeypatch, vouts, search_vout=1.2012, code="22"):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     held = []
 
-    def fake_ngspice(folder, deck, output):
+    def fake_ngspice(folder, deck, outputs):
+        (output,) = outputs
         if output == "run.log":
             (folder / output).write_text(f"code = {code}\nvout_final_v = {search_vout}\n")
             return

@@ -2,7 +2,7 @@
 
 icefloe-ldo is a capacitor-less 1.2 V low-dropout regulator for the always-on domain of a wearable chip, in SKY130. It runs from a 1.5 V to 1.95 V rail, supplies up to 100 uA between 0 C and 70 C, and draws under 2 uA of its own at typical. At power-up it trims itself against the chip's bootstrap bandgap, which is powered only while the chip boots, and then holds a 5-bit code, so the always-on domain needs no fuses and no tester trim.
 
-The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po give I1 (cascoded) and I2 (plain and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147 chosen to null the first-order supply slope of Iref. Iref flows through a diode-connected nfet_01v8 on top of a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V, filtered by 1.8 pF. A five-transistor error amplifier with Miller compensation drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. The amplifier's tail is 200 nA plus a share of the pass current (capped near 5 uA), a lift when VOUT rises and a rectified boost when it falls, so that line and load steps stay within 200 mV at no more than 1.2 uA of quiescent current. A StrongARM comparator compares the divider tap with the bandgap during the trim search, and its latch settles out low at power-up. The reference, the ladder and the bleed (ldo_core) are drawn and extracted, and every bench simulates the extracted core.
+The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po give I1 (cascoded) and I2 (plain and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147 chosen to null the first-order supply slope of Iref. Iref flows through a diode of four nfet_01v8_lvt units in moderate inversion on top of a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V, filtered by 1.8 pF. The diode is the low-threshold variant of the nfet_01v8 that the specification names, because a standard diode's Vgs falls too fast with temperature for the ladder's PTAT part to null it at 0.6 V (doc/failures.md, Vref drift with the resistor's coefficient). A five-transistor error amplifier with Miller compensation drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. The amplifier's tail is 200 nA plus a share of the pass current (capped near 5 uA), a lift when VOUT rises and a rectified boost when it falls, so that line and load steps stay within 200 mV at no more than 1.2 uA of quiescent current. A StrongARM comparator compares the divider tap with the bandgap during the trim search, and its latch settles out low at power-up. A dropout flag holds the search until VIN is high enough for the loop to regulate. The reference, the ladder and the bleed (ldo_core) are drawn and extracted, and every bench simulates the extracted core.
 
 ## Block diagram
 
@@ -23,6 +23,13 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
             clk ----->| 5-bit search,<----+ StrongARM   |   |
           rst_n ----->| clock gate   +--->| on vout     |<--+-- vboot
            done <-----+ (on vout)    |    +-------------+
+                      +------^-------+
+                             | vin_ok
+                      +------+-------+
+                      | ldo_uvlo     |<-- vin, vboot
+                      | 3/7 VIN vs   |
+                      | vboot, off   |
+                      | after done   |
                       +--------------+
 ```
 
@@ -30,15 +37,16 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 |---|---|---|
 | ldo_core | spice/ldo_core.spice | Drawn leaf (layout/ldo_core.tcl): ldo_ref, ldo_vref, the 1.8 pF Vref filter and the bleed that loads VOUT while done is low |
 | ldo_ref | spice/ldo_ref.spice | BM1 (cascoded) and BM2 beta multipliers, subtracting mirror, shared start-up, output copies |
-| ldo_vref | spice/ldo_vref.spice | Diode on a res_xhigh_po ladder of equal stripes (R0, half-LSB, 1 to 16 LSB), NMOS shorting switches, one inverter per bit on VOUT |
+| ldo_vref | spice/ldo_vref.spice | Diode of four nfet_01v8_lvt units on a res_xhigh_po ladder of equal stripes (R0, half-LSB, 1 to 16 LSB), NMOS shorting switches, one inverter per bit on VOUT |
 | ldo_ea | spice/ldo_ea.spice | nfet_01v8_lvt pair, pfet mirror, 20 pF Miller capacitor with nulling resistor, pass-gate clamp, load-adaptive tail with its lift and rectified boost |
 | ldo_pass | spice/ldo_pass.spice | pfet_01v8 pass device, 2 x 3 MOhm divider at 1.41 um with 5 pF across each half, 100 pF output capacitor |
+| ldo_uvlo | spice/ldo_uvlo.spice | Dropout flag vin_ok: 3/7 of VIN against vboot in a small comparator on VOUT, switched off once done is high |
 | ldo_cmp | spice/ldo_cmp.spice | StrongARM latch with NAND set-reset output that settles out low, 20 um2 lvt input devices |
 | ldo_analog | spice/ldo_analog.spice | The four leaves |
 | ldo_logic | spice/ldo_logic.spice | ldo_cal in ngspice's d_cosim (Icarus), bridges with 10 ns edges, sky130_fd_sc_hd__buf_2 on every output |
 | ldo_top | spice/ldo_top.spice | ldo_analog and ldo_logic |
-| ldo_cal | rtl/ldo_cal.sv | Reset synchroniser, 5-bit successive-approximation search, comparator clock, the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) |
-| ldo_model | model/ldo_model.sv | Real-number model of the regulator, the ladder and the comparator, with its parameters read from a file that the model bench fits |
+| ldo_cal | rtl/ldo_cal.sv | Reset synchroniser, synchroniser of vin_ok that holds and restarts the search, 5-bit successive-approximation search, comparator clock, the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) |
+| ldo_model | model/ldo_model.sv | Real-number model built from the circuit's equations (Iref, the diode's Vgs, the ladder with its switches, the divider, the amplifier's gain and offset, the load and the comparator), with each parameter fitted by the model bench from its own block |
 
 ## Ports
 
@@ -48,61 +56,58 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | vss | ground | |
 | vout | output | 1.2 V, 0 to 100 uA |
 | clk | input, VOUT domain | 32.768 kHz, needed until done |
-| rst_n | input, VOUT domain | Active low, asserted asynchronously by the always-on power-on reset |
+| rst_n | input, VOUT domain | Active low, asserted asynchronously by the always-on power-on reset; it may rise as soon as VOUT is up, before VIN can be regulated |
 | vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done |
 | done | output, VOUT domain | High once the code is final |
 
 ## Operation
 
-The reference starts by itself as VIN ramps. While rst_n is low the code is 10000, the half-LSB segment is shorted and the bleed in ldo_core sinks about 4 uA from VOUT. Two clock cycles after rst_n rises the search waits 8 cycles, then for each bit from the MSB it sets the bit, waits 4 cycles, clocks the comparator once and clears the bit if fb is above vboot. After the LSB it raises done, which inserts the half-LSB segment, turns the bleed off, holds the comparator clock low and stops the logic's own clock. Done comes 31 cycles (about 0.95 ms) after rst_n is released. vboot may be removed once done is high.
+The reference starts by itself as VIN ramps. The search runs only while vin_ok is high, which ldo_uvlo raises once 3/7 of VIN exceeds vboot (1.35 V to 1.41 V of VIN over the corners with mismatch). While vin_ok is low the code is held at 10000, and if it falls before done the search starts again from 10000 with a fresh settling period, so done comes 31 cycles after the later of rst_n rising and VIN crossing the threshold. After done the flag is off and ignored. While rst_n is low the code is 10000, the half-LSB segment is shorted and the bleed in ldo_core sinks about 4 uA from VOUT. Two clock cycles after rst_n rises the search waits 8 cycles, then for each bit from the MSB it sets the bit, waits 4 cycles, clocks the comparator once and clears the bit if fb is above vboot. After the LSB it raises done, which inserts the half-LSB segment, turns the bleed off, holds the comparator clock low and stops the logic's own clock. Done comes 31 cycles (about 0.95 ms) after rst_n is released. vboot may be removed once done is high.
 
 ## Results
 
-From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The analog figures come from transistor simulations in ngspice, model_vout from the real-number model against the transistors, the logic rows from Icarus and the flow rows from OpenROAD. Every bench that holds ldo_core, alone or inside ldo_analog or ldo_top, simulates the core extracted from its layout; ldo_ea, ldo_pass and ldo_cmp are schematics, and the comparator's own benches hold no core. The run is named below the table. The worst value over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap) is given, with mismatch where the row has samples.
+From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The analog figures come from transistor simulations in ngspice, the model rows from the real-number model against the transistors, the logic rows from Icarus and the flow rows from OpenROAD. Every bench that holds ldo_core, alone or inside ldo_analog or ldo_top, simulates the core extracted from its layout; ldo_ea, ldo_pass, ldo_cmp and ldo_uvlo are schematics. The worst value over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap) is given, with mismatch where the row has samples. The run is named below the table.
 
-| Row | Limit | Worst | Where | Netlist of ldo_core | Status |
-|---|---|---|---|---|---|
-| vout_cal_typ, VOUT error after calibration at 20 uA, typical | at most 3% | 0.517% | tt | extracted | met |
-| vout_cal, the same at every corner | at most 3% | 0.517% | tt | extracted | met |
-| vout_cal_mismatch, the whole circuit with 10 mismatch samples a corner | at most 3% | 0.884% | fast, sample 10 | extracted | met |
-| vout_untrimmed, error at the reset code (stretch) | none | -2.89% to +6.03% | 30 samples | extracted | measured |
-| done_time, done with VOUT in band after the ramp | at most 1.5 ms | 0.968 ms | slow | extracted | met |
-| iq_typ, quiescent current after done | at most 2 uA | 1.126 uA | tt | extracted | met |
-| vref_line, Vref line sensitivity | at most 1.0 %/V | 0.1373 %/V | fast, sample 8 | extracted | met |
-| load_reg, 20 to 100 uA at 1.5 V | at most 25 mV | 1.653 mV | fast | extracted | met |
-| undershoot, 1 to 50 uA in 100 ns | at most 200 mV | 144.9 mV | slow | extracted | met |
-| phase_margin, 1 to 100 uA | at least 45 deg | 66.17 deg | slow, 100 uA | extracted | met |
-| ref_startup_time, both multipliers and Vref settled | at most 100 us | 69.65 us | slow | extracted | met |
-| vout_cal_noload, calibration with no load | at most 3% | 0.274% | fast | extracted | met |
-| undershoot_after_release, 50 uA back 100 us after a release | at most 200 mV | 144.9 mV | slow | extracted | met |
-| line_step, VIN 1.5 V to 1.95 V and back in 1 us at 50 uA | at most 200 mV | 185.2 mV | fast | extracted | met |
-| load_step_full, 0 to 100 uA and back in 100 ns from no load | at most 200 mV | 194.1 mV | fast | extracted | met |
-| cmp_idle_current, comparator with its clock low, from an operating point | at most 10 nA | 3.66 nA | fast | none | met |
-| phase_margin_noload (stretch) | at least 45 deg | 29.98 deg | slow | extracted | missed |
-| vref_drift (stretch) | at most 150 ppm/C | 507.7 ppm/C | slow | extracted | missed |
-| psrr_dc (stretch) | at least 55 dB | 50.6 dB | slow | extracted | missed |
-| model_vout, model against transistors, calibrated VOUT | at most 10 mV | 0.017 mV | fast, both on code 17 | extracted, and the model | met |
-| logic_bench, failures of the calibration bench around the model | 0 | 0 | Icarus | | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | Icarus | | met |
-| flow_setup_slack, ss_n40C_1v28 and ff_n40C_1v56, 5% derate | at least 0 | 15249.8 ns | slow | | met |
-| flow_hold_slack | at least 0 | 0.30 ns | fast | | met |
-| flow_violations, routed ldo_cal | 0 | 0 | | | met |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| vout_cal_typ, VOUT error after calibration at 20 uA, typical | at most 3% | 0.192% | tt | met |
+| vout_cal, the same at every corner | at most 3% | 0.418% | fast | met |
+| vout_cal_mismatch, the whole circuit with 10 mismatch samples a corner | at most 3% | 1.022% | fast, sample 8 | met |
+| vout_untrimmed, error at the reset code (stretch) | none | -6.55% to +5.18% | 30 samples | measured |
+| done_time, done with VOUT in band after the ramp | at most 1.5 ms | 0.968 ms | tt | met |
+| iq_typ, quiescent current after done | at most 2 uA | 1.128 uA | tt | met |
+| vref_line, Vref line sensitivity | at most 1.0 %/V | 0.1436 %/V | fast, sample 5 | met |
+| load_reg, 20 to 100 uA at 1.5 V | at most 25 mV | 1.743 mV | fast | met |
+| undershoot, 1 to 50 uA in 100 ns | at most 200 mV | 135.7 mV | slow | met |
+| phase_margin, 1 to 100 uA | at least 45 deg | 69.72 deg | fast, 1 uA | met |
+| ref_startup_time, both multipliers and Vref settled | at most 100 us | 67.25 us | slow | met |
+| vout_cal_noload, calibration with no load | at most 3% | 0.541% | tt | met |
+| undershoot_after_release, 50 uA back 100 us after a release | at most 200 mV | 135.7 mV | slow | met |
+| line_step, VIN 1.5 V to 1.95 V and back in 1 us at 1, 50 and 100 uA | at most 200 mV | 185.7 mV | slow, 1 uA | met |
+| load_step_full, 0 to 100 uA and back in 100 ns from no load | at most 200 mV | 194.0 mV | fast | met |
+| cmp_idle_current, comparator with its clock low, from an operating point | at most 10 nA | 3.66 nA | fast | met |
+| vout_cal_ramp, calibration on a 5 ms ramp with rst_n released at VIN = 1.08 V | at most 3% | 0.418% | fast | met |
+| vin_ok_threshold, VIN at which the dropout flag rises, 10 samples a corner | at most 1.45 V | 1.4095 V | slow, sample 3 | met |
+| vref_drift_tc, Vref drift with the resistor's coefficient | at most 150 ppm/C | 37.55 ppm/C | fast | met |
+| vout_temp, VOUT at 27, 0 and 70 C after a calibration at 27 C, 2 samples a corner | at most 3% | 1.747% | fast, sample 2 | met |
+| model_vout, model against transistors, calibrated VOUT | at most 10 mV | 0.269 mV | slow, both on code 13 | met |
+| model_fit_error, the model's VOUT at each of the 32 codes | at most 2 mV | 0.501 mV | tt | met |
+| model_fit_error_goal (stretch) | at most 1 mV | 0.501 mV | tt | met |
+| model_temp_error, the model at 0 C and 70 C on the code held from 27 C | at most 5 mV | 0.820 mV | tt | met |
+| logic_bench, failures of the calibration bench around the model | 0 | 0 | Icarus | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | Icarus | met |
+| flow_setup_slack, ss_n40C_1v28 and ff_n40C_1v56, 5% derate | at least 0 | 15245 ns | slow | met |
+| flow_hold_slack | at least 0 | 0.297 ns | fast | met |
+| flow_violations, routed ldo_cal | 0 | 0 | | met |
+| phase_margin_noload (stretch) | at least 45 deg | 30.51 deg | tt | missed |
+| vref_drift, without the resistor's coefficient (stretch) | at most 150 ppm/C | 130.3 ppm/C | slow | met |
+| psrr_dc (stretch) | at least 55 dB | 56.13 dB | fast | met |
 
-The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS. The drawn core is 54,680 um2 (about 180.6 um x 303.7 um) and its extracted wiring adds 2,762 fF.
+The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS.
 
-The run was `.ci/run` on a clean clone of commit 98a7b81 with an empty HOME, which ended SIGNOFF PASS for signoff/core.toml and for signoff/ldo.toml in 16 minutes on 8 cores, with every planted fault caught: the Miller capacitor (phase_margin), a dropped digit in the length of one divider unit (vout_cal), two ladder taps swapped in the layout (LVS) and an off-by-one in the search's slot count (logic_bench). The stretch rows phase_margin_noload, vref_drift and psrr_dc are missed and printed, and signoff/pending keeps the comparator latch under mismatch and the reset test's listed miss. signoff marks a row "met on the schematic" when any cell of its bench is a schematic, which here means ldo_ea, ldo_pass or ldo_cmp. The trim search ended between codes 10 and 18 over its 30 samples. The comparator's offset is 1.98 mV at 1 sigma (-3.41 mV to +3.04 mV over 10 samples) with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the same netlists; doc/crossings.md gives its nominal offset and kick at the crossings.
+The run was `.ci/run` on a clean clone of commit 3100126 with ../shared beside it and an empty HOME, which ended SIGNOFF PASS for signoff/core.toml and for signoff/ldo.toml in 32 minutes 36 seconds on 8 cores, with every planted fault caught: the Miller capacitor (phase_margin), a dropped digit in the length of one divider unit (vout_cal), two ladder taps swapped in the layout (LVS) and an off-by-one in the search's slot count (logic_bench). That run took vout_temp with 4 samples a corner (0.311% to 1.747%, worst at fast, sample 2); the configuration now takes the first 2 of the same fixed seeds, which hold that worst sample, to bring CI nearer 30 minutes. The stretch row phase_margin_noload is missed and printed, and signoff/pending keeps the comparator latch under mismatch and the reset test's listed miss. signoff marks a row "met on the schematic" when any cell of its bench is a schematic. The trim search ended between codes 10 and 21 over its 30 samples. drift_tc also gives 79.5 ppm/C at slow and 124.9 ppm/C at fast with the other model set's tc1, and no drift figure at tt, where multiplier 1 does not start at 60 C with that coefficient.
 
-What extraction moved, at tt, from `signoff sim` of the same benches with `--schematic` against the extracted core:
-
-| Figure | Schematic | Extracted |
-|---|---|---|
-| vref_line, worst of 10 samples | 0.0488 %/V | 0.0434 %/V |
-| ref_startup_time | 50.25 us | 53.45 us |
-| ref_startup_time at slow | 65.75 us | 69.65 us |
-| cal, VOUT error after calibration (code 14) | 0.517% | 0.517% |
-| cal, VOUT peak at power-up | 1.720 V | 1.740 V |
-
-The extraction holds capacitance only, so the DC figures of calibration do not move. The startup bench reads the flat net names of the extracted core, so it runs only on the extracted netlist.
+The comparator's offset is 1.98 mV at 1 sigma with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the netlists of commit 98a7b81; ldo_cmp has not changed since. The extraction holds capacitance only, so the DC figures of calibration do not move with it; a comparison of the extracted core against its schematic was not rerun on the new diode.
 
 ## Use
 
@@ -130,20 +135,24 @@ The project needs these tools on the path: `signoff`, ngspice 45 with the XSPICE
 | Bench | Holds | Prints | Rows |
 |---|---|---|---|
 | cal | ldo_top, 100 us ramp, clock, vboot, rst_n, 60 kOhm load (20 uA at 1.2 V) | t_done_ms, vout_err_pct, code, vout_peak_v | vout_cal_typ, vout_cal, vout_cal_mismatch, done_time |
+| calramp | ldo_top as cal, with VIN ramping to the corner's supply in 5 ms and rst_n released at VIN = 1.08 V | vout_err_pct, code | vout_cal_ramp |
+| uvlo | ldo_uvlo with VOUT at 1.2 V, VIN swept through the threshold and back, then done | threshold_rise_v, threshold_fall_v, currents during the search and after done | vin_ok_threshold |
 | iq | ldo_top as cal, no load | iq_ua after done, vout_err_pct | iq_typ, vout_cal_noload |
 | trim | ldo_analog, comparator clocked through a buffer, trim through buf_2 cells on VOUT, search in .control, 60 kOhm load | vout_err_pct, vout_untrimmed_pct, code, fb minus vboot at each decision | vout_untrimmed |
 | linesens | ldo_core, VIN staircase from 1.5 V to 1.95 V | vref_ls_pct_per_v, (max - min) / (mean x 0.45 V) | vref_line |
 | startup | ldo_core, VIN ramps of 1 ms and 10 us | t_settle_us | ref_startup_time |
 | drift | ldo_core, 0 C to 70 C at a fixed code | vref_tc_ppm | vref_drift (stretch) |
+| drift_tc | command: the drift bench with every res_xhigh_po length scaled for its temperature | vref_tc_ppm, and vref_tc_combined_ppm with the other model set's tc1 | vref_drift_tc |
+| vout_temp | command: the trim search at 27 C on the comparator's own decisions, then the held code at 27, 0 and 70 C with the resistors scaled, 60 kOhm load | vout_err_pct, vout_span_mv, code | vout_temp |
 | loadreg | ldo_analog at 1.5 V | dvout_mv, 20 uA to 100 uA | load_reg |
 | loadstep | ldo_analog, 1 to 50 uA with 100 ns edges, and 50 to 0 to 50 uA with a 100 us gap | undershoot_mv, overshoot_mv | undershoot, undershoot_after_release |
 | loadfull | ldo_analog from no load settled, 0 to 100 uA, back to 0 after 200 us and 100 uA again 100 us later, 100 ns edges | peak_mv | load_step_full |
-| linestep | ldo_analog at 50 uA, VIN 1.5 V to 1.95 V and back with 1 us edges | deviation_mv | line_step |
+| linestep | ldo_analog at 1, 50 and 100 uA, VIN 1.5 V to 1.95 V and back with 1 us edges | deviation_mv | line_step |
 | stab | ldo_analog, loop broken at the amplifier's fb input, at 0, 1 and 100 uA | pm_deg, ugf_khz, gm_db | phase_margin, phase_margin_noload (stretch) |
 | psrr | ldo_analog at 20 uA | psrr_dc_db | psrr_dc (stretch) |
 | cmpos | ldo_cmp, inp through 1.5 MOhm and 10 pF, inn through 10 kOhm | offset_mv, kick_mv | none |
 | cmpidle | ldo_cmp with its clock low, from an operating point without hints and from a supply ramp | supply_op_na, supply_ramp_na | cmp_idle_current |
-| model | command: the fit of ldo_model from ldo_analog and ldo_cmp, the calibration on the model in Icarus and on ldo_top in ngspice | vout_error_mv, both final codes, the fitted parameters | model_vout |
+| model | command: the fit of ldo_model from its blocks (Iref from ldo_core with vref held, the diode and ladder from ldo_vref fed by an ideal current, the divider from ldo_pass, the amplifier with ldo_pass in open loop, the comparator from the cmpos bench), the closed loop of ldo_analog at every code and at 0 C and 70 C as checks, the calibration on the model in Icarus and on ldo_top in ngspice | vout_error_mv, fit_error_mv, temp_error_mv, both final codes, the smallest decision margin, the fitted parameters | model_vout, model_fit_error, model_temp_error |
 | logic | command: the calibration bench around ldo_model and the reset test, in Icarus | failures, unknown_outputs | logic_bench, logic_reset |
 | flow | command: ldo_cal through the stock OpenROAD flow on sky130_fd_sc_hd | setup_slack_ns, hold_slack_ns, route_violations | flow_setup_slack, flow_hold_slack, flow_violations |
 
@@ -151,7 +160,7 @@ Figures that need more than one ngspice measure are computed by the post scripts
 
 ## Notes
 
-res_xhigh_po has no temperature coefficient in ngspice. Vref and VOUT depend on ratios of these resistors, so only the currents would move with the missing coefficient, and the drift figure leaves it out. The calibration logic runs as an event-driven model in d_cosim, so its own leakage is not in iq_ua. ngspice's devices make no noise in a transient, so no figure here includes noise.
+Under signoff's model set res_xhigh_po has no temperature coefficient. The drift_tc, vout_temp and model benches put it back by scaling each resistor body's length by 1 + tc1(T - 25) + tc2(T - 25)^2, with the kit's device model's tc1 = -1.47e-3 /K and tc2 = 2.7e-6 /K2 (scripts/res_tc.py). Vref does move with absolute resistance, because Iref rises as the resistors fall and the diode's Vgs follows Iref. The locked stretch row vref_drift leaves the coefficient out, and the project's row vref_drift_tc stands in for it. drift_tc also prints the drift with the other model set's tc1 (-2.47e-3 /K) as a sensitivity. With that coefficient multiplier 1 does not start at tt and 60 C, so its figure at tt is no drift figure (doc/failures.md). The calibration logic runs as an event-driven model in d_cosim, so its own leakage is not in iq_ua. ngspice's devices make no noise in a transient, so no figure here includes noise.
 
 At power-up VOUT peaks at about 1.74 V at tt (vout_peak_v of the cal bench on the extracted core, 1.72 V on the schematic) before the loop takes the gate. That is above the 1.55 V that icefloe-ldo architecture, section Ports, expects at code 31, and inside the 1.95 V rating of the always-on domain that the same section names. The specification sets no limit on it, and the always-on domain sees it before rst_n is released.
 

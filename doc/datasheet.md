@@ -2,7 +2,7 @@
 
 icefloe-ldo is a capacitor-less low-dropout regulator for the always-on domain of a wearable chip, in SKY130 (sky130A). It supplies 1.2 V at up to 100 uA from a 1.5 V to 1.95 V rail between 0 C and 70 C, and draws 1.13 uA of its own at typical once calibrated. At power-up it trims its reference with a 5-bit successive-approximation search against the chip's bootstrap bandgap, which is powered only while the chip boots, and then holds the code in the always-on domain. No fuse, tester trim or external capacitor is needed.
 
-The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po resistors give I1 (cascoded) and I2 (plain, and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147, which nulls the first-order supply slope of Iref (A 0.5V, pico-watt, 0.06%/V / 0.03%/V low supply sensitive current/voltage reference without using amplifiers and resistors, section II.A). Iref flows through a diode-connected nfet_01v8 on a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V. A five-transistor error amplifier, Miller-compensated through 20 pF of MIM capacitance with a nulling resistor, drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. A StrongARM comparator compares the divider tap with the bandgap during the search. The calibration logic is synthesised from SystemVerilog on sky130_fd_sc_hd and runs from VOUT.
+The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po resistors give I1 (cascoded) and I2 (plain, and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147, which nulls the first-order supply slope of Iref (A 0.5V, pico-watt, 0.06%/V / 0.03%/V low supply sensitive current/voltage reference without using amplifiers and resistors, section II.A). Iref flows through a diode of four nfet_01v8_lvt units on a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V. The diode is the low-threshold variant of the nfet_01v8 that the specification names. In moderate inversion its Vgs falls about 0.5 mV/C, which the ladder's PTAT part nulls near 0.6 V, where a standard diode falls about 0.8 mV/C and would need about 0.67 V. A five-transistor error amplifier, Miller-compensated through 20 pF of MIM capacitance with a nulling resistor, drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. A StrongARM comparator compares the divider tap with the bandgap during the search, and a dropout flag holds the search until VIN is high enough for the loop to regulate. The calibration logic is synthesised from SystemVerilog on sky130_fd_sc_hd and runs from VOUT.
 
 ## Block diagram
 
@@ -23,6 +23,13 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
             clk ----->| 5-bit search,<----+ StrongARM   |   |
           rst_n ----->| clock gate   +--->| on vout     |<--+-- vboot
            done <-----+ (on vout)    |    +-------------+
+                      +------^-------+
+                             | vin_ok
+                      +------+-------+
+                      | ldo_uvlo     |<-- vin, vboot
+                      | 3/7 VIN vs   |
+                      | vboot, off   |
+                      | after done   |
                       +--------------+
 ```
 
@@ -31,8 +38,9 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | ldo_core | The reference (ldo_ref), the Vref ladder (ldo_vref), a 1.8 pF Vref filter and the bleed, drawn and extracted |
 | ldo_ea | nfet_01v8_lvt input pair, pfet mirror, 20 pF Miller capacitor with a 150 kOhm nulling resistor, pass-gate clamp, tail of 200 nA plus a share of the pass current capped near 5 uA, tail lift on a rise of VOUT and rectified tail boost on a fall |
 | ldo_pass | pfet_01v8 pass device of 100 fingers of 1/0.25 um, divider of 2 x 3 MOhm res_xhigh_po at 1.41 um with 5 pF across each half, 100 pF on VOUT |
+| ldo_uvlo | Dropout flag: a divider of 3/7 of VIN against vboot in a five-transistor lvt comparator on VOUT with its own 100 nA bias, cut off at its ground ends once done is high |
 | ldo_cmp | StrongARM comparator with 20 um2 lvt input devices and a set-reset latch that settles out low |
-| ldo_cal | Reset synchroniser, search, comparator clock and the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) |
+| ldo_cal | Reset synchroniser, vin_ok synchroniser, search, comparator clock and the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) |
 
 ## Pins
 
@@ -42,15 +50,17 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | vss | ground | |
 | vout | output | 1.2 V, 0 to 100 uA, up to 150 pF of extra load capacitance |
 | clk | input, VOUT domain | 32.768 kHz, needed until done |
-| rst_n | input, VOUT domain | Active low, asserted asynchronously by the always-on power-on reset |
-| vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done |
+| rst_n | input, VOUT domain | Active low, asserted asynchronously. It may rise as soon as VOUT is up (a power-on reset on VOUT releases near VIN = 1.08 V), before VIN is high enough to regulate. It must not pulse once vboot has been powered down. |
+| vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done; the dropout flag and the comparator both read it |
 | done | output, VOUT domain | High once the code is final |
 
 ## Operation
 
 The reference starts by itself as VIN ramps, and the loop regulates at the reset code 10000 from then on. While rst_n is low the half-LSB segment of the ladder is shorted, the comparator clock is low and the bleed in ldo_core sinks about 4 uA from VOUT (3.2 uA at slow, 4.8 uA at fast), so that VOUT can follow a falling code within a slot even with no load.
 
-The search runs on the rising edges of clk after rst_n rises.
+The search runs only while VIN leaves the pass device room to regulate. ldo_uvlo compares 3/7 of VIN with vboot and raises vin_ok above 1.38 V of VIN at tt (1.35 V to 1.41 V over the corners with 10 mismatch samples each, uvlo bench). ldo_cal synchronises vin_ok over two clock edges and holds the code at 10000 while it is low. If it falls at any point before done, the logic returns to code 10000 on the third clock edge and starts again with a fresh settling period once it is back. After done the flag is switched off and ignored, and the code holds. At slow and 1.4 V the loop still regulates 20 uA to 100 uA within 1 mV, so decisions taken just above the threshold are valid.
+
+With VIN already above the threshold, the search runs on the rising edges of clk after rst_n rises.
 
 | Clock edge after rst_n rises | Event |
 |---|---|
@@ -60,41 +70,49 @@ The search runs on the rising edges of clk after rst_n rises.
 | 15 to 18, 19 to 22, 23 to 26, 27 to 30 | Bits 3 to 0 in the same way, each bit set at the start of its slot |
 | 31 | done rises |
 
-A bit is cleared when fb is above vboot at its decision. When done rises the half-LSB segment is inserted, which centres the quantisation error, the bleed turns off, cmp_clk stays low and the logic's clock stops in the clock gate, so the code and done hold until the next reset. At 32.768 kHz done comes 0.92 to 0.95 ms after rst_n rises. vboot may be removed once done is high.
+A bit is cleared when fb is above vboot at its decision. When done rises the half-LSB segment is inserted, which centres the quantisation error, the bleed turns off, cmp_clk stays low and the logic's clock stops in the clock gate, so the code and done hold until the next reset. At 32.768 kHz done comes 0.92 to 0.95 ms after the later of rst_n rising and VIN crossing the threshold. vboot may be removed once done is high.
 
 ## Electrical characteristics
 
-VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap), and over 10 mismatch samples a corner where the row has them. Typ is the tt corner without mismatch. Every figure comes from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 98a7b81, except the comparator's offset and kick. The transistor figures are from ngspice with ldo_core extracted from its layout (capacitance only) and ldo_ea, ldo_pass and ldo_cmp as schematics. The model row compares the real-number model, fitted at each corner, with the transistor calibration of the whole circuit.
+VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap), and over the mismatch samples where the row has them. Typ is the tt corner without mismatch. Every figure comes from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 3100126, except the comparator's offset and kick. The transistor figures are from ngspice with ldo_core extracted from its layout (capacitance only) and ldo_ea, ldo_pass, ldo_cmp and ldo_uvlo as schematics. The model rows compare the real-number model, fitted from its blocks at each corner, with the transistors.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Source |
 |---|---|---|---|---|---|---|---|
-| VOUT error after calibration | 20 uA, three corners | 0.057 | 0.517 | 0.517 | % | vout_cal, vout_cal_typ (at most 3) | transistors, extracted core |
-| VOUT error after calibration, mismatch | 20 uA, 30 samples | 0.007 | | 0.884 | % | vout_cal_mismatch (at most 3) | transistors, extracted core |
-| VOUT error after calibration, no load | three corners | 0.147 | 0.192 | 0.274 | % | vout_cal_noload (at most 3) | transistors, extracted core |
-| VOUT error at the reset code | 30 samples | -2.89 | | +6.03 | % | vout_untrimmed (stretch, no limit) | transistors, extracted core |
-| Final code | 30 samples | 10 | | 18 | | trim bench | transistors, extracted core |
+| VOUT error after calibration | 20 uA, three corners | 0.179 | 0.192 | 0.418 | % | vout_cal, vout_cal_typ (at most 3) | transistors, extracted core |
+| VOUT error after calibration, mismatch | 20 uA, 30 samples | 0.011 | | 1.022 | % | vout_cal_mismatch (at most 3) | transistors, extracted core |
+| VOUT error after calibration, no load | three corners | 0.054 | 0.541 | 0.541 | % | vout_cal_noload (at most 3) | transistors, extracted core |
+| VOUT error after calibration, slow supply ramp | 5 ms ramp, rst_n released at VIN = 1.08 V | 0.179 | 0.192 | 0.418 | % | vout_cal_ramp (at most 3) | transistors, extracted core |
+| VOUT error at 0 C and 70 C after a calibration at 27 C | resistor coefficient in, 6 samples | 0.311 | | 1.747 | % | vout_temp (at most 3) | transistors, extracted core |
+| VOUT error at the reset code | 30 samples | -6.55 | | +5.18 | % | vout_untrimmed (stretch, no limit) | transistors, extracted core |
+| Final code | 30 samples | 10 | | 21 | | trim bench | transistors, extracted core |
 | Time to done with VOUT in band | after the 100 us supply ramp | 0.968 | 0.968 | 0.968 | ms | done_time (at most 1.5) | transistors, extracted core |
-| Quiescent current | no load, after done, 1.8 V, 27 C | | 1.126 | | uA | iq_typ (at most 2) | transistors, extracted core |
-| Vref line sensitivity | 1.5 V to 1.95 V, 30 samples, extracted core | 0.0076 | | 0.137 | %/V | vref_line (at most 1.0) | extracted core |
-| Load regulation | 20 uA to 100 uA at 1.5 V | 1.579 | 1.579 | 1.653 | mV | load_reg (at most 25) | transistors, extracted core |
-| Undershoot | 1 to 50 uA in 100 ns, slow | | | 144.9 | mV | undershoot (at most 200) | transistors, extracted core |
-| Undershoot after a release | 50 uA returning 100 us after a release to 0 | | | 144.9 | mV | undershoot_after_release (at most 200) | transistors, extracted core |
-| Full-range load step | 0 to 100 uA and back in 100 ns, from no load settled | 180.7 | 184.1 | 194.1 | mV | load_step_full (at most 200) | transistors, extracted core |
-| Line step | VIN 1.5 V to 1.95 V and back in 1 us, 50 uA | 182.4 | 182.4 | 185.2 | mV | line_step (at most 200) | transistors, extracted core |
-| Phase margin | 1, 10 and 100 uA | 66.2 | 72.1 | 132.1 | deg | phase_margin (at least 45) | transistors, extracted core |
-| Phase margin, no load | 0 uA | 29.98 | 30.36 | 31.82 | deg | phase_margin_noload (stretch, at least 45), missed | transistors, extracted core |
-| Reference start-up | both multipliers and Vref settled after the ramp | 43.45 | 53.45 | 69.65 | us | ref_startup_time (at most 100) | extracted core |
-| Vref drift | 0 C to 70 C at a fixed code | 469.1 | 494.2 | 507.7 | ppm/C | vref_drift (stretch, at most 150), missed | extracted core |
-| Supply rejection at DC | 20 uA | 50.6 | 58.79 | 58.79 | dB | psrr_dc (stretch, at least 55), missed at slow | transistors, extracted core |
+| Dropout flag threshold, VIN rising | 30 samples | 1.354 | 1.384 | 1.410 | V | vin_ok_threshold (at most 1.45) | schematic of ldo_uvlo |
+| Quiescent current | no load, after done, 1.8 V, 27 C | | 1.128 | | uA | iq_typ (at most 2) | transistors, extracted core |
+| Vref line sensitivity | 1.5 V to 1.95 V, 30 samples, extracted core | 0.0062 | | 0.144 | %/V | vref_line (at most 1.0) | extracted core |
+| Load regulation | 20 uA to 100 uA at 1.5 V | 1.653 | 1.657 | 1.743 | mV | load_reg (at most 25) | transistors, extracted core |
+| Undershoot | 1 to 50 uA in 100 ns, slow | | | 135.7 | mV | undershoot (at most 200) | transistors, extracted core |
+| Undershoot after a release | 50 uA returning 100 us after a release to 0 | | | 135.7 | mV | undershoot_after_release (at most 200) | transistors, extracted core |
+| Full-range load step | 0 to 100 uA and back in 100 ns, from no load settled | 170.5 | 182.5 | 194.0 | mV | load_step_full (at most 200) | transistors, extracted core |
+| Line step | VIN 1.5 V to 1.95 V and back in 1 us, 1, 50 and 100 uA | 170.0 | 180.4 | 185.7 | mV | line_step (at most 200) | transistors, extracted core |
+| Phase margin | 1, 10 and 100 uA | 69.7 | 72.2 | 131.7 | deg | phase_margin (at least 45) | transistors, extracted core |
+| Phase margin, no load | 0 uA | 30.5 | 30.5 | 38.9 | deg | phase_margin_noload (stretch, at least 45), missed | transistors, extracted core |
+| Reference start-up | both multipliers and Vref settled after the ramp | 42.05 | 51.55 | 67.25 | us | ref_startup_time (at most 100) | extracted core |
+| Vref drift, resistor coefficient in | 0 C to 70 C at code 10000 | 22.0 | 22.0 | 37.5 | ppm/C | vref_drift_tc (at most 150) | extracted core |
+| Vref drift, without the coefficient | 0 C to 70 C at a fixed code | 104.4 | 122.7 | 130.3 | ppm/C | vref_drift (stretch, at most 150) | extracted core |
+| Supply rejection at DC | 20 uA | 56.1 | 61.9 | 61.9 | dB | psrr_dc (stretch, at least 55) | transistors, extracted core |
 | Comparator idle current | clock low, operating point without hints | 0.019 | 0.048 | 3.66 | nA | cmp_idle_current (at most 10) | schematic of ldo_cmp |
 | Comparator offset | 10 samples at tt, 1 sigma | | 1.98 | | mV | none | schematic of ldo_cmp |
 | Comparator kick on fb | 10 samples at tt | 3.67 | | 3.71 | mV | none | schematic of ldo_cmp |
-| Model against transistors, calibrated VOUT | 20 uA, same final code (14, 11 and 17) | 0.001 | 0.016 | 0.017 | mV | model_vout (at most 10) | model against transistors |
-| Calibration bench failures | Icarus, 289 searches | | 0 | | | logic_bench (at most 0) | Icarus, RTL |
+| Model against transistors, calibrated VOUT | 20 uA, same final code (17, 13 and 19) | 0.113 | 0.261 | 0.269 | mV | model_vout (at most 10) | model against transistors |
+| Model against transistors, every code | closed loop, done high, 32 codes | 0.217 | 0.501 | 0.501 | mV | model_fit_error (at most 2) | model against transistors |
+| Model against transistors, 0 C and 70 C | code held from 27 C, resistor coefficient in | 0.154 | 0.820 | 0.820 | mV | model_temp_error (at most 5) | model against transistors |
+| Calibration bench failures | Icarus | | 0 | | | logic_bench (at most 0) | Icarus, RTL |
 | Unknown outputs after reset | Icarus | | 0 | | | logic_reset (at most 0) | Icarus, RTL |
-| Setup slack | ss_n40C_1v28 and ff_n40C_1v56, 5% derate | | 15249.8 | | ns | flow_setup_slack (at least 0) | OpenROAD, routed |
-| Hold slack | the same | | 0.30 | | ns | flow_hold_slack (at least 0) | OpenROAD, routed |
+| Setup slack | ss_n40C_1v28 and ff_n40C_1v56, 5% derate | | 15245 | | ns | flow_setup_slack (at least 0) | OpenROAD, routed |
+| Hold slack | the same | | 0.297 | | ns | flow_hold_slack (at least 0) | OpenROAD, routed |
 | Routing and DRC violations | routed ldo_cal | | 0 | | | flow_violations (at most 0) | OpenROAD, routed |
+
+The vout_temp figures are from that run's 4 samples a corner reduced to the first 2, the configuration's count; its third and fourth samples gave 0.33% to 1.73%. The dropout flag's typ and its currents come from the uvlo bench (`signoff sim signoff/ldo.toml uvlo`): during the search it draws about 0.86 uA from VIN (0.62 uA at slow, 1.09 uA at fast) and 0.13 to 0.21 uA from VOUT, and once done is high at most 1.4 nA.
 
 The comparator figures come from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10`. The comparator's own benches hold only ldo_cmp.
 
@@ -114,7 +132,7 @@ The phase margin stays at 45 deg or more with up to 150 pF of extra capacitance 
 
 ## Typical curves
 
-The curves are made by `make plots` at commit 422be66, which runs the benches through `signoff sim` without mismatch at the three corners, on the extracted core, and draws them with matplotlib. Each plot carries the commit it was made at.
+The curves below predate the changes of the reference diode, the gate clamp and the amplifier's mirror load, and were not redrawn for them; the figures in the characteristics table are current. The curves are made by `make plots` at commit 422be66, which runs the benches through `signoff sim` without mismatch at the three corners, on the extracted core, and draws them with matplotlib. Each plot carries the commit it was made at.
 
 ![Power-up and calibration at the three corners, 20 uA load](plots/powerup.png)
 
@@ -134,13 +152,27 @@ The loop is broken at the error amplifier's fb input, and the phase is that of -
 
 ![VOUT against the trim code with done high](plots/trim_transfer.png)
 
-VOUT at each code is taken from the model bench's fit, which settles the closed loop of ldo_analog with the extracted core at every code with done high and 20 uA, and divides fb by the divider's ratio. One code moves VOUT by 13.7 mV at tt, 12.4 mV at slow and 15.9 mV at fast, since the LSB is Iref times a res_xhigh_po segment and Iref is PTAT. The half-LSB segment inserted at done adds 5.6 mV, 5.0 mV and 6.5 mV. Code 0 gives 0.93 V (fast) to 1.06 V (slow) and code 31 gives 1.42 V to 1.44 V, so the range covers the untrimmed spread of -2.9% to +6.0% with room on both sides.
+This plot predates the model built from its blocks and the lvt diode. VOUT at each code was taken from the model bench's fit, which settles the closed loop of ldo_analog with the extracted core at every code with done high and 20 uA, and divides fb by the divider's ratio. One code moves VOUT by 13.7 mV at tt, 12.4 mV at slow and 15.9 mV at fast, since the LSB is Iref times a res_xhigh_po segment and Iref is PTAT. The half-LSB segment inserted at done adds 5.6 mV, 5.0 mV and 6.5 mV. Code 0 gives 0.93 V (fast) to 1.06 V (slow) and code 31 gives 1.42 V to 1.44 V, so the range covers the untrimmed spread of -2.9% to +6.0% with room on both sides.
 
-The model also carries the searches that are too many for the transistors. `make model-sweep` ran the whole search of ldo_cal around the fitted model 1000 times at each corner, with comparator offsets drawn with a fixed seed from a normal distribution of 1.98 mV at 1 sigma about the fitted offset. The worst calibrated error was -1.53% at tt, -1.48% at slow and -1.34% at fast, and every search ended within 3%. The tables are in the project's Model sweep report, generated by `make model-sweep` at commit e710670.
+The model also carries the searches that are too many for the transistors. The sweep below was run on the previous, table-driven model; the model built from its blocks solves its equations at every step and its sweep has not been rerun. `make model-sweep` ran the whole search of ldo_cal around the fitted model 1000 times at each corner, with comparator offsets drawn with a fixed seed from a normal distribution of 1.98 mV at 1 sigma about the fitted offset. The worst calibrated error was -1.53% at tt, -1.48% at slow and -1.34% at fast, and every search ended within 3%. The tables are in the project's Model sweep report, generated by `make model-sweep` at commit e710670.
+
+## Real-number model
+
+ldo_model computes VOUT from the circuit's equations. Iref comes from the reference and is scaled for VIN, temperature and resistor value. The ladder's resistance is walked up from ground, where each inserted segment adds its resistance and each shorted segment adds its switch's on-resistance at the switch's gate drive from VOUT. Vref is the diode's Vgs at Iref, with its PTAT slope and body effect, plus Iref times the ladder. VOUT is Vref less the amplifier's offset, divided by the divider's ratio and corrected for the loop's finite gain, with the load acting through the output resistance. The comparator trips at its fitted offset, and each decision kicks fb by its fitted kick.
+
+| Parameter | Block simulated at the corner |
+|---|---|
+| Iref against VIN, temperature and resistor value, the bleed | extracted ldo_core with vref held at 0 V |
+| Diode's Vgs against current, temperature and source voltage, each ladder segment with its switch | ldo_vref schematic fed by an ideal current (the core's extraction holds capacitance only) |
+| Divider ratio | ldo_pass |
+| Amplifier's offset, gain and output resistance | ldo_ea with ldo_pass, loop open |
+| Comparator's offset and kick | ldo_cmp behind the divider's source impedance (cmpos bench) |
+
+The closed loop of ldo_analog at each of the 32 codes and a calibration at 27 C held at 0 C and 70 C with the resistor's coefficient are checks and are never fitted. The characteristics table gives the model's error against them.
 
 ## Crossings
 
-The shortest bench of each block was run once at the crossings of the specification's ranges that the three corners leave out, by `make crossings` at commit 8f71abf with only the pending list changed since, on the extracted core. Every figure with a limit met it (64 of 64).
+The crossings below were run before the changes of the reference diode, the gate clamp, the amplifier's mirror load and the dropout flag, and have not been rerun on them. The shortest bench of each block was run once at the crossings of the specification's ranges that the three corners leave out, by `make crossings` at commit 8f71abf with only the pending list changed since, on the extracted core. Every figure with a limit met it (64 of 64).
 
 | Crossing | Process | VIN | Temp | Res and cap | vref_line (%/V) | ref_startup_time (us) | phase_margin at 1 uA (deg) | phase_margin at 100 uA (deg) | undershoot (mV) | vout_cal (%) | done_time (ms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -157,21 +189,21 @@ The whole table, with the undershoot after a release and the comparator's offset
 
 ## Layout
 
-ldo_core (the reference, the ladder with its switches, the Vref filter and the bleed) is drawn by a Magic script from the kit's device generators, with common-centroid mirror arrays, dummies at the ends of every array, all resistors as serpentines of equal 4.32 um res_xhigh_po stripes in one orientation, guard rings and every port labelled on metal. It is 180.6 um x 303.7 um (54,680 um2), passes Magic's full DRC with 0 errors and matches its schematic in netgen, and its extracted wiring adds 2,762 fF. ldo_ea, ldo_pass and ldo_cmp are not drawn. The routed calibration logic is 67.9 um x 67.9 um (149 instances with taps, 18 flip-flops), from the reports of `make pnr`.
+ldo_core (the reference, the ladder with its switches, the Vref filter and the bleed) is drawn by a Magic script from the kit's device generators, with common-centroid mirror arrays, dummies at the ends of every array, all resistors as serpentines of equal 4.32 um res_xhigh_po stripes in one orientation, guard rings and every port labelled on metal. It is 180.4 um x 303.8 um (54,810 um2, read from the GDS of `make layout`), passes Magic's full DRC with 0 errors and matches its schematic in netgen. ldo_ea, ldo_pass and ldo_cmp are not drawn. The routed calibration logic is 67.9 um x 67.9 um (149 instances with taps, 18 flip-flops), from the reports of `make pnr` before the vin_ok synchroniser added two flip-flops.
 
 ![ldo_core layout](ldo_core_layout.png)
 
 ## Calibration logic timing
 
-ldo_cal goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make pnr`) with a 32.768 kHz clock, a 5% derate, and the kit's lowest-voltage Liberty views, ss_n40C_1v28 for setup and ff_n40C_1v56 for hold. The clock gate is the kit's dlclkp cell, which the flow times through. In the clean-clone run above, the worst setup slack is 15249.8 ns at slow, on the cmp input against half the clock period left to the comparator, and the flow's reports give 15.0 ns for the longest register-to-register path. The worst hold slack is 0.30 ns at fast, on the reset synchroniser.
+ldo_cal goes through the stock OpenROAD flow on sky130_fd_sc_hd (`make pnr`) with a 32.768 kHz clock, a 5% derate, and the kit's lowest-voltage Liberty views, ss_n40C_1v28 for setup and ff_n40C_1v56 for hold. The clock gate is the kit's dlclkp cell, which the flow times through. In the clean-clone run above, the worst setup slack is 15245.4 ns at slow, on the cmp and vin_ok inputs against half the clock period, and an earlier run of the flow, before the vin_ok synchroniser, gave 15.0 ns for the longest register-to-register path. The worst hold slack is 0.297 ns at fast, on the reset synchroniser.
 
 The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An OpenSTA run on the routed netlist of `make pnr` with each ss -40 C view from 1.28 V to 1.76 V, made once outside the project's targets, gave a clock-to-Q of 2.81 ns at 1.28 V against 1.70 ns at 1.40 V, and an alpha-power fit through the six views puts the delays at 1.2 V at 1.67 to 1.82 times those at 1.28 V. The longest register-to-register path would then take about 30 ns, against a period of 30.5 us, so the setup margin covers the lower supply many times over. Hold slack grows as the supply falls (0.51 ns at 1.76 V, 1.95 ns at 1.28 V at ss), so the fast view bounds hold. The extrapolation was not simulated at the transistor level.
 
 ## Known limitations
 
-**Vref drift.** Vref, and with it the calibrated VOUT, drifts by 470 to 508 ppm/C (drift bench), against the specification's stretch goal of 150 ppm/C, so VOUT can move by about 3.5% between 0 C and 70 C away from the temperature of the calibration. The diode's Vgs falls by about 0.8 mV/C while the ladder's PTAT part rises by only about 0.5 mV/C, and this topology cannot null the difference at 0.6 V.
+**Vref drift.** With the resistor's temperature coefficient put back (drift_tc bench), Vref drifts by 22 to 38 ppm/C at code 10000 over the corners, and by 104 to 130 ppm/C in the locked drift bench without the coefficient. The drift is nulled at code 10000 only. Each code away from it adds about 1.7 mV of rise over 0 C to 70 C, so a part trimmed far from code 16 drifts more, and the vout_temp bench gives the worst VOUT after a calibration at 27 C (see the characteristics).
 
-**Resistor temperature coefficient.** res_xhigh_po has no temperature coefficient in the ngspice models of the kit. Vref and VOUT depend on ratios of these resistors, so only the currents would move with it, and every temperature figure here leaves it out.
+**Resistor temperature coefficient.** res_xhigh_po has no temperature coefficient under the model set that signoff uses. The drift_tc, vout_temp and model benches put it back by scaling each resistor body's length with the kit's device model coefficients (tc1 = -1.47e-3 /K, tc2 = 2.7e-6 /K2). The kit's combined model set writes tc1 = -2.47e-3 /K at 2000 Ohm/sq. With that coefficient the drift is 79.5 ppm/C at slow and 124.9 ppm/C at fast, and at tt multiplier 1 does not start at 60 C (Vref stays near 0.22 V), which is open. Every other temperature figure here, the cal, trim and loop benches, runs without the coefficient.
 
 **Missing clock.** Without clk the search never starts. The code stays 10000 with the half-LSB segment shorted, done stays low and the bleed keeps drawing about 4 uA, so VOUT holds its untrimmed value (-2.89% to +6.03% over 30 samples) and the bleed adds about 3.9 uA (tt) to the quiescent current.
 
@@ -179,7 +211,7 @@ The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An Open
 
 **Light load.** With no load the phase margin is about 30 deg (stretch row, missed), and the bleed turning off at done rings for a few hundred microseconds with no load. From 1 uA the margin is 66 deg or more.
 
-**Supply rejection at slow.** The short-channel replica of the adaptive tail follows VIN near dropout at slow, and the DC rejection there is 50.6 dB against the stretch goal of 55 dB.
+**Supply rejection.** The DC rejection meets the stretch goal of 55 dB at every corner through a cancellation: with the amplifier's 2/1 um mirror load its systematic offset moves against the reference's own line slope. The margin at fast is about 1 dB, and the figure is taken without mismatch.
 
 **Comparator latch under mismatch.** From an operating point without hints, 2 of 30 mismatch samples leave the comparator's set-reset latch at mid-supply, drawing 45 nA (slow) to 3.1 uA (fast) until the first comparator clock. From a supply ramp the latch always ends on a rail.
 

@@ -77,6 +77,8 @@ The second is kept. The drift is nulled at code 10000 only. Each code adds about
 
 **Model sweep with the block model.** `make model-sweep` ran the model bench at the three corners, but the spread of 1000 searches at tt had not finished after 11 minutes in Icarus. The model now solves the ladder, the diode and the loop at every 100 ns step, where the table model read one entry. The run was stopped, and the Model sweep report still holds the sweep of the table model. Computing the settled level only when the code, done, the load or the temperature changes would remove most of that work.
 
+**Output names read as letters.** The model bench's ngspice runner came to take a list of the files that a run must write, while the drift_tc and vout_temp benches still passed one name as a string, so the runner looked for files named by its single letters and both rows gave no value in a whole run ("ngspice wrote no v"). The two benches pass lists, and the runner refuses a string.
+
 ## Logic flow
 
 **Slack per corner.** This OpenSTA has no report_worst_slack -corner, since it works with scenes. A hook after the flow's final report uses report_checks -scenes for each corner.

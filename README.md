@@ -105,7 +105,7 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 
 The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS.
 
-The run was `.ci/run` on a clean clone of commit 3100126 with ../shared beside it and an empty HOME, which ended SIGNOFF PASS for signoff/core.toml and for signoff/ldo.toml in 32 minutes 36 seconds on 8 cores, with every planted fault caught: the Miller capacitor (phase_margin), a dropped digit in the length of one divider unit (vout_cal), two ladder taps swapped in the layout (LVS) and an off-by-one in the search's slot count (logic_bench). That run took vout_temp with 4 samples a corner (0.311% to 1.747%, worst at fast, sample 2); the configuration now takes the first 2 of the same fixed seeds, which hold that worst sample, to bring CI nearer 30 minutes. The stretch row phase_margin_noload is missed and printed, and signoff/pending keeps the comparator latch under mismatch and the reset test's listed miss. signoff marks a row "met on the schematic" when any cell of its bench is a schematic. The trim search ended between codes 10 and 21 over its 30 samples. drift_tc also gives 79.5 ppm/C at slow and 124.9 ppm/C at fast with the other model set's tc1, and no drift figure at tt, where multiplier 1 does not start at 60 C with that coefficient.
+The run was `.ci/run` on a clean clone of commit 3100126 with ../shared beside it and an empty HOME, which ended SIGNOFF PASS for signoff/core.toml and for signoff/ldo.toml in 32 minutes 36 seconds on 8 cores, with every planted fault caught: the Miller capacitor (phase_margin), a dropped digit in the length of one divider unit (vout_cal), two ladder taps swapped in the layout (LVS) and an off-by-one in the search's slot count (logic_bench). That run took vout_temp with 4 samples a corner (0.311% to 1.747%, worst at fast, sample 2). The configuration now takes 2, and `.ci/run` on a clean clone of fe2d47c, set up the same way, ended SIGNOFF PASS for both configurations in 26 minutes 3 seconds with every figure of the table unchanged. The stretch row phase_margin_noload is missed and printed, and signoff/pending keeps the comparator latch under mismatch and the reset test's listed miss. signoff marks a row "met on the schematic" when any cell of its bench is a schematic. The trim search ended between codes 10 and 21 over its 30 samples. drift_tc also gives 79.5 ppm/C at slow and 124.9 ppm/C at fast with the other model set's tc1, and no drift figure at tt, where multiplier 1 does not start at 60 C with that coefficient.
 
 The comparator's offset is 1.98 mV at 1 sigma with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the netlists of commit 98a7b81; ldo_cmp has not changed since. The extraction holds capacitance only, so the DC figures of calibration do not move with it; a comparison of the extracted core against its schematic was not rerun on the new diode.
 

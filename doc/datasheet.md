@@ -112,7 +112,7 @@ VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are take
 | Hold slack | the same | | 0.297 | | ns | flow_hold_slack (at least 0) | OpenROAD, routed |
 | Routing and DRC violations | routed ldo_cal | | 0 | | | flow_violations (at most 0) | OpenROAD, routed |
 
-The vout_temp figures are from that run's 4 samples a corner reduced to the first 2, the configuration's count; its third and fourth samples gave 0.33% to 1.73%. The dropout flag's typ and its currents come from the uvlo bench (`signoff sim signoff/ldo.toml uvlo`): during the search it draws about 0.86 uA from VIN (0.62 uA at slow, 1.09 uA at fast) and 0.13 to 0.21 uA from VOUT, and once done is high at most 1.4 nA.
+The vout_temp figures are from that run's first 2 samples a corner, the configuration's count, and a clean-clone run of fe2d47c with 2 samples gave the same; the third and fourth samples of the first run gave 0.33% to 1.73%. The dropout flag's typ and its currents come from the uvlo bench (`signoff sim signoff/ldo.toml uvlo`): during the search it draws about 0.86 uA from VIN (0.62 uA at slow, 1.09 uA at fast) and 0.13 to 0.21 uA from VOUT, and once done is high at most 1.4 nA.
 
 The comparator figures come from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10`. The comparator's own benches hold only ldo_cmp.
 

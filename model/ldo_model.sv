@@ -108,8 +108,32 @@ module ldo_model #(
     return level;
   endfunction
 
+  // settled level, solved again only when an input moves; a load change of less than LOAD_STEP
+  // is followed along the loop's linear load slope, because a testbench's resistive load moves
+  // iload at every step
+  localparam real LOAD_STEP = 1.0e-7;
+
+  logic [4:0] held_trim;
+  logic       held_done;
+  real        held_load, held_temperature, held_vin, held_level, load_slope;
+  bit         held_tc;
+  bit         held_valid = 1'b0;
+
   function automatic real vout_target();
-    return loop_vout(trim, done, iload + (done ? 0.0 : bleed), vout);
+    real load = iload + (done ? 0.0 : bleed);
+    if (!held_valid || trim !== held_trim || done !== held_done || temperature != held_temperature
+        || vin != held_vin || resistor_tc != held_tc || $abs(load - held_load) > LOAD_STEP) begin
+      held_trim = trim;
+      held_done = done;
+      held_temperature = temperature;
+      held_vin = vin;
+      held_tc = resistor_tc;
+      held_load = load;
+      held_level = settled_vout(trim, done, load);
+      load_slope = rout / (1.0 + ea_gain * beta);
+      held_valid = 1'b1;
+    end
+    return held_level - load_slope * (load - held_load);
   endfunction
 
   assign iq = done ? iq_done : iq_search;
@@ -224,14 +248,18 @@ module ldo_model #(
 
   // loop settling and the comparator's kick, in fixed steps from vout = 0
   initial begin
+    real decay, kick_decay, target;
     vout = 0.0;
     fb_dip = 0.0;
     fb = 0.0;
     #0;
     forever begin
       #(STEP_NS);
-      vout = vout_target() + (vout - vout_target()) * $exp(-STEP_NS * 1e-9 / tau);
-      fb_dip = fb_dip * $exp(-STEP_NS * 1e-9 / tau_kick);
+      decay = $exp(-STEP_NS * 1e-9 / tau);
+      kick_decay = $exp(-STEP_NS * 1e-9 / tau_kick);
+      target = vout_target();
+      vout = target + (vout - target) * decay;
+      fb_dip = fb_dip * kick_decay;
       fb = beta * vout - fb_dip;
     end
   end

@@ -157,10 +157,11 @@ PLOT_CEXTRA := 0,10p,22p,47p,100p,150p,220p,470p,1n
 
 plots: rtl layout
 	rm -rf $(PLOT_RUNS)
-	signoff sim $(CONFIG) cal linestep loadstep loadfull linesens --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/transient
+	signoff sim $(CONFIG) cal loadstep loadfull linesens --samples 0 -j $(JOBS) --out $(PLOT_RUNS)/transient
+	signoff sim $(CONFIG) linestep --samples 0 --at iload=1e-6 -j $(JOBS) --out $(PLOT_RUNS)/linestep
 	signoff sim $(CONFIG) stab --samples 0 --at iload=1e-6,1e-5,1e-4 --at cextra=$(PLOT_CEXTRA) -j $(JOBS) \
 		--out $(PLOT_RUNS)/stab > $(PLOT_RUNS)/stab.log; status=$$?; \
 		if [ $$status -gt 1 ]; then cat $(PLOT_RUNS)/stab.log; exit $$status; fi
 	signoff sim $(CONFIG) model -j $(JOBS) --out $(PLOT_RUNS)/model
-	/usr/bin/python3 scripts/plots.py --runs $(PLOT_RUNS)/transient --stab $(PLOT_RUNS)/stab \
+	/usr/bin/python3 scripts/plots.py --runs $(PLOT_RUNS)/transient --linestep $(PLOT_RUNS)/linestep --stab $(PLOT_RUNS)/stab \
 		--cextra $(PLOT_CEXTRA) --model $(PLOT_RUNS)/model --model-levels levels.txt --out doc/plots

@@ -88,16 +88,20 @@ def loadsteps(runs, out, commit):
     return save(figure, out, "loadsteps.png", commit)
 
 
-# line step
+# line step, at the load where the row's worst case falls
+LINESTEP_LOAD = "1e-06"
+
+
 def linestep(runs, out, commit):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=SIZE, height_ratios=(1, 2))
     for corner in CORNERS:
-        data = read_table(run_file(runs, "linestep", corner, "linestep.txt"), ["v(vout)", "v(vsup)"])
+        data = read_table(run_file(runs, "linestep", f"{corner}_iload_{LINESTEP_LOAD}", "linestep.txt"),
+                          ["v(vout)", "v(vsup)"])
         time = data["time"] * 1e6
         top.plot(time, data["v(vsup)"], color=COLOURS[corner])
         bottom.plot(time, data["v(vout)"], color=COLOURS[corner], label=corner)
     top.set_ylabel("VIN (V)")
-    bottom.set_ylabel("VOUT at 50 uA (V)")
+    bottom.set_ylabel("VOUT at 1 uA (V)")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper right", fontsize=8)
     for axis in (top, bottom):
@@ -263,6 +267,7 @@ def commit_name():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", required=True, help="signoff sim out folder of the transient benches")
+    parser.add_argument("--linestep", required=True, help="signoff sim out folder of the line steps at 1 uA")
     parser.add_argument("--stab", required=True, help="signoff sim out folder of the stab runs")
     parser.add_argument("--cextra", required=True, help="the stab sweep's extra capacitances, comma-separated")
     parser.add_argument("--model", help="out folder of the model bench runs")
@@ -277,7 +282,7 @@ def main():
         written = [
             powerup(args.runs, args.out, commit),
             loadsteps(args.runs, args.out, commit),
-            linestep(args.runs, args.out, commit),
+            linestep(args.linestep, args.out, commit),
             vref_line(args.runs, args.out, commit),
             loopgain(stab_runs, args.out, commit),
         ]

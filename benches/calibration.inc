@@ -1,5 +1,6 @@
 * power-up and calibration of ldo_top; the including deck adds its load
-xdut vin 0 vout clk rst_n vb done ldo_top
+* override and low-power mode at rest, the code read back on trim4 to trim0
+xdut vin 0 vout clk rst_n vb done 0 0 0 0 0 0 0 trim4 trim3 trim2 trim1 trim0 ldo_top
 
 * supply ramp over 100 us
 vsupply vsup 0 pwl(0 0 100u {vdd})
@@ -21,7 +22,7 @@ rboot vbsrc vb 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(done) v(vb) i(vsupply) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+save v(vin) v(vout) v(done) v(vb) i(vsupply) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 stop when v(done) > 0.6
 tran 100n 2.2m uic
@@ -36,5 +37,5 @@ alter vboot dc = 0
 stop when time = $&tend
 resume
 
-wrdata calibration.dat v(vin) v(vout) v(done) v(vb) i(vsupply) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+wrdata calibration.dat v(vin) v(vout) v(done) v(vb) i(vsupply) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc

@@ -1,7 +1,8 @@
 calibration on a slow supply ramp with an early reset release
 .include $ROOT/spice/ldo_top.spice
 
-xdut vin 0 vout clk rst_n vb done ldo_top
+* override and low-power mode at rest, the code read back on trim4 to trim0
+xdut vin 0 vout clk rst_n vb done 0 0 0 0 0 0 0 trim4 trim3 trim2 trim1 trim0 ldo_top
 
 * 20 uA at 1.2 V, and nothing at 0 V
 rload vout 0 60k
@@ -30,7 +31,7 @@ rboot vbsrc vb 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(done) v(vb) i(vsupply) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+save v(vin) v(vout) v(done) v(vb) i(vsupply) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 stop when v(done) > 0.6
 tran 200n 8m uic
@@ -48,6 +49,6 @@ alter vremove dc = -0.6
 stop when time = $&tend
 resume
 
-wrdata calibration.dat v(vin) v(vout) v(done) v(vb) i(vsupply) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+wrdata calibration.dat v(vin) v(vout) v(done) v(vb) i(vsupply) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

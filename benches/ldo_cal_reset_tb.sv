@@ -21,7 +21,12 @@ module ldo_cal_reset_tb;
       .vin_ok (vin_ok),
       .trim   (trim_high),
       .cmp_clk(cmp_clk_high),
-      .done   (done_high)
+      .done   (done_high),
+      .test_en  (1'b0),
+      .test_code(5'b00000),
+      .lp_en    (1'b0),
+      .hold     (),
+      .ea_sleep ()
   );
 
   // rst_n unknown at start
@@ -38,7 +43,12 @@ module ldo_cal_reset_tb;
       .vin_ok (vin_ok),
       .trim   (trim_rst_unknown),
       .cmp_clk(cmp_clk_rst_unknown),
-      .done   (done_rst_unknown)
+      .done   (done_rst_unknown),
+      .test_en  (1'b0),
+      .test_code(5'b00000),
+      .lp_en    (1'b0),
+      .hold     (),
+      .ea_sleep ()
   );
 
   // clk and rst_n unknown at start, clk left unknown
@@ -55,7 +65,12 @@ module ldo_cal_reset_tb;
       .vin_ok (vin_ok),
       .trim   (trim_clk_unknown),
       .cmp_clk(cmp_clk_clk_unknown),
-      .done   (done_clk_unknown)
+      .done   (done_clk_unknown),
+      .test_en  (1'b0),
+      .test_code(5'b00000),
+      .lp_en    (1'b0),
+      .hold     (),
+      .ea_sleep ()
   );
 
   // rst_n low from time zero, so the reset is never seen as an edge
@@ -72,7 +87,12 @@ module ldo_cal_reset_tb;
       .vin_ok (vin_ok),
       .trim   (trim_from_start),
       .cmp_clk(cmp_clk_from_start),
-      .done   (done_from_start)
+      .done   (done_from_start),
+      .test_en  (1'b0),
+      .test_code(5'b00000),
+      .lp_en    (1'b0),
+      .hold     (),
+      .ea_sleep ()
   );
 
   // a search clocked with the flag unknown, then rst_n asserted
@@ -89,7 +109,12 @@ module ldo_cal_reset_tb;
       .vin_ok (vin_ok),
       .trim   (trim_flag_unknown),
       .cmp_clk(cmp_clk_flag_unknown),
-      .done   (done_flag_unknown)
+      .done   (done_flag_unknown),
+      .test_en  (1'b0),
+      .test_code(5'b00000),
+      .lp_en    (1'b0),
+      .hold     (),
+      .ea_sleep ()
   );
 
   function automatic int count_unknown(input string label, input logic [4:0] trim,

@@ -23,7 +23,7 @@ ccmp cmp 0 2f
 * vin, so vout and fb are held at their targets for the operating point
 .ic v(vout)=1.2 v(fb)=0.6
 
-xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok ldo_analog
+xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok 0 ldo_analog
 iload vout 0 {iload}
 
 .control

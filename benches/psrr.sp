@@ -24,7 +24,7 @@ ccmp cmp 0 2f
 * which a small-signal analysis cannot leave
 .nodeset v(vout)=1.2 v(fb)=0.6 v(cmp)=0 v(xdut.xcmp.out_b)=1.2
 
-xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok ldo_analog
+xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok 0 ldo_analog
 iload vout 0 20u
 
 .control

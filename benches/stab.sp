@@ -18,7 +18,7 @@ rboot bootsrc vboot 10k
 rclock 0 cmp_clk 1k
 ccmp cmp 0 2f
 
-xdut vin 0 vout fb fbin vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok ldo_analog
+xdut vin 0 vout fb fbin vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok 0 ldo_analog
 iload vout 0 {iload}
 
 * load capacitance beyond the regulator's own, for the datasheet's range

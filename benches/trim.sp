@@ -5,7 +5,7 @@ trim search on the comparator's own decisions
 .param t1={tfirst} t2={tfirst+tbit} t3={tfirst+2*tbit} t4={tfirst+3*tbit} t5={tfirst+4*tbit}
 .param tr=10n thigh=10u
 
-xdut vin 0 vout fb fb vb cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok ldo_analog
+xdut vin 0 vout fb fb vb cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok 0 ldo_analog
 
 * supply ramp, and 20 uA at 1.2 V through a resistor
 vsupply vsup 0 pwl(0 0 {tramp} {vdd})

@@ -34,7 +34,12 @@ module ldo_model_cal_tb;
       .cmp    (cmp),
       .trim   (trim),
       .cmp_clk(cmp_clk),
-      .done   (done)
+      .done   (done),
+      .test_en  (1'b0),
+      .test_code(5'b00000),
+      .lp_en    (1'b0),
+      .hold     (),
+      .ea_sleep ()
   );
 
   ldo_model model (

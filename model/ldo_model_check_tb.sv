@@ -37,7 +37,12 @@ module ldo_model_check_tb;
       .cmp    (cmp),
       .trim   (cal_trim),
       .cmp_clk(cmp_clk),
-      .done   (cal_done)
+      .done   (cal_done),
+      .test_en  (1'b0),
+      .test_code(5'b00000),
+      .lp_en    (1'b0),
+      .hold     (),
+      .ea_sleep ()
   );
 
   assign trim = forced ? forced_trim : cal_trim;

@@ -2,15 +2,24 @@
 
 module ldo_cal #(
     parameter int SETTLE_CYCLES = 8,
-    parameter int SLOT_CYCLES = 4
+    parameter int SLOT_CYCLES = 4,
+    // low-power mode: the amplifier is on for the first LP_WINDOW_CYCLES of every
+    // LP_PERIOD_CYCLES of clk
+    parameter int LP_PERIOD_CYCLES = 32,
+    parameter int LP_WINDOW_CYCLES = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
     input  logic       vin_ok,
+    input  logic       test_en,
+    input  logic [4:0] test_code,
+    input  logic       lp_en,
     output logic [4:0] trim,
     output logic       cmp_clk,
-    output logic       done
+    output logic       done,
+    output logic       hold,
+    output logic       ea_sleep
 );
 
   typedef enum logic [1:0] {
@@ -25,6 +34,13 @@ module ldo_cal #(
   logic [1:0] vin_ok_sync;
   logic       regulating;
   logic       gated_clk;
+  logic [1:0] test_sync;
+  logic       testing;
+  logic [1:0] lp_sync;
+  logic       lp_mode;
+  logic [4:0] lp_count;
+  logic [4:0] code;
+  logic       strobe;
   state_t     state;
   logic [2:0] count;
   logic [2:0] bit_index;
@@ -41,7 +57,7 @@ module ldo_cal #(
   // stops once done is set, and the code and done hold until the next reset
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
       .CLK (clk),
-      .GATE(!done),
+      .GATE(!done || lp_en || lp_mode),
       .GCLK(gated_clk)
   );
 
@@ -55,6 +71,14 @@ module ldo_cal #(
 
   assign regulating = vin_ok_sync[1];
 
+  // override synchroniser; the search restarts once the override is released
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) test_sync <= 2'b00;
+    else test_sync <= {test_sync[0], test_en};
+  end
+
+  assign testing = test_sync[1];
+
   // search
   // cmp_clk rises on the third edge of a slot and falls on the fourth, where cmp is
   // read; the comparator's set-reset latch holds the decision after cmp_clk falls
@@ -63,16 +87,16 @@ module ldo_cal #(
       state     <= SETTLE;
       count     <= '0;
       bit_index <= 3'd4;
-      trim      <= 5'b10000;
-      cmp_clk   <= 1'b0;
+      code      <= 5'b10000;
+      strobe    <= 1'b0;
       done      <= 1'b0;
-    end else if (!regulating && state != HOLD) begin
-      // restart from the reset code while the loop is in dropout
+    end else if ((!regulating || testing) && state != HOLD) begin
+      // restart from the reset code while the loop is in dropout or the tester holds the code
       state     <= SETTLE;
       count     <= '0;
       bit_index <= 3'd4;
-      trim      <= 5'b10000;
-      cmp_clk   <= 1'b0;
+      code      <= 5'b10000;
+      strobe    <= 1'b0;
     end else begin
       case (state)
         SETTLE: begin
@@ -85,15 +109,15 @@ module ldo_cal #(
 
         SEARCH: begin
           count   <= count + 3'd1;
-          cmp_clk <= (count == 3'(SLOT_CYCLES - 2));
+          strobe  <= (count == 3'(SLOT_CYCLES - 2));
           if (count == 3'(SLOT_CYCLES - 1)) begin
             count <= '0;
-            if (cmp) trim[bit_index] <= 1'b0;
+            if (cmp) code[bit_index] <= 1'b0;
             if (bit_index == 3'd0) begin
               state <= FINISH;
             end else begin
               bit_index <= bit_index - 3'd1;
-              trim[bit_index-3'd1] <= 1'b1;
+              code[bit_index-3'd1] <= 1'b1;
             end
           end
         end
@@ -107,5 +131,29 @@ module ldo_cal #(
       endcase
     end
   end
+
+  // low-power mode, after done only: lp_en opens the clock gate at once, and the
+  // synchronised lp_mode keeps it open until the mode is left
+  always_ff @(posedge gated_clk or negedge reset_n) begin
+    if (!reset_n) lp_sync <= 2'b00;
+    else lp_sync <= {lp_sync[0], lp_en && done};
+  end
+
+  assign lp_mode = lp_sync[1];
+
+  always_ff @(posedge gated_clk or negedge reset_n) begin
+    if (!reset_n) lp_count <= '0;
+    else if (!lp_mode || lp_count == 5'(LP_PERIOD_CYCLES - 1)) lp_count <= '0;
+    else lp_count <= lp_count + 5'd1;
+  end
+
+  // the amplifier wakes at once when lp_en falls, and sleeps only between windows
+  assign ea_sleep = lp_en && lp_mode && (lp_count >= 5'(LP_WINDOW_CYCLES));
+
+  // tester override: the ladder takes test_code at once, the half-LSB segment is in
+  // and the bleed off as after done, and the comparator is not clocked
+  assign trim    = test_en ? test_code : code;
+  assign hold    = done || test_en;
+  assign cmp_clk = strobe && !test_en;
 
 endmodule

@@ -39,7 +39,7 @@ model fit, reference current of ldo_core with vref held
 {includes}
 
 xcore vin vout 0 0 0 0 0 0 done vref ibias ldo_core
-xea vinea 0 eain eain eagate eaout biasd ldo_ea
+xea vinea 0 eain eain eagate eaout biasd 0 ldo_ea
 
 vsupply vin 0 {supply}
 vsupplyea vinea 0 {vdd}
@@ -98,7 +98,7 @@ AMPLIFIER_DECK = """\
 model fit, ldo_ea with ldo_pass, loop open and vout held
 {includes}
 
-xea vin 0 vref fbin gate vout ibias ldo_ea
+xea vin 0 vref fbin gate vout ibias 0 ldo_ea
 xpass vin vout 0 gate fb ldo_pass
 
 vsupply vin 0 {vdd}
@@ -120,7 +120,7 @@ LOOP_DECK = """\
 model fit, loop gain of ldo_ea with ldo_pass at the fit's operating point
 {includes}
 
-xea vin 0 vref fbin gate vout ibias ldo_ea
+xea vin 0 vref fbin gate vout ibias 0 ldo_ea
 xpass vin vout 0 gate fb ldo_pass
 
 vsupply vin 0 {vdd}
@@ -143,7 +143,7 @@ model check, closed-loop ldo_analog at 20 uA
 {includes}
 .include ldo_analog.spice
 
-xdut vin 0 vout fb fb vb cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok ldo_analog
+xdut vin 0 vout fb fb vb cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok 0 ldo_analog
 
 * supply ramp, and 20 uA at 1.2 V through a resistor
 vsupply vsup 0 pwl(0 0 20u {{vdd}})

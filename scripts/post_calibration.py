@@ -16,8 +16,8 @@ SETTLED = 1e-3
 FLOOR = -0.1
 VECTORS = {
     "vin": "v(vin)", "vout": "v(vout)", "done": "v(done)", "vboot": "v(vb)", "isupply": "i(vsupply)",
-    "trim4": "v(xdut.trim4)", "trim3": "v(xdut.trim3)", "trim2": "v(xdut.trim2)",
-    "trim1": "v(xdut.trim1)", "trim0": "v(xdut.trim0)",
+    "trim4": "v(trim4)", "trim3": "v(trim3)", "trim2": "v(trim2)",
+    "trim1": "v(trim1)", "trim0": "v(trim0)",
 }
 
 

@@ -1,4 +1,4 @@
-.subckt ldo_ea vin vss vref fb gate vout ibias
+.subckt ldo_ea vin vss vref fb gate vout ibias sleep
 
 * bias, 80 nA in, 200 nA tail
 xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -78,6 +78,7 @@ xpulld pull pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=
 xclamp gate pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=40 ad=0.15 as=0.15 pd=1.6 ps=1.6
 
 * wire loads
+cw_sleep sleep vss 2f
 cw_gate gate vss 5f
 cw_tail tail vss 3f
 cw_adapt adapt vss 2f

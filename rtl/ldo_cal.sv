@@ -22,6 +22,11 @@ module ldo_cal #(
     output logic       ea_sleep
 );
 
+  localparam int LP_COUNT_BITS = $clog2(LP_PERIOD_CYCLES);
+
+  if (LP_WINDOW_CYCLES < 1 || LP_WINDOW_CYCLES >= LP_PERIOD_CYCLES)
+    $error("ldo_cal: LP_WINDOW_CYCLES must lie between 1 and LP_PERIOD_CYCLES - 1");
+
   typedef enum logic [1:0] {
     SETTLE,
     SEARCH,
@@ -29,21 +34,22 @@ module ldo_cal #(
     HOLD
   } state_t;
 
-  logic [1:0] reset_sync;
-  logic       reset_n;
-  logic [1:0] vin_ok_sync;
-  logic       regulating;
-  logic       gated_clk;
-  logic [1:0] test_sync;
-  logic       testing;
-  logic [1:0] lp_sync;
-  logic       lp_mode;
-  logic [4:0] lp_count;
-  logic [4:0] code;
-  logic       strobe;
-  state_t     state;
-  logic [2:0] count;
-  logic [2:0] bit_index;
+  logic [1:0]               reset_sync;
+  logic                     reset_n;
+  logic [1:0]               vin_ok_sync;
+  logic                     regulating;
+  logic                     gated_clk;
+  logic [1:0]               test_sync;
+  logic                     testing;
+  logic [1:0]               lp_sync;
+  logic                     lp_mode;
+  logic [LP_COUNT_BITS-1:0] lp_count;
+  logic                     lp_busy;
+  logic [4:0]               code;
+  logic                     strobe;
+  state_t                   state;
+  logic [2:0]               count;
+  logic [2:0]               bit_index;
 
   // reset synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -57,7 +63,7 @@ module ldo_cal #(
   // stops once done is set, and the code and done hold until the next reset
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
       .CLK (clk),
-      .GATE(!done || lp_en || lp_mode),
+      .GATE(!done || lp_busy),
       .GCLK(gated_clk)
   );
 
@@ -71,7 +77,7 @@ module ldo_cal #(
 
   assign regulating = vin_ok_sync[1];
 
-  // override synchroniser; the search restarts once the override is released
+  // override synchroniser, reset like the dropout flag's
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) test_sync <= 2'b00;
     else test_sync <= {test_sync[0], test_en};
@@ -91,7 +97,7 @@ module ldo_cal #(
       strobe    <= 1'b0;
       done      <= 1'b0;
     end else if ((!regulating || testing) && state != HOLD) begin
-      // restart from the reset code while the loop is in dropout or the tester holds the code
+      // back to the reset code while the loop is in dropout or the tester holds the ladder
       state     <= SETTLE;
       count     <= '0;
       bit_index <= 3'd4;
@@ -132,28 +138,37 @@ module ldo_cal #(
     end
   end
 
-  // low-power mode, after done only: lp_en opens the clock gate at once, and the
-  // synchronised lp_mode keeps it open until the mode is left
+  // low-power mode, after done only
+  // lp_en opens the clock gate without a synchroniser, so the first edge through
+  // it can be cut short. Every flip-flop other than the first stages of the
+  // synchronisers then holds its own value: the gate stays open until lp_sync and
+  // the counter are back at zero.
   always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) lp_sync <= 2'b00;
     else lp_sync <= {lp_sync[0], lp_en && done};
   end
 
   assign lp_mode = lp_sync[1];
+  assign lp_busy = lp_en || lp_sync != 2'b00 || lp_count != '0;
 
+  // period count, the window first
   always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) lp_count <= '0;
-    else if (!lp_mode || lp_count == 5'(LP_PERIOD_CYCLES - 1)) lp_count <= '0;
-    else lp_count <= lp_count + 5'd1;
+    else if (!lp_mode || lp_count == LP_COUNT_BITS'(LP_PERIOD_CYCLES - 1)) lp_count <= '0;
+    else lp_count <= lp_count + 1'b1;
   end
 
   // the amplifier wakes at once when lp_en falls, and sleeps only between windows
-  assign ea_sleep = lp_en && lp_mode && (lp_count >= 5'(LP_WINDOW_CYCLES));
+  assign ea_sleep = lp_en && lp_mode && lp_count >= LP_COUNT_BITS'(LP_WINDOW_CYCLES);
 
-  // tester override: the ladder takes test_code at once, the half-LSB segment is in
-  // and the bleed off as after done, and the comparator is not clocked
-  assign trim    = test_en ? test_code : code;
-  assign hold    = done || test_en;
-  assign cmp_clk = strobe && !test_en;
+  // tester override: the ladder takes test_code at once, and the half-LSB segment is
+  // in and the bleed off as after done
+  assign trim = test_en ? test_code : code;
+  assign hold = done || test_en;
+
+  // cmp_clk comes straight from its flip-flop, and the synchronised override stops
+  // the pulses. Gating it with test_en would cut a pulse short, and a cut last pulse
+  // can leave done to rise two edges later on a half-made decision.
+  assign cmp_clk = strobe;
 
 endmodule

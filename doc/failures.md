@@ -51,6 +51,10 @@ The second is kept. The drift is nulled at code 10000 only. Each code adds about
 
 **Dropout flag falling with VOUT.** The first flag comparator had a pfet_01v8 mirror load. At slow its diode node sat at 0.22 V with VOUT at 1.2 V (uvlo bench, operating point), little above the 0.10 V tail, because the device needs about 1 V of gate drive at 50 nA. On the calramp bench at slow the flag rose at VIN = 1.39 V, but fell again whenever a trial code took VOUT down to about 1.15 V, so the search started again and again and done never rose in 8 ms. With pfet_01v8_lvt mirror devices the diode node sits at 0.68 V with VOUT at 1.2 V and 0.50 V at 1.0 V, and once vboot is powered the flag changes only where VIN crosses its threshold (at 1.389 V on the same bench).
 
+**Comparator clock cut by the override.** The first cut of the tester override gated cmp_clk with test_en directly, so a rise of test_en while the strobe was high ended the comparator's pulse at once. The search sees the override only through its two-stage synchroniser, so a rise during the last bit's pulse still let done rise two edges later, on a decision that the StrongARM may not have finished and that its set-reset latch may not have taken. cmp_clk now comes straight from its flip-flop. While the synchroniser passes a rise on, the old search can still give one whole pulse, and a held search drops that decision. On the first cut the logic bench reported 13 pulses cut short.
+
+**Low-power state left behind by the clock gate.** The first cut closed the clock gate as soon as the synchronised lp_mode cleared. That left the period counter at a stale count, and a pulse of lp_en across a single clock edge left the synchroniser's first stage set with the clock stopped. lp_en opens the gate without a synchroniser, so the first edge of the next entry can be cut short, and a flip-flop that had to change on it could go metastable. The gate now stays open until both stages and the counter are back at zero, so on that edge only the first stages of the synchronisers can change. The logic bench checks this state whenever the clock has stopped after done, and gave 344 failures on the first cut.
+
 ## Model and calibration logic in Icarus
 
 **String case in Icarus.** A case statement on the parameter name read from the model's file stopped vvp with "%cmp/u operand width mismatch". The model compares names in an if chain.

@@ -25,7 +25,9 @@ ccmp cmp 0 10f
 vvin vin_ok_src 0 1.2
 rvin vin_ok_src vin_ok 1k
 
-xlogic vout 0 clk rst_n cmp vin_ok trim4 trim3 trim2 trim1 trim0 cmp_clk done ldo_logic
+* override and low-power mode at rest
+xlogic vout 0 clk rst_n cmp vin_ok 0 0 0 0 0 0 0 trim4 trim3 trim2 trim1 trim0 cmp_clk done hold ea_sleep
++ ldo_logic
 
 * the real comparator as the load on cmp_clk and for the idle current
 vboot boot 0 0.6

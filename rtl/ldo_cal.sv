@@ -5,7 +5,7 @@ module ldo_cal #(
     parameter int SLOT_CYCLES = 4,
     // low-power mode: the amplifier is on for the first LP_WINDOW_CYCLES of every
     // LP_PERIOD_CYCLES of clk
-    parameter int LP_PERIOD_CYCLES = 32,
+    parameter int LP_PERIOD_CYCLES = 16,
     parameter int LP_WINDOW_CYCLES = 2
 ) (
     input  logic       clk,

@@ -1,8 +1,30 @@
 .subckt ldo_ea vin vss vref fb gate vout ibias sleep
 
+* sleep
+* Between the windows of the low-power mode the amplifier and its bias are
+* off and the pass gate floats on Cc, so it follows VOUT. The held pass device
+* then regulates by itself, since a fall of VOUT raises its Vsg by as much: a
+* 1 to 10 uA step settles 120 to 135 mV low at every corner, inside the
+* 200 mV allowed, and no early wake is needed. The window is 2 of 16 cycles of
+* clk (61 us every 488 us). At no load the loop crosses near 9 kHz, so one
+* window corrects most but not all of an error, and 32 cycles gave 31 mV of
+* ripple at slow against 9 mV at 16. The amplifier's 350 nA averages 44 nA.
+* ibias is blocked in series rather than pulled down, so that ldo_core's copy
+* stops drawing its 80 nA as well. The switch's gate is shifted up to VIN:
+* driven from VOUT, a dip of VOUT after a load or line step reached the bias
+* through its gate and slowed the recovery by 1 to 15 mV.
+xawakep awake sleep vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xawaken awake sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshiftp enable enableb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshiftpb enableb enable vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshiftn enable sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshiftnb enableb awake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbiason ibias enable bias vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbiasoff bias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * bias, 80 nA in, 200 nA tail
-xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load-adaptive tail
 * A replica of a hundredth of the pass device adds six times its current to
@@ -16,14 +38,14 @@ xtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58
 xadsense adapt gate vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xadiode adapt adapt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xadtail tail adapt adlim vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xadlim adlim ibias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xadlim adlim bias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * tail lift on a rise of VOUT
 * 100 nA at rest. A rise of VOUT lifts tailg through xctg for about 20 us
 * (10 MOhm), which multiplies this current while the gate is pulled up after
 * a load release or a supply step. A fall only removes these 100 nA.
 xtailup tail tailg vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrtg ibias tailg vss sky130_fd_pr__res_xhigh_po_0p35 l=1750
+xrtg bias tailg vss sky130_fd_pr__res_xhigh_po_0p35 l=1750
 xctg tailg vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * input pair, wide to hold the tail above 0.15 V at slow
@@ -58,7 +80,7 @@ xcc zero vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 * lifted the tail, starved the pair for 5 to 8 us and let VOUT follow a
 * supply step up.
 xboost boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
-xboostsw tail ibias boost vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xboostsw tail bias boost vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * gate clamp
 * A tenth of the pass device senses its current against a sink of about
@@ -71,14 +93,23 @@ xboostsw tail ibias boost vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2
 * down within about 2 us when a fall of VIN turns the pass device off at
 * light load; 2/1 units took 10 us, and VOUT fell 217 mV at 1 uA at slow.
 xsense sense gate vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.25 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfloor sense ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfloor sense bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshort sense sense vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xshortm pull sense vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=8 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xpulld pull pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xclamp gate pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=40 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* In sleep the clamp's gate is grounded, since its 1 to 40 mirror otherwise
+* turned the leakage of xshortm into 0.67 nA out of the gate at tt, which
+* moved VOUT 30 mV/ms on Cc. About 50 pA is left at tt and 120 pA at fast,
+* 1 to 3 mV over a gap.
+xclampoff pull sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 cw_sleep sleep vss 2f
+cw_awake awake vss 2f
+cw_enable enable vss 2f
+cw_enableb enableb vss 2f
+cw_bias bias vss 3f
 cw_gate gate vss 5f
 cw_tail tail vss 3f
 cw_adapt adapt vss 2f

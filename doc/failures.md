@@ -204,3 +204,21 @@ The amplifier's systematic offset follows VIN through the drain voltages of its 
 **False loop gain in the stability bench.** At ff, 0 C, 1.95 V with high passives and 100 uA, the operating point hit a singular matrix at the divider's inner nodes and fell back to gmin stepping, and the AC solve that followed read -943 deg. At fs, 70 C and 1.95 V with 100 uA the operating point put VOUT at 2.11 V with fb at -5.6 kV despite the .nodeset hints. Both came from intermediate amplifier netlists and did not recur on the final one. The stab post script now refuses a loop phase that steps by more than 90 deg between two points of the sweep, which no pole or zero does at 20 points a decade.
 
 **Pass gate hint in the stability bench.** On the final netlists the stab bench at sf, 70 C, 1.95 V and 1 uA still found an operating point with the pass gate low and VOUT at 1.947 V, despite the hints on VOUT and fb. The same deck run by hand outside signoff converged to VOUT = 1.14 V, so the landing depends on the simulator's settings. A .nodeset of the gate 0.6 V below VIN gives the regulating point at every crossing and signed corner.
+
+## Low-power mode
+
+**VOUT drifting up between windows.** With the amplifier and its bias off, VOUT rose about 30 mV/ms in every gap at tt, at no load and at 20 uA. The pass gate floats on Cc in the gap, so any current out of the gate node moves VOUT by I/Cc. The clamp's pull node sat at 0.21 V on the leakage of xshortm, and its 1 to 40 mirror drew 0.67 nA from the gate. The pull node is now grounded in sleep, and an operating point of ldo_core and ldo_ea in sleep with the gate held gives 50 pA out of the gate at tt, 36 pA at slow and 117 pA at fast.
+
+**Bias switch driven from VOUT.** The switch that blocks ibias in sleep first had its gate on an inverter on VOUT. A dip of VOUT then reached the bias through the switch, which also nearly turned off at slow, and line_step at slow and 1 uA went from 185.7 to 236.1 mV, and the loadstep bench's undershoot after a release at tt from 138.0 to 163.1 mV. An nfet_01v8_lvt switch of 4/0.5 um gave 185.8 and 139.3 mV, and one of 0.42/0.5 um 200.2 and 138.9 mV. The switch's gate now comes from a level shifter to VIN, which gives 185.7 and 137.9 mV.
+
+**Window of 2 cycles in 32.** With LP_PERIOD_CYCLES at 32, VOUT at no load rippled between 1.221 V and 1.252 V at slow, because at no load the loop crosses near 9 kHz and a 61 us window leaves part of each error, which then stands for a 916 us gap (ldo_analog at code 10000, ea_sleep from a source). A window of 4 cycles in 32 gave 10 mV and one of 2 in 16 gave 9 mV, at 739 and 732 nA against 713 nA at tt. The period is 16 cycles, which also halves the time that VOUT stays low after a step in a gap.
+
+**Supply current in the low-power mode against its goal (stretch row iq_lp_goal, open).** The goal of 0.5 uA is below what ldo_core alone draws. At tt with no load after done, ldo_core draws 575.6 nA, of which 82.2 nA is the bias copy into ldo_ea, ldo_ea 351.5 nA and the divider 201.2 nA (1128.4 nA in all, from a calibration run of ldo_top with each block's supply metered). Blocking the bias copy leaves 493.4 nA in ldo_core, and the divider's 201 nA is the only load of the held pass device at no load. The attempts at tt:
+
+| Attempt | iq_lp |
+|---|---|
+| Amplifier and bias off between windows of 2 cycles in 32 | 0.715 uA (a calibration run of ldo_top with each block's supply metered, before the clamp's gate was grounded) |
+| Windows of 2 cycles in 16, kept for the ripple | 0.734 uA (lp bench) |
+| Divider also disconnected between windows of 2 cycles in 32 | 0.542 uA, but VOUT rose to 1.404 V in every gap at no load, because the held pass device lost its only load (ldo_analog at code 10000) |
+
+The goal needs the reference in ldo_core cut or duty-cycled with Vref held, which is a change to the drawn core.

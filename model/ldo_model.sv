@@ -1,11 +1,14 @@
 `timescale 1ns / 1ps
 
 // every parameter comes from the file named by +ldo_params=FILE
+// done is the hold net of ldo_analog (done, or the tester's override): it inserts the half-LSB
+// segment and turns the bleed off
 module ldo_model #(
     parameter real STEP_NS = 100.0
 ) (
     input  logic [4:0] trim,
     input  logic       done,
+    input  logic       ea_sleep = 1'b0,
     input  logic       cmp_clk,
     input  real        vboot,
     input  real        iload,
@@ -15,7 +18,8 @@ module ldo_model #(
     output real        iq
 );
 
-  localparam int COUNT = 50;
+  localparam int COUNT = 52;
+  localparam int REQUIRED = 50;
   localparam real ABSOLUTE_ZERO = 273.15;
 
   // conditions of the fit, and the resistor's temperature coefficient about 25 C
@@ -39,6 +43,11 @@ module ldo_model #(
   real offset, kick, tau_kick;
 
   real iq_search, iq_done;
+
+  // low-power mode, fitted from the whole circuit while ea_sleep is high: the supply current
+  // less the load, and the mean VOUT against normal mode
+  real iq_sleep, sleep_shift;
+  bit  sleep_fitted = 1'b0;
 
   // operating conditions, which a testbench may change
   real temperature;
@@ -115,28 +124,36 @@ module ldo_model #(
 
   logic [4:0] held_trim;
   logic       held_done;
+  logic       held_sleep;
   real        held_load, held_temperature, held_vin, held_level, load_slope;
   bit         held_tc;
   bit         held_valid = 1'b0;
 
   function automatic real vout_target();
     real load = iload + (done ? 0.0 : bleed);
-    if (!held_valid || trim !== held_trim || done !== held_done || temperature != held_temperature
+    if (!held_valid || trim !== held_trim || done !== held_done || ea_sleep !== held_sleep
+        || temperature != held_temperature
         || vin != held_vin || resistor_tc != held_tc || $abs(load - held_load) > LOAD_STEP) begin
       held_trim = trim;
       held_done = done;
+      held_sleep = ea_sleep;
       held_temperature = temperature;
       held_vin = vin;
       held_tc = resistor_tc;
       held_load = load;
-      held_level = settled_vout(trim, done, load);
+      held_level = settled_vout(trim, done, load) + (ea_sleep === 1'b1 ? sleep_shift : 0.0);
       load_slope = rout / (1.0 + ea_gain * beta);
       held_valid = 1'b1;
     end
     return held_level - load_slope * (load - held_load);
   endfunction
 
-  assign iq = done ? iq_done : iq_search;
+  assign iq = ea_sleep === 1'b1 ? iq_sleep : done ? iq_done : iq_search;
+
+  // a parameter file without the mode's fit serves every run that never raises ea_sleep
+  always @(posedge ea_sleep)
+    if (ea_sleep === 1'b1 && !sleep_fitted)
+      $fatal(1, "ldo_model: ea_sleep rose, but the parameter file holds no iq_sleep and sleep_shift");
 
   // parameter file
   function automatic int parameter_slot(input string name);
@@ -148,7 +165,7 @@ module ldo_model #(
         "ladder_bit2_ron", "ladder_bit3_ron", "ladder_bit4_ron", "switch_vt", "switch_body", "beta",
         "ea_offset",
         "ea_offset_t1", "ea_offset_t2", "ea_cm", "ea_gain", "rout", "vref_point", "vout_point", "iload_fit", "bleed", "tau", "offset", "kick",
-        "tau_kick", "iq_search", "iq_done"};
+        "tau_kick", "iq_search", "iq_done", "iq_sleep", "sleep_shift"};
     for (int slot = 0; slot < COUNT; slot++) if (names[slot] == name) return slot;
     return -1;
   endfunction
@@ -205,6 +222,8 @@ module ldo_model #(
       47: tau_kick = value;
       48: iq_search = value;
       49: iq_done = value;
+      50: iq_sleep = value;
+      51: sleep_shift = value;
     endcase
   endtask
 
@@ -235,7 +254,10 @@ module ldo_model #(
     end
     $fclose(fd);
 
-    if (seen != '1) $fatal(1, "ldo_model: parameters missing from %s (found %b)", path, seen);
+    if (seen[REQUIRED-1:0] != '1) $fatal(1, "ldo_model: parameters missing from %s (found %b)", path, seen);
+    if (seen[COUNT-1:REQUIRED] != '0 && seen[COUNT-1:REQUIRED] != '1)
+      $fatal(1, "ldo_model: %s holds one of iq_sleep and sleep_shift without the other", path);
+    sleep_fitted = seen[COUNT-1];
     if (iref <= 0.0 || beta <= 0.0 || ea_gain <= 0.0 || tau <= 0.0 || tau_kick <= 0.0)
       $fatal(1, "ldo_model: iref, beta, ea_gain, tau and tau_kick must be positive");
 

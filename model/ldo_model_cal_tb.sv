@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// power-up calibration of ldo_cal around ldo_model, timed as the cal bench
+// power-up calibration of ldo_cal around ldo_model, timed as the cal bench; with +ldo_low_power,
+// lp_en held high throughout and the first whole period of the low-power mode after done
 module ldo_model_cal_tb;
 
   localparam real CLOCK_HIGH_NS = 15259.0;
@@ -14,12 +15,18 @@ module ldo_model_cal_tb;
   localparam real WINDOW_NS = 100000.0;
   localparam real SAMPLE_NS = 100.0;
   localparam real TIMEOUT_NS = 2.2e6;
+  localparam real LP_TIMEOUT_NS = 2.0e6;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp;
   logic       cmp_clk;
   logic       done;
+  logic       hold;
+  logic       test_en = 1'b0;
+  logic [4:0] test_code = '0;
+  logic       lp_en = 1'b0;
+  logic       ea_sleep;
   logic [4:0] trim;
   real        vboot = VBOOT;
   real        iload;
@@ -32,20 +39,22 @@ module ldo_model_cal_tb;
       .clk    (clk),
       .rst_n  (rst_n),
       .cmp    (cmp),
+      .vin_ok (1'b1),
       .trim   (trim),
       .cmp_clk(cmp_clk),
       .done   (done),
-      .test_en  (1'b0),
-      .test_code(5'b00000),
-      .lp_en    (1'b0),
-      .hold     (),
-      .ea_sleep ()
+      .test_en  (test_en),
+      .test_code(test_code),
+      .lp_en    (lp_en),
+      .hold     (hold),
+      .ea_sleep (ea_sleep)
   );
 
   ldo_model model (
-      .trim   (trim),
-      .done   (done),
-      .cmp_clk(cmp_clk),
+      .trim    (trim),
+      .done    (hold),
+      .ea_sleep(ea_sleep),
+      .cmp_clk (cmp_clk),
       .vboot  (vboot),
       .iload  (iload),
       .cmp    (cmp),
@@ -73,10 +82,26 @@ module ldo_model_cal_tb;
     if ($abs(fb - vboot - model.offset) < margin) margin = $abs(fb - vboot - model.offset);
   end
 
+  task automatic wait_sleep(input string edge_name);
+    fork
+      @(posedge ea_sleep);
+      begin
+        #(LP_TIMEOUT_NS);
+        $fatal(1, "ldo_model_cal_tb: ea_sleep never rises %s", edge_name);
+      end
+    join_any
+    disable fork;
+  endtask
+
+  always @(posedge ea_sleep)
+    if (ea_sleep === 1'b1 && done !== 1'b1) $fatal(1, "ldo_model_cal_tb: ea_sleep rises before done");
+
   initial begin
-    real done_time, sum;
+    real done_time, sum, lp_vout, lp_iq, lp_start;
     int samples;
 
+    // with +ldo_low_power lp_en is high from power-up, and the mode must wait for done
+    lp_en = $test$plusargs("ldo_low_power");
     #(RESET_RELEASE_NS);
     rst_n = 1'b1;
 
@@ -89,6 +114,31 @@ module ldo_model_cal_tb;
     join_any
     disable fork;
     done_time = $realtime;
+
+    if (lp_en) begin
+      // one whole period, from the start of the first sleep to the start of the second
+      wait_sleep("after done");
+      lp_start = $realtime;
+      lp_vout = 0.0;
+      lp_iq = 0.0;
+      samples = 0;
+      fork
+        wait_sleep("a second time");
+        forever begin
+          #(SAMPLE_NS);
+          lp_vout += vout;
+          lp_iq += iq;
+          samples++;
+        end
+      join_any
+      disable fork;
+      $display("code = %0d", trim);
+      $display("lp_vout_v = %.6f", lp_vout / samples);
+      $display("lp_iq_ua = %.6f", 1e6 * lp_iq / samples);
+      $display("lp_sleep_us = %.3f", (lp_start - done_time) * 1e-3);
+      $display("lp_period_us = %.3f", ($realtime - lp_start) * 1e-3);
+      $finish;
+    end
 
     // vboot is removed after done, as the cal bench does
     #(REMOVAL_NS);
@@ -109,6 +159,7 @@ module ldo_model_cal_tb;
     $display("vout_v = %.6f", sum / samples);
     $display("margin_mv = %.4f", 1e3 * margin);
     $display("t_done_ms = %.4f", (done_time - RAMP_END_NS) * 1e-6);
+    $display("iq_ua = %.6f", 1e6 * iq);
     $finish;
   end
 

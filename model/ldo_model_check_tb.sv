@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// ldo_model at every code, then calibrated at 27 C with the resistor's coefficient and held at other temperatures
+// ldo_model at every code, then calibrated at 27 C with the resistor's coefficient, overridden and handed
+// back, and held at other temperatures
 module ldo_model_check_tb;
 
   localparam real CLOCK_HALF_NS = 15259.0;
@@ -19,9 +20,12 @@ module ldo_model_check_tb;
   logic       forced = 1'b1;
   logic [4:0] forced_trim = '0;
   logic       forced_done = 1'b0;
+  logic       test_en = 1'b0;
+  logic [4:0] test_code = '0;
   logic       cmp;
   logic       cmp_clk;
   logic       cal_done;
+  logic       cal_hold;
   logic [4:0] cal_trim;
   logic [4:0] trim;
   logic       done;
@@ -35,18 +39,19 @@ module ldo_model_check_tb;
       .clk    (clk),
       .rst_n  (rst_n),
       .cmp    (cmp),
+      .vin_ok (1'b1),
       .trim   (cal_trim),
       .cmp_clk(cmp_clk),
       .done   (cal_done),
-      .test_en  (1'b0),
-      .test_code(5'b00000),
+      .test_en  (test_en),
+      .test_code(test_code),
       .lp_en    (1'b0),
-      .hold     (),
+      .hold     (cal_hold),
       .ea_sleep ()
   );
 
   assign trim = forced ? forced_trim : cal_trim;
-  assign done = forced ? forced_done : cal_done;
+  assign done = forced ? forced_done : cal_hold;
 
   ldo_model model (
       .trim   (trim),
@@ -62,6 +67,9 @@ module ldo_model_check_tb;
 
   always @(vout) iload = vout / RLOAD;
 
+  int cmp_clk_pulses = 0;
+  always @(posedge cmp_clk) cmp_clk_pulses++;
+
   initial begin
     #5;
     forever begin
@@ -74,6 +82,8 @@ module ldo_model_check_tb;
 
   initial begin
     logic [4:0] code;
+    real calibrated_vout;
+    int pulses;
 
     // every code with done low and high, at the fit's temperature
     #(FIRST_HOLD_NS - HOLD_NS);
@@ -103,6 +113,26 @@ module ldo_model_check_tb;
     if ($isunknown(cal_trim)) $fatal(1, "ldo_model_check_tb: unknown code");
     code = cal_trim;
     $display("calibrated %0d", code);
+
+    // the tester forces the complement of the code and hands back; done holds and no search runs
+    #(HOLD_NS);
+    calibrated_vout = vout;
+    pulses = cmp_clk_pulses;
+    test_code = ~code;
+    test_en = 1'b1;
+    #(HOLD_NS);
+    if (cal_trim !== ~code || cal_hold !== 1'b1 || cal_done !== 1'b1)
+      $fatal(1, "ldo_model_check_tb: code %b, hold %b, done %b under the override of %b", cal_trim, cal_hold,
+             cal_done, ~code);
+    $display("forced %0d %.7f", cal_trim, vout);
+    test_en = 1'b0;
+    #(HOLD_NS);
+    if (cal_trim !== code || cal_done !== 1'b1 || cmp_clk_pulses != pulses)
+      $fatal(1, "ldo_model_check_tb: code %b, done %b and %0d comparator clocks after the hand-back", cal_trim,
+             cal_done, cmp_clk_pulses - pulses);
+    if ($abs(vout - calibrated_vout) > 0.1e-3)
+      $fatal(1, "ldo_model_check_tb: vout %.6f after the hand-back, %.6f before", vout, calibrated_vout);
+    $display("released %0d %.7f", cal_trim, vout);
 
     // the code held at each temperature
     forced_trim = code;

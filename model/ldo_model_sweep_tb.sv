@@ -15,14 +15,13 @@ module ldo_model_sweep_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic       forced = 1'b1;
-  logic [4:0] forced_trim = '0;
+  logic       test_en = 1'b1;
+  logic [4:0] test_code = '0;
   logic       cmp;
   logic       cmp_clk;
-  logic       cal_done;
-  logic [4:0] cal_trim;
-  logic [4:0] trim;
   logic       done;
+  logic       hold;
+  logic [4:0] trim;
   real        vboot = VBOOT;
   real        iload;
   real        vout;
@@ -33,23 +32,21 @@ module ldo_model_sweep_tb;
       .clk    (clk),
       .rst_n  (rst_n),
       .cmp    (cmp),
-      .trim   (cal_trim),
+      .vin_ok (1'b1),
+      .trim   (trim),
       .cmp_clk(cmp_clk),
-      .done   (cal_done),
-      .test_en  (1'b0),
-      .test_code(5'b00000),
+      .done   (done),
+      .test_en  (test_en),
+      .test_code(test_code),
       .lp_en    (1'b0),
-      .hold     (),
+      .hold     (hold),
       .ea_sleep ()
   );
 
-  assign trim = forced ? forced_trim : cal_trim;
-  assign done = forced ? 1'b1 : cal_done;
-
   ldo_model model (
       .trim   (trim),
-      .done   (done),
-      .cmp_clk(forced ? 1'b0 : cmp_clk),
+      .done   (hold),
+      .cmp_clk(cmp_clk),
       .vboot  (vboot),
       .iload  (iload),
       .cmp    (cmp),
@@ -84,9 +81,9 @@ module ldo_model_sweep_tb;
     int fd, index, status;
     real offset, level;
 
-    // trim transfer
+    // trim transfer through the tester's override, with rst_n held low
     for (int code = 0; code < 32; code++) begin
-      forced_trim = 5'(code);
+      test_code = 5'(code);
       #(HOLD_NS - WINDOW_NS);
       mean_vout(level);
       $display("transfer %0d %.6f", code, level);
@@ -96,7 +93,7 @@ module ldo_model_sweep_tb;
     if (!$value$plusargs("offsets=%s", path)) $fatal(1, "ldo_model_sweep_tb: no +offsets=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "ldo_model_sweep_tb: cannot open %s", path);
-    forced = 1'b0;
+    test_en = 1'b0;
     index = 0;
     while (!$feof(fd)) begin
       status = $fscanf(fd, "%f\n", offset);
@@ -107,7 +104,7 @@ module ldo_model_sweep_tb;
       #(RESET_NS);
       rst_n = 1'b1;
       fork
-        @(posedge cal_done);
+        @(posedge done);
         begin
           #(TIMEOUT_NS);
           $fatal(1, "ldo_model_sweep_tb: done never rises for offset %0d", index);
@@ -118,8 +115,8 @@ module ldo_model_sweep_tb;
       vboot = 0.0;
       #(END_NS - 20000.0 - WINDOW_NS);
       mean_vout(level);
-      if ($isunknown(cal_trim)) $fatal(1, "ldo_model_sweep_tb: unknown code for offset %0d", index);
-      $display("spread %0d %.6e %0d %.6f", index, offset, cal_trim, level);
+      if ($isunknown(trim)) $fatal(1, "ldo_model_sweep_tb: unknown code for offset %0d", index);
+      $display("spread %0d %.6e %0d %.6f", index, offset, trim, level);
       index++;
     end
     $fclose(fd);

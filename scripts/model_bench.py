@@ -24,6 +24,25 @@ FIT_TEMPS = (0.0, 27.0, 70.0)
 CALIBRATION_TEMP = 27.0
 CHECK_TEMPS = (0.0, 70.0)
 
+# after the calibration the low-power mode runs from the settled VOUT: lp_en takes two clock edges
+# to reach the window counter, whose first window lasts two more, and lp_en falls once the second
+# sleep has begun
+CLOCK_HZ = 32768.0
+LP_PERIOD_CYCLES = 32
+LP_RUN_CYCLES = LP_PERIOD_CYCLES + 6
+LP_PERIODIC = 1e-3
+
+# then the tester forces a code beside the found one, 0, 16 and 31, and hands back with test_code
+# left at 31. Each code is held for OVERRIDE_TAUS of the fitted loop time constant, because a step
+# of 200 mV slews and rings for several times longer than a small step settles.
+OVERRIDE_CODES = (0, 16, 31)
+OVERRIDE_TAUS = 25
+OVERRIDE_SETTLED = 0.5e-3
+TOP_TESTER_PORTS = ("test_en", "test_code4", "test_code3", "test_code2", "test_code1", "test_code0", "lp_en")
+
+OVERRIDE_VECTORS = ["v(vout)", "v(done)", "v(vb)", "i(vsupply)", "v(trim4)", "v(trim3)", "v(trim2)",
+                    "v(trim1)", "v(trim0)", "v(xdut.ea_sleep)", "v(xdut.cmp_clk)"]
+
 CONTROL_HEAD = """\
 .control
 set num_threads=1
@@ -294,6 +313,25 @@ def echoed(text, word, count):
         raise BenchError(f"unreadable '{word}' line") from None
 
 
+def printed(text, names):
+    """Values of the control section's 'name = number' print lines, each present once; the codes are integers."""
+    found = {}
+    for name in names:
+        lines = [line.split() for line in text.splitlines() if line.split()[:2] == [name, "="]]
+        if len(lines) != 1 or len(lines[0]) != 3:
+            raise BenchError(f"ngspice printed {len(lines)} '{name} =' lines, not one")
+        try:
+            found[name] = float(lines[0][2])
+        except ValueError:
+            raise BenchError(f"unreadable '{name}' line") from None
+    for name in ("found", "beside"):
+        if name in found:
+            if found[name] != round(found[name]):
+                raise BenchError(f"{name} is {found[name]}, not a code")
+            found[name] = int(found[name])
+    return found
+
+
 def post(script, folder, names, *arguments):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / script), *arguments], cwd=ROOT,
                             env={**os.environ, "SIGNOFF_DIR": str(folder)}, capture_output=True, text=True)
@@ -468,12 +506,238 @@ def run_check(env, folder, holds, name, header=None, netlist=None):
     return model_fit.read_check(folder / "check.dat")
 
 
-def run_calibration(env, folder):
-    upper_levels(folder)
+def replace_once(text, old, new, source):
+    if text.count(old) != 1:
+        raise BenchError(f"{source} holds '{old.strip()}' {text.count(old)} times, not once")
+    return text.replace(old, new)
+
+
+def subckt_ports(text, name):
+    """Ports of a subcircuit, with its continuation lines."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise BenchError(f"no subcircuit {name}")
+
+
+def tester_instance(line, ports):
+    """The calibration bench's ldo_top instance with the tester's pins on nets of their own names."""
+    words = line.split()
+    if len(words) != len(ports) + 2 or words[-1] != "ldo_top":
+        raise BenchError(f"'{line}' does not match the {len(ports)} ports of ldo_top")
+    for port in TOP_TESTER_PORTS:
+        index = ports.index(port) + 1
+        if words[index] != "0":
+            raise BenchError(f"the calibration bench drives {port} from {words[index]}, not ground")
+        words[index] = port
+    return " ".join(words)
+
+
+def spice_number(text):
+    scales = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.fullmatch(r"([-+0-9.eE]+?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise BenchError(f"unreadable number '{text}'")
+    try:
+        return float(match[1]) * scales.get(match[2], 1.0)
+    except ValueError:
+        raise BenchError(f"unreadable number '{text}'") from None
+
+
+def code_levels(code):
+    return [f"alter vtest_code{bit} dc = {model_fit.HIGH * (code >> bit & 1):g}" for bit in range(4, -1, -1)]
+
+
+def tester_control(hold):
+    """Control lines that follow the calibration: the low-power mode, then the override and the hand-back."""
+    found = " + ".join(f"{1 << bit}*(v(trim{bit})[last] gt v(vout)[last]/2)" for bit in range(4, -1, -1))
+    lines = ["let last = length(time) - 1", f"let found = {found}",
+             "let beside = found + 1 - 2*((found eq 15) + (found eq 30) + (found eq 31))",
+             "let lp_start = time[last]", f"let override_start = lp_start + {LP_RUN_CYCLES / CLOCK_HZ:.9g}",
+             "set numdgt=12", "print found beside lp_start override_start"]
+    lines += [f"let beside{bit} = {model_fit.HIGH:g}*(floor(beside/{1 << bit}) - 2*floor(beside/{2 << bit}))"
+              for bit in range(4, -1, -1)]
+
+    steps = [[f"alter vlp_en dc = {model_fit.HIGH:g}"], ["alter vlp_en dc = 0"]
+             + [f"alter vtest_code{bit} dc = $&beside{bit}" for bit in range(4, -1, -1)]
+             + [f"alter vtest_en dc = {model_fit.HIGH:g}"]]
+    steps += [code_levels(code) for code in OVERRIDE_CODES]
+    steps.append(["alter vtest_en dc = 0"])
+    ends = ["override_start"] + [f"override_start + {index * hold:.9g}" for index in range(1, len(steps))]
+    for index, (step, end) in enumerate(zip(steps, ends)):
+        lines += ["delete all", *step, f"let step_{index} = {end}", f"stop when time = $&step_{index}", "resume"]
+    lines += [f"wrdata tester.dat {' '.join(OVERRIDE_VECTORS)}"]
+    return lines
+
+
+def tester_sources():
+    lines = ["* low-power mode and tester override, altered in the control section after the calibration"]
+    for port in TOP_TESTER_PORTS:
+        lines += [f"v{port} {port}_src 0 dc 0", f"r{port} {port}_src {port} 1k"]
+    return lines
+
+
+def calibration_deck(hold):
+    """The cal bench's deck, its calibration unchanged, followed by the low-power mode and the override."""
     deck = (ROOT / "benches" / "cal.sp").read_text()
-    deck = deck.replace("$ROOT/spice/ldo_top.spice", "ldo_top.spice").replace("$ROOT", str(ROOT))
-    ngspice(folder, with_includes(deck, includes(env)), ["calibration.dat"])
-    return post("post_calibration.py", folder, ("code", "vout_final_v"))
+    stimulus = (ROOT / "benches" / "calibration.inc").read_text()
+    ports = subckt_ports((ROOT / "spice" / "ldo_top.spice").read_text(), "ldo_top")
+
+    instance = [line for line in stimulus.splitlines() if line.split()[:1] == ["xdut"]]
+    if len(instance) != 1:
+        raise BenchError(f"calibration.inc holds {len(instance)} ldo_top instances, not one")
+    stimulus = replace_once(stimulus, instance[0] + "\n",
+                            "\n".join([tester_instance(instance[0], ports), "", *tester_sources()]) + "\n",
+                            "calibration.inc")
+    saves = [line for line in stimulus.splitlines() if line.split()[:1] == ["save"]]
+    if len(saves) != 1:
+        raise BenchError(f"calibration.inc holds {len(saves)} save lines, not one")
+    extra = [vector for vector in OVERRIDE_VECTORS if vector not in saves[0].split()]
+    stimulus = replace_once(stimulus, saves[0] + "\n", f"{saves[0]} {' '.join(extra)}\n", "calibration.inc")
+
+    transient = re.findall(r"^tran\s+(\S+)\s+(\S+)\s+uic$", stimulus, re.MULTILINE)
+    if len(transient) != 1:
+        raise BenchError("calibration.inc holds no single 'tran STEP STOP uic' line")
+    step, stop = transient[0]
+    longer = spice_number(stop) + (len(OVERRIDE_CODES) + 2) * hold + LP_RUN_CYCLES / CLOCK_HZ
+    stimulus = replace_once(stimulus, f"tran {step} {stop} uic", f"tran {step} {longer:.6g} uic", "calibration.inc")
+
+    written = [line for line in stimulus.splitlines() if line.startswith("wrdata calibration.dat")]
+    if len(written) != 1:
+        raise BenchError("calibration.inc writes calibration.dat other than once")
+    stimulus = replace_once(stimulus, written[0] + "\n",
+                            "\n".join([written[0], "", *tester_control(hold)]) + "\n", "calibration.inc")
+
+    deck = replace_once(deck, ".include $ROOT/benches/calibration.inc\n", stimulus, "cal.sp")
+    return deck.replace("$ROOT/spice/ldo_top.spice", "ldo_top.spice").replace("$ROOT", str(ROOT))
+
+
+def run_calibration(env, folder, tau):
+    """The cal bench's calibration of ldo_top, with the low-power mode and the override after it."""
+    upper_levels(folder)
+    hold = OVERRIDE_TAUS * tau
+    text = ngspice(folder, with_includes(calibration_deck(hold), includes(env)),
+                   ["calibration.dat", "tester.dat"])
+    points = printed(text, ("found", "beside", "lp_start", "override_start"))
+    figures = post("post_calibration.py", folder, ("code", "vout_final_v"))
+    return figures, {"found": points["found"], "beside": points["beside"], "lp_start": points["lp_start"],
+                     "start": points["override_start"], "hold": hold, "record": tester_record(folder / "tester.dat")}
+
+
+# ---------------------------------------------------------------- override and low-power mode
+
+def tester_record(path):
+    table = read_table(path, OVERRIDE_VECTORS)
+    return {"time": table["time"], "vout": table["v(vout)"], "done": table["v(done)"], "vboot": table["v(vb)"],
+            "isupply": -table["i(vsupply)"], "trim": [table[f"v(trim{bit})"] for bit in range(4, -1, -1)],
+            "sleep": table["v(xdut.ea_sleep)"], "clock": table["v(xdut.cmp_clk)"]}
+
+
+def override_holds(found, beside, start, hold):
+    """The forced codes and the hand-back, each with done high."""
+    if not 0 <= found < model_fit.CODES or abs(beside - found) != 1 or beside in OVERRIDE_CODES:
+        raise BenchError(f"code {beside} is not a code beside the found {found} outside {OVERRIDE_CODES}")
+    codes = [beside, *OVERRIDE_CODES, found]
+    return [dict(name="released" if index == len(codes) - 1 else "forced", code=code, done=1,
+                 start=start + index * hold, stop=start + (index + 1) * hold, extra=0.0, clock=False)
+            for index, code in enumerate(codes)]
+
+
+def quiet_after(record, start, stop):
+    """done high, vboot gone and the comparator never clocked between start and stop."""
+    time = record["time"]
+    if time[-1] < stop - 1e-9:
+        raise BenchError(f"the record ends at {time[-1] * 1e6:.1f} us, before {stop * 1e6:.1f} us")
+    after = (time >= start) & (time <= stop)
+    vout = np.maximum(record["vout"][after], 1e-3)
+    if np.min(record["done"][after] / vout) < 0.9:
+        raise BenchError("done falls after the calibration")
+    if np.max(record["clock"][after] / vout) > 0.1:
+        raise BenchError("the comparator is clocked after the calibration, so a search ran")
+    if np.max(record["vboot"][after]) > 0.1:
+        raise BenchError("vboot is still there after the calibration")
+
+
+def override_levels(record, holds):
+    """VOUT settled at each forced code and after the hand-back."""
+    try:
+        return [(hold["code"], model_fit.level(record, hold, "vout", OVERRIDE_SETTLED)) for hold in holds]
+    except FitError as error:
+        raise BenchError(f"override: {error}") from None
+
+
+def override_figures(levels, model_levels, calibrated):
+    """VOUT at each forced code and after the hand-back, and the worst error against the model's VOUT
+    at the same code with done high."""
+    errors = [abs(vout - model_levels[(code, 1)][0]) for code, vout in levels]
+    worst = int(np.argmax(errors))
+    (beside, vout_beside), *fixed, (_, released) = levels
+    result = {"code_beside": beside, "vout_beside_v": vout_beside}
+    result.update({f"vout_code{code}_v": vout for code, vout in fixed})
+    result.update({"vout_released_v": released, "release_shift_mv": 1e3 * (released - calibrated),
+                   "override_error_mv": 1e3 * errors[worst], "override_error_code": levels[worst][0]})
+    return result
+
+
+def low_power_period(record, start, stop):
+    """Edges of the first whole period of the low-power mode between start and stop: sleep, window, sleep."""
+    time = record["time"]
+    asleep = record["sleep"] / np.maximum(record["vout"], 1e-3) > 0.5
+    inside = (time >= start) & (time <= stop)
+    if not inside.any() or asleep[inside][0]:
+        raise BenchError("ea_sleep is high before lp_en rises")
+    change = np.flatnonzero(inside[1:] & inside[:-1] & (asleep[1:] != asleep[:-1])) + 1
+    rises = [index for index in change if asleep[index]]
+    falls = [index for index in change if not asleep[index]]
+    if len(rises) < 2:
+        raise BenchError(f"ea_sleep rises {len(rises)} times in the low-power run, too few for a whole period")
+    between = [index for index in falls if rises[0] < index < rises[1]]
+    if len(between) != 1:
+        raise BenchError(f"ea_sleep falls {len(between)} times within one period")
+    return float(time[rises[0]]), float(time[between[0]]), float(time[rises[1]])
+
+
+def low_power_fit(record, start, stop, rload):
+    """The mode's first whole period against the settled normal mode just before lp_en: quiescent current
+    and VOUT, over the period and over its sleep alone."""
+    time = record["time"]
+    quiescent = record["isupply"] - record["vout"] / rload
+    sleep, wake, end = low_power_period(record, start, stop)
+    normal_start = start - model_fit.WINDOW
+    if normal_start < time[0]:
+        raise BenchError("no normal-mode record before lp_en")
+    vout_normal = model_fit.mean_over(time, record["vout"], normal_start, start)
+    begin, finish = (float(np.interp(moment, time, record["vout"])) for moment in (sleep, end))
+    if abs(finish - begin) > LP_PERIODIC:
+        raise BenchError(f"VOUT ends the low-power period {1e3 * (finish - begin):.2f} mV from where it began, "
+                         "so one period is not yet the steady state")
+    return {
+        "iq_normal": model_fit.mean_over(time, quiescent, normal_start, start),
+        "lp_iq": model_fit.mean_over(time, quiescent, sleep, end),
+        "lp_shift": model_fit.mean_over(time, record["vout"], sleep, end) - vout_normal,
+        "iq_sleep": model_fit.mean_over(time, quiescent, sleep, wake),
+        "sleep_shift": model_fit.mean_over(time, record["vout"], sleep, wake) - vout_normal,
+        "window": end - wake, "period": end - sleep,
+    }
+
+
+def low_power_figures(transistor, model, model_normal):
+    shift_model = model["lp_vout_v"] - model_normal
+    return {
+        "lp_iq_ua": 1e6 * transistor["lp_iq"], "lp_iq_model_ua": model["lp_iq_ua"],
+        "iq_normal_ua": 1e6 * transistor["iq_normal"], "iq_sleep_ua": 1e6 * transistor["iq_sleep"],
+        "lp_shift_mv": 1e3 * transistor["lp_shift"], "lp_shift_model_mv": 1e3 * shift_model,
+        "sleep_shift_mv": 1e3 * transistor["sleep_shift"],
+        "lp_vout_error_mv": 1e3 * abs(shift_model - transistor["lp_shift"]),
+        "lp_window_us": 1e6 * transistor["window"], "lp_period_us": 1e6 * transistor["period"],
+    }
 
 
 def model_image(folder, testbench):
@@ -617,10 +881,30 @@ def main():
         result["code_27c"] = code_hot
         result["temp_error_mv"] = temperature_error(held_model, held_transistor)
 
-        transistor = run_calibration(env, folder / "cal")
+        transistor, tester = run_calibration(env, folder / "cal", parameters["tau"])
         result = {**comparison(transistor, model), **result}
         result.update(decision_figures(int(transistor["code"]), check, model_levels, parameters["offset"]))
         result.update(parameter_figures(parameters, check, model_levels))
+
+        if tester["found"] != int(transistor["code"]):
+            raise BenchError(f"the override started from code {tester['found']}, the calibration ended on "
+                             f"{int(transistor['code'])}")
+        holds = override_holds(tester["found"], tester["beside"], tester["start"], tester["hold"])
+        quiet_after(tester["record"], tester["lp_start"], holds[-1]["stop"])
+        levels = override_levels(tester["record"], holds)
+        result.update(override_figures(levels, model_levels, transistor["vout_final_v"]))
+
+        # the mode's fit joins the parameter file, and the model runs the mode after its calibration
+        mode = low_power_fit(tester["record"], tester["lp_start"], tester["start"], model_fit.RLOAD)
+        parameters.update(iq_sleep=mode["iq_sleep"], sleep_shift=mode["sleep_shift"])
+        model_fit.write_parameters(path, parameters)
+        names = ("code", "lp_vout_v", "lp_iq_ua")
+        low_power = figures_of(run_testbench(folder, "ldo_model_cal_tb", path, "+ldo_low_power"), names,
+                               "ldo_model_cal_tb")
+        if int(low_power["code"]) != int(model["code"]):
+            raise BenchError(f"the model calibrates to {int(low_power['code'])} with lp_en high, "
+                             f"{int(model['code'])} without")
+        result.update(low_power_figures(mode, low_power, model["vout_v"]))
     except (BenchError, FitError, WaveError, OSError, res_tc.CoefficientError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         status = 1

@@ -607,7 +607,7 @@ def held_code(record, time):
     return code, int(bits[5])
 
 
-def level(record, hold, signal):
+def level(record, hold, signal, settled=SETTLED):
     """Settled level of a signal at the end of a hold."""
     time, stop = record["time"], hold["stop"]
     if time[-1] < stop - 1e-9:
@@ -618,7 +618,7 @@ def level(record, hold, signal):
                        f"expected code {hold['code']} done {hold['done']}")
     value = mean_over(time, record[signal], stop - WINDOW, stop)
     earlier = mean_over(time, record[signal], stop - 2 * WINDOW, stop - WINDOW)
-    if signal in ("vout", "fb") and abs(value - earlier) > SETTLED:
+    if signal in ("vout", "fb") and abs(value - earlier) > settled:
         raise FitError(f"{signal} still moves by {1e3 * (value - earlier):.3f} mV "
                        f"at {stop * 1e6:.1f} us (code {hold['code']}, done {hold['done']})")
     return value
@@ -707,6 +707,16 @@ PARAMETERS = (
     "offset", "kick", "tau_kick", "iq_search", "iq_done",
 )
 
+# the low-power mode's fit comes from the whole circuit after the others, and a file holds both or neither
+LOW_POWER_PARAMETERS = ("iq_sleep", "sleep_shift")
+
+
+def parameter_names(parameters):
+    present = [name for name in LOW_POWER_PARAMETERS if name in parameters]
+    if present and len(present) != len(LOW_POWER_PARAMETERS):
+        raise FitError(f"{present[0]} without the rest of {', '.join(LOW_POWER_PARAMETERS)}")
+    return PARAMETERS + tuple(present)
+
 
 def write_parameters(path, parameters):
     """Parameter file of ldo_model: one name and value a line, in SI units."""
@@ -714,7 +724,7 @@ def write_parameters(path, parameters):
     if missing:
         raise FitError(f"no value for {', '.join(missing)}")
     lines = []
-    for name in PARAMETERS:
+    for name in parameter_names(parameters):
         value = parameters[name]
         if not math.isfinite(value):
             raise FitError(f"{name} is not a number")
@@ -734,7 +744,8 @@ def read_parameters(path):
             if not words or words[0].startswith("#"):
                 continue
             try:
-                if words[0] not in PARAMETERS or len(words) != 2 or words[0] in parameters:
+                known = words[0] in PARAMETERS or words[0] in LOW_POWER_PARAMETERS
+                if not known or len(words) != 2 or words[0] in parameters:
                     raise ValueError
                 parameters[words[0]] = float(words[1])
             except ValueError:
@@ -742,4 +753,8 @@ def read_parameters(path):
     missing = [name for name in PARAMETERS if name not in parameters]
     if missing:
         raise FitError(f"{path}: no {', '.join(missing)}")
+    try:
+        parameter_names(parameters)
+    except FitError as error:
+        raise FitError(f"{path}: {error}") from None
     return parameters

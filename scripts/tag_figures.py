@@ -12,7 +12,8 @@ RUN_FOLDER = re.compile(r"runs in (?P<folder>.+)/spec$")
 # figures that the real-number model gives, by bench
 MODEL_FIGURES = {"model": {"vout_error_mv", "code_model", "vout_model_v", "margin_model_mv", "fit_error_mv",
                            "search_error_mv", "temp_error_mv", "vout_0c_model_v", "vout_70c_model_v", "code_27c",
-                           "decision_error_mv", "lsb_mv", "rout_closed_ohm"}}
+                           "decision_error_mv", "lsb_mv", "rout_closed_ohm", "override_error_mv",
+                           "override_error_code", "lp_iq_model_ua", "lp_shift_model_mv", "lp_vout_error_mv"}}
 
 # figures whose simulation held fewer cells than their bench; ldo_vref's own figures come from
 # its schematic, which is no cell of the configuration, so they list none

@@ -406,3 +406,17 @@ def test_garbled_or_repeated_parameter_fails(tmp_path, extra):
     path.write_text(text + extra)
     with pytest.raises(fit.FitError):
         fit.read_parameters(path)
+
+
+def test_low_power_parameters_come_in_pairs(tmp_path):
+    path = tmp_path / "ldo_params.txt"
+    fit.write_parameters(path, {**parameters(), "iq_sleep": 0.6e-6, "sleep_shift": -1.5e-3})
+    back = fit.read_parameters(path)
+    assert back["iq_sleep"] == pytest.approx(0.6e-6) and back["sleep_shift"] == pytest.approx(-1.5e-3)
+    assert len(path.read_text().splitlines()) == len(fit.PARAMETERS) + 2
+    with pytest.raises(fit.FitError, match="iq_sleep without"):
+        fit.write_parameters(path, {**parameters(), "iq_sleep": 0.6e-6})
+    fit.write_parameters(path, parameters())
+    path.write_text(path.read_text() + "sleep_shift -1.5e-3\n")
+    with pytest.raises(fit.FitError, match="sleep_shift without"):
+        fit.read_parameters(path)

@@ -15,7 +15,7 @@ Not a sign-off. Schematic of ldo_core, sky130_fd_sc_hd__buf_2; runs in build/sig
 """
 
 
-MODEL_LOG = """model tt: vout_error_mv=0.016, code_model=14, code_transistor=14, beta=0.50008, offset_mv=0.041, fit_error_mv=0.067
+MODEL_LOG = """model tt: vout_error_mv=0.016, code_model=14, code_transistor=14, beta=0.50008, offset_mv=0.041, fit_error_mv=0.067, override_error_mv=0.661, vout_code31_v=1.3852, lp_shift_model_mv=-0.02
 row model_vout, met: 0.016 mV (at most 10) at tt
 Not a sign-off. Schematic of ldo_ea, ldo_pass, ldo_cmp; runs in RUNS/spec
 """
@@ -74,6 +74,10 @@ def test_model_bench_figures(tmp_path):
     assert out["fit_error_mv"] == "0.067  (model, tt)"
     # the comparator's figures come from ldo_cmp alone
     assert out["offset_mv"] == "0.041  (schematic, tt)"
+    # the override compares the model with ldo_top, whose VOUT is the transistors'
+    assert out["override_error_mv"] == "0.661  (model, tt)"
+    assert out["vout_code31_v"] == "1.3852  (extracted, tt)"
+    assert out["lp_shift_model_mv"] == "-0.02  (model, tt)"
 
 
 def test_model_bench_on_schematics(tmp_path):

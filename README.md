@@ -16,37 +16,41 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 |  ldo_ref  Iref,  +--> 5T OTA,    +------> pfet, 3M/3M +---+--- vout
 |   ibias, bleed   |  | Cc, Rz,    |      | divider,    |   |
 |  ldo_vref ladder +--> gate clamp <------+ 100 pF      |   |
-+--+---------------+  +------------+  fb  +----+--------+   |
-   ^ trim[4:0], done                           | fb         |
-   |                  +--------------+    +----v--------+   |
++--+---------------+  +-----^------+  fb  +----+--------+   |
+   ^ trim[4:0], hold        | ea_sleep         | fb         |
+   |                  +-----+--------+    +----v--------+   |
    +------------------+ ldo_cal      | cmp| ldo_cmp     |   |
             clk ----->| 5-bit search,<----+ StrongARM   |   |
-          rst_n ----->| clock gate   +--->| on vout     |<--+-- vboot
-           done <-----+ (on vout)    |    +-------------+
+          rst_n ----->| override,    +--->| on vout     |<--+-- vboot
+        test_en ----->| low-power    |    +-------------+
+ test_code[4:0] ----->| window,      |
+          lp_en ----->| clock gate   |
+           done <-----+ (on vout)    |
+      trim[4:0] <-----+              |
                       +------^-------+
                              | vin_ok
                       +------+-------+
                       | ldo_uvlo     |<-- vin, vboot
                       | 3/7 VIN vs   |
                       | vboot, off   |
-                      | after done   |
+                      | while hold   |
                       +--------------+
 ```
 
 | Cell | File | Contents |
 |---|---|---|
-| ldo_core | spice/ldo_core.spice | Drawn leaf (layout/ldo_core.tcl): ldo_ref, ldo_vref, the 1.8 pF Vref filter and the bleed that loads VOUT while done is low |
+| ldo_core | spice/ldo_core.spice | Drawn leaf (layout/ldo_core.tcl): ldo_ref, ldo_vref, the 1.8 pF Vref filter and the bleed that loads VOUT while hold is low |
 | ldo_ref | spice/ldo_ref.spice | BM1 (cascoded) and BM2 beta multipliers, subtracting mirror, shared start-up, output copies |
 | ldo_vref | spice/ldo_vref.spice | Diode of four nfet_01v8_lvt units on a res_xhigh_po ladder of equal stripes (R0, half-LSB, 1 to 16 LSB), NMOS shorting switches, one inverter per bit on VOUT |
-| ldo_ea | spice/ldo_ea.spice | nfet_01v8_lvt pair, pfet mirror, 20 pF Miller capacitor with nulling resistor, pass-gate clamp, load-adaptive tail with its lift and rectified boost |
+| ldo_ea | spice/ldo_ea.spice | nfet_01v8_lvt pair, pfet mirror, 20 pF Miller capacitor with nulling resistor, pass-gate clamp, load-adaptive tail with its lift and rectified boost, sleep input (ea_sleep) for the low-power mode |
 | ldo_pass | spice/ldo_pass.spice | pfet_01v8 pass device, 2 x 3 MOhm divider at 1.41 um with 5 pF across each half, 100 pF output capacitor |
-| ldo_uvlo | spice/ldo_uvlo.spice | Dropout flag vin_ok: 3/7 of VIN against vboot in a small comparator on VOUT, switched off once done is high |
+| ldo_uvlo | spice/ldo_uvlo.spice | Dropout flag vin_ok: 3/7 of VIN against vboot in a small comparator on VOUT, switched off while hold is high |
 | ldo_cmp | spice/ldo_cmp.spice | StrongARM latch with NAND set-reset output that settles out low, 20 um2 lvt input devices |
 | ldo_analog | spice/ldo_analog.spice | The four leaves |
 | ldo_logic | spice/ldo_logic.spice | ldo_cal in ngspice's d_cosim (Icarus), bridges with 10 ns edges, sky130_fd_sc_hd__buf_2 on every output |
 | ldo_top | spice/ldo_top.spice | ldo_analog and ldo_logic |
-| ldo_cal | rtl/ldo_cal.sv | Reset synchroniser, synchroniser of vin_ok that holds and restarts the search, 5-bit successive-approximation search, comparator clock, the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) |
-| ldo_model | model/ldo_model.sv | Real-number model built from the circuit's equations (Iref, the diode's Vgs, the ladder with its switches, the divider, the amplifier's gain and offset, the load and the comparator), with each parameter fitted by the model bench from its own block |
+| ldo_cal | rtl/ldo_cal.sv | Reset synchroniser, synchroniser of vin_ok that holds and restarts the search, 5-bit successive-approximation search, comparator clock, tester override of the code, window counter of the low-power mode, the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) |
+| ldo_model | model/ldo_model.sv | Real-number model built from the circuit's equations (Iref, the diode's Vgs, the ladder with its switches, the divider, the amplifier's gain and offset, the load and the comparator), with each parameter fitted by the model bench from its own block, and the low-power mode's current and mean VOUT while ea_sleep is high, fitted from the whole circuit |
 
 ## Ports
 
@@ -55,14 +59,22 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | vin | supply | 1.5 V to 1.95 V |
 | vss | ground | |
 | vout | output | 1.2 V, 0 to 100 uA |
-| clk | input, VOUT domain | 32.768 kHz, needed until done |
+| clk | input, VOUT domain | 32.768 kHz, needed until done and while lp_en is high |
 | rst_n | input, VOUT domain | Active low, asserted asynchronously by the always-on power-on reset; it may rise as soon as VOUT is up, before VIN can be regulated |
 | vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done |
+| test_en | input, VOUT domain | Tester override, low in the application. While high the ladder takes test_code[4:0], the half-LSB segment is in, the bleed is off and the search is held |
+| test_code[4:0] | input, VOUT domain | Code put on the ladder while test_en is high |
+| lp_en | input, VOUT domain | Low-power mode, acted on after done only. While high the error amplifier is on for 2 of every 32 clock cycles |
 | done | output, VOUT domain | High once the code is final |
+| trim[4:0] | output, VOUT domain | Code on the ladder: the search's code, or test_code[4:0] while test_en is high |
 
 ## Operation
 
 The reference starts by itself as VIN ramps. The search runs only while vin_ok is high, which ldo_uvlo raises once 3/7 of VIN exceeds vboot (1.35 V to 1.41 V of VIN over the corners with mismatch). While vin_ok is low the code is held at 10000, and if it falls before done the search starts again from 10000 with a fresh settling period, so done comes 31 cycles after the later of rst_n rising and VIN crossing the threshold. After done the flag is off and ignored. While rst_n is low the code is 10000, the half-LSB segment is shorted and the bleed in ldo_core sinks about 4 uA from VOUT. Two clock cycles after rst_n rises the search waits 8 cycles, then for each bit from the MSB it sets the bit, waits 4 cycles, clocks the comparator once and clears the bit if fb is above vboot. After the LSB it raises done, which inserts the half-LSB segment, turns the bleed off, holds the comparator clock low and stops the logic's own clock. Done comes 31 cycles (about 0.95 ms) after rst_n is released. vboot may be removed once done is high.
+
+A tester reads the code on trim[4:0]. It forces a code by raising test_en with the code on test_code[4:0], which the ladder takes at once through the logic's multiplexer, with the half-LSB segment in, the bleed off and the comparator not clocked. After done, lowering test_en hands the ladder back to the found code at once, done stays high and no search runs, so vboot is no longer needed. Before done, test_en holds the search at code 10000 from its second clock edge, and lowering it starts a whole search, so done comes 31 cycles after test_en falls and vboot must still be valid.
+
+In the low-power mode the error amplifier and its bias are off except for a window of 2 clock cycles (61 us) in every 32 (977 us). lp_en acts after done only. Raising it restarts the logic's clock, and the first sleep begins on the fourth clock edge after lp_en rises or done rises, whichever is later. The amplifier wakes at once when lp_en falls. clk must keep running while lp_en is high.
 
 ## Results
 
@@ -152,7 +164,7 @@ The project needs these tools on the path: `signoff`, ngspice 45 with the XSPICE
 | psrr | ldo_analog at 20 uA | psrr_dc_db | psrr_dc (stretch) |
 | cmpos | ldo_cmp, inp through 1.5 MOhm and 10 pF, inn through 10 kOhm | offset_mv, kick_mv | none |
 | cmpidle | ldo_cmp with its clock low, from an operating point without hints and from a supply ramp | supply_op_na, supply_ramp_na | cmp_idle_current |
-| model | command: the fit of ldo_model from its blocks (Iref from ldo_core with vref held, the diode and ladder from ldo_vref fed by an ideal current, the divider from ldo_pass, the amplifier with ldo_pass in open loop, the comparator from the cmpos bench), the closed loop of ldo_analog at every code and at 0 C and 70 C as checks, the calibration on the model in Icarus and on ldo_top in ngspice | vout_error_mv, fit_error_mv, temp_error_mv, both final codes, the smallest decision margin, the fitted parameters | model_vout, model_fit_error, model_temp_error |
+| model | command: the fit of ldo_model from its blocks (Iref from ldo_core with vref held, the diode and ladder from ldo_vref fed by an ideal current, the divider from ldo_pass, the amplifier with ldo_pass in open loop, the comparator from the cmpos bench), the closed loop of ldo_analog at every code and at 0 C and 70 C as checks, the calibration on the model in Icarus and on ldo_top in ngspice. The same ldo_top run then goes on with one period of the low-power mode, whose sleep gives the model's iq_sleep and sleep_shift, and with the tester's override: a code beside the found one, then 0, 16 and 31, each held for 25 of the fitted loop time constants, and the hand-back | vout_error_mv, fit_error_mv, temp_error_mv, both final codes, the smallest decision margin, the fitted parameters, override_error_mv with VOUT at each forced code and after the hand-back, the mode's quiescent current and mean VOUT shift on the transistors and on the model | model_vout, model_fit_error, model_temp_error, override_vout |
 | logic | command: the calibration bench around ldo_model and the reset test, in Icarus | failures, unknown_outputs | logic_bench, logic_reset |
 | flow | command: ldo_cal through the stock OpenROAD flow on sky130_fd_sc_hd | setup_slack_ns, hold_slack_ns, route_violations | flow_setup_slack, flow_hold_slack, flow_violations |
 

@@ -2,7 +2,7 @@
 
 icefloe-ldo is a capacitor-less low-dropout regulator for the always-on domain of a wearable chip, in SKY130 (sky130A). It supplies 1.2 V at up to 100 uA from a 1.5 V to 1.95 V rail between 0 C and 70 C, and draws 1.13 uA of its own at typical once calibrated. At power-up it trims its reference with a 5-bit successive-approximation search against the chip's bootstrap bandgap, which is powered only while the chip boots, and then holds the code in the always-on domain. No fuse, tester trim or external capacitor is needed.
 
-The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po resistors give I1 (cascoded) and I2 (plain, and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147, which nulls the first-order supply slope of Iref (A 0.5V, pico-watt, 0.06%/V / 0.03%/V low supply sensitive current/voltage reference without using amplifiers and resistors, section II.A). Iref flows through a diode of four nfet_01v8_lvt units on a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V. The diode is the low-threshold variant of the nfet_01v8 that the specification names. In moderate inversion its Vgs falls about 0.5 mV/C, which the ladder's PTAT part nulls near 0.6 V, where a standard diode falls about 0.8 mV/C and would need about 0.67 V. A five-transistor error amplifier, Miller-compensated through 20 pF of MIM capacitance with a nulling resistor, drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. A StrongARM comparator compares the divider tap with the bandgap during the search, and a dropout flag holds the search until VIN is high enough for the loop to regulate. The calibration logic is synthesised from SystemVerilog on sky130_fd_sc_hd and runs from VOUT.
+The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po resistors give I1 (cascoded) and I2 (plain, and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147, which nulls the first-order supply slope of Iref (A 0.5V, pico-watt, 0.06%/V / 0.03%/V low supply sensitive current/voltage reference without using amplifiers and resistors, section II.A). Iref flows through a diode of four nfet_01v8_lvt units on a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V. The diode is the low-threshold variant of the nfet_01v8 that the specification names. In moderate inversion its Vgs falls about 0.5 mV/C, which the ladder's PTAT part nulls near 0.6 V, where a standard diode falls about 0.8 mV/C and would need about 0.67 V. A five-transistor error amplifier, Miller-compensated through 20 pF of MIM capacitance with a nulling resistor, drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. A StrongARM comparator compares the divider tap with the bandgap during the search, and a dropout flag holds the search until VIN is high enough for the loop to regulate. The calibration logic is synthesised from SystemVerilog on sky130_fd_sc_hd and runs from VOUT. A tester can read the code, force any code and hand back to the found one, and a low-power mode turns the error amplifier off between short windows once the code is final.
 
 ## Block diagram
 
@@ -16,31 +16,35 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 |  ldo_ref  Iref,  +--> 5T OTA,    +------> pfet, 3M/3M +---+--- vout
 |   ibias, bleed   |  | Cc, Rz,    |      | divider,    |   |
 |  ldo_vref ladder +--> gate clamp <------+ 100 pF      |   |
-+--+---------------+  +------------+  fb  +----+--------+   |
-   ^ trim[4:0], done                           | fb         |
-   |                  +--------------+    +----v--------+   |
++--+---------------+  +-----^------+  fb  +----+--------+   |
+   ^ trim[4:0], hold        | ea_sleep         | fb         |
+   |                  +-----+--------+    +----v--------+   |
    +------------------+ ldo_cal      | cmp| ldo_cmp     |   |
             clk ----->| 5-bit search,<----+ StrongARM   |   |
-          rst_n ----->| clock gate   +--->| on vout     |<--+-- vboot
-           done <-----+ (on vout)    |    +-------------+
+          rst_n ----->| override,    +--->| on vout     |<--+-- vboot
+        test_en ----->| low-power    |    +-------------+
+ test_code[4:0] ----->| window,      |
+          lp_en ----->| clock gate   |
+           done <-----+ (on vout)    |
+      trim[4:0] <-----+              |
                       +------^-------+
                              | vin_ok
                       +------+-------+
                       | ldo_uvlo     |<-- vin, vboot
                       | 3/7 VIN vs   |
                       | vboot, off   |
-                      | after done   |
+                      | while hold   |
                       +--------------+
 ```
 
 | Block | Contents |
 |---|---|
 | ldo_core | The reference (ldo_ref), the Vref ladder (ldo_vref), a 1.8 pF Vref filter and the bleed, drawn and extracted |
-| ldo_ea | nfet_01v8_lvt input pair, pfet mirror, 20 pF Miller capacitor with a 150 kOhm nulling resistor, pass-gate clamp, tail of 200 nA plus a share of the pass current capped near 5 uA, tail lift on a rise of VOUT and rectified tail boost on a fall |
+| ldo_ea | nfet_01v8_lvt input pair, pfet mirror, 20 pF Miller capacitor with a 150 kOhm nulling resistor, pass-gate clamp, tail of 200 nA plus a share of the pass current capped near 5 uA, tail lift on a rise of VOUT and rectified tail boost on a fall, sleep input (ea_sleep) of the low-power mode |
 | ldo_pass | pfet_01v8 pass device of 100 fingers of 1/0.25 um, divider of 2 x 3 MOhm res_xhigh_po at 1.41 um with 5 pF across each half, 100 pF on VOUT |
-| ldo_uvlo | Dropout flag: a divider of 3/7 of VIN against vboot in a five-transistor lvt comparator on VOUT with its own 100 nA bias, cut off at its ground ends once done is high |
+| ldo_uvlo | Dropout flag: a divider of 3/7 of VIN against vboot in a five-transistor lvt comparator on VOUT with its own 100 nA bias, cut off at its ground ends while hold is high |
 | ldo_cmp | StrongARM comparator with 20 um2 lvt input devices and a set-reset latch that settles out low |
-| ldo_cal | Reset synchroniser, vin_ok synchroniser, search, comparator clock and the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) |
+| ldo_cal | Reset synchroniser, vin_ok synchroniser, search, comparator clock, tester override of the code, window counter of the low-power mode and the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) |
 
 ## Pins
 
@@ -49,10 +53,14 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | vin | supply | 1.5 V to 1.95 V |
 | vss | ground | |
 | vout | output | 1.2 V, 0 to 100 uA, up to 150 pF of extra load capacitance |
-| clk | input, VOUT domain | 32.768 kHz, needed until done |
+| clk | input, VOUT domain | 32.768 kHz, needed until done and while lp_en is high |
 | rst_n | input, VOUT domain | Active low, asserted asynchronously. It may rise as soon as VOUT is up (a power-on reset on VOUT releases near VIN = 1.08 V), before VIN is high enough to regulate. It must not pulse once vboot has been powered down. |
 | vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done; the dropout flag and the comparator both read it |
+| test_en | input, VOUT domain | Tester override, low in the application. While high the ladder takes test_code[4:0], the half-LSB segment is in, the bleed and the dropout flag are off, the comparator is not clocked and the search is held at code 10000 |
+| test_code[4:0] | input, VOUT domain | Code put on the ladder while test_en is high |
+| lp_en | input, VOUT domain | Low-power mode, acted on after done only. While high the error amplifier is on for the first 2 of every 32 clock cycles |
 | done | output, VOUT domain | High once the code is final |
+| trim[4:0] | output, VOUT domain | Code on the ladder, through buffers on VOUT: the search's code, or test_code[4:0] while test_en is high |
 
 ## Operation
 
@@ -71,6 +79,28 @@ With VIN already above the threshold, the search runs on the rising edges of clk
 | 31 | done rises |
 
 A bit is cleared when fb is above vboot at its decision. When done rises the half-LSB segment is inserted, which centres the quantisation error, the bleed turns off, cmp_clk stays low and the logic's clock stops in the clock gate, so the code and done hold until the next reset. At 32.768 kHz done comes 0.92 to 0.95 ms after the later of rst_n rising and VIN crossing the threshold. vboot may be removed once done is high.
+
+The logic's inputs test_en, test_code[4:0] and lp_en are low in the application. Their effect over the power-up sequence is summarised below. hold is the internal net that inserts the half-LSB segment and turns the bleed and the dropout flag off, and is done or test_en.
+
+| Phase | test_en high | test_en falling | lp_en high |
+|---|---|---|---|
+| rst_n low | The ladder takes test_code at once, hold is high | The ladder returns to 10000, hold falls | No effect |
+| Search (rst_n high, done low) | The ladder takes test_code at once, hold is high, cmp_clk stays low. From the second clock edge the search is held at 10000 | The search starts again from 10000 with a fresh settling period once the synchroniser clears, so done comes 31 cycles after test_en falls. vboot must still be valid | No effect |
+| After done | The ladder takes test_code at once. done stays high | The ladder returns to the found code at once. done stays high and no search runs | The low-power mode (below) |
+
+### Tester override
+
+A tester reads the found code on trim[4:0] once done is high and test_en is low. To force a code it puts the code on test_code[4:0] and raises test_en, and the ladder takes it through the logic's multiplexer without waiting for a clock edge. test_code may then be changed freely, and each new code reaches the ladder at once. VOUT settles to the forced code's level as it would after done, because the half-LSB segment is in and the bleed is off while test_en is high. To hand back, the tester lowers test_en. After done the ladder returns to the found code at once, done stays high and the comparator is not clocked again, so vboot is no longer needed and test_code is ignored.
+
+A forced code is meant for after done. If test_en is high before done, the search is held and restarts when test_en falls, and the dropout flag, which hold parks high, is read again from that moment on. The search then needs vboot as at power-up.
+
+The model bench checks the override on the transistors after its calibration of ldo_top. It forces a code beside the found one, then 0, 16 and 31, holding each for 25 of the fitted loop time constants (about 65 us at tt), hands back with test_code left at 31, and compares VOUT at each forced code and after the hand-back with the model's VOUT at the same code with done high (row override_vout, at most 5 mV). The run fails if done falls, if the comparator is clocked or if vboot is present after the calibration.
+
+### Low-power mode
+
+In the low-power mode the error amplifier and its bias are off between short windows, which leaves the reference, the divider and the pass device drawing current. ldo_cal drives ea_sleep from a counter of clk, with the amplifier on for the first 2 cycles (61 us) of every 32 (977 us). lp_en acts only once done is high. Raising it restarts the logic's clock in the clock gate, lp_en passes a two-stage synchroniser, the first window follows, and the first sleep begins on the fourth clock edge after the later of lp_en rising and done rising. The amplifier wakes at once when lp_en falls, without waiting for the clock, and the counter starts again from the first window the next time the mode is entered. clk must keep running while lp_en is high, because without it ea_sleep stays as it was.
+
+Between windows the loop does not regulate, so a change of load during a sleep is corrected only in the next window, up to 916 us later. The mode is for the light and steady load of the always-on domain while the chip sleeps, where the amplifier's own current is a large part of the quiescent current. Its quiescent current and its mean VOUT against the normal mode are taken by the model bench from one whole period of the mode on ldo_top at 20 uA, after the calibration (lp_iq_ua and lp_shift_mv).
 
 ## Electrical characteristics
 
@@ -158,7 +188,7 @@ The model also carries the searches that are too many for the transistors. The s
 
 ## Real-number model
 
-ldo_model computes VOUT from the circuit's equations. Iref comes from the reference and is scaled for VIN, temperature and resistor value. The ladder's resistance is walked up from ground, where each inserted segment adds its resistance and each shorted segment adds its switch's on-resistance at the switch's gate drive from VOUT. Vref is the diode's Vgs at Iref, with its PTAT slope and body effect, plus Iref times the ladder. VOUT is Vref less the amplifier's offset, divided by the divider's ratio and corrected for the loop's finite gain, with the load acting through the output resistance. The comparator trips at its fitted offset, and each decision kicks fb by its fitted kick.
+ldo_model computes VOUT from the circuit's equations. Iref comes from the reference and is scaled for VIN, temperature and resistor value. The ladder's resistance is walked up from ground, where each inserted segment adds its resistance and each shorted segment adds its switch's on-resistance at the switch's gate drive from VOUT. Vref is the diode's Vgs at Iref, with its PTAT slope and body effect, plus Iref times the ladder. VOUT is Vref less the amplifier's offset, divided by the divider's ratio and corrected for the loop's finite gain, with the load acting through the output resistance. The comparator trips at its fitted offset, and each decision kicks fb by its fitted kick. The model's done input is the hold net of ldo_analog, so a code forced through the override carries the half-LSB segment and no bleed, as in the circuit. While its ea_sleep input is high, the model's supply current is iq_sleep and its VOUT is shifted by sleep_shift, so that over a period of the low-power mode it gives the mode's mean current and VOUT.
 
 | Parameter | Block simulated at the corner |
 |---|---|
@@ -167,8 +197,9 @@ ldo_model computes VOUT from the circuit's equations. Iref comes from the refere
 | Divider ratio | ldo_pass |
 | Amplifier's offset, gain and output resistance | ldo_ea with ldo_pass, loop open |
 | Comparator's offset and kick | ldo_cmp behind the divider's source impedance (cmpos bench) |
+| Supply current less the load and mean VOUT against the normal mode while ea_sleep is high (iq_sleep, sleep_shift) | ldo_top after its calibration, over the sleep of the first whole period of the low-power mode |
 
-The closed loop of ldo_analog at each of the 32 codes and a calibration at 27 C held at 0 C and 70 C with the resistor's coefficient are checks and are never fitted. The characteristics table gives the model's error against them.
+The closed loop of ldo_analog at each of the 32 codes, a calibration at 27 C held at 0 C and 70 C with the resistor's coefficient, and the codes forced through the override on ldo_top are checks and are never fitted. The characteristics table gives the model's error against them. The mode's two parameters come from the same ldo_top run as the override check, and the model bench sets the model's mean VOUT and current over a whole period of the mode, window included, beside the transistors' (lp_shift_model_mv and lp_shift_mv, lp_iq_model_ua and lp_iq_ua). The model's calibration testbench runs the mode with lp_en high from power-up and fails if ea_sleep rises before done, and its check testbench forces a code after the calibration and fails unless the code, hold and done follow and VOUT returns within 0.1 mV after the hand-back with no comparator clock.
 
 ## Crossings
 

@@ -133,7 +133,7 @@ module ldo_model_cal_tb;
       join_any
       disable fork;
       $display("code = %0d", trim);
-      $display("lp_vout_v = %.6f", lp_vout / samples);
+      $display("lp_vout_v = %.7f", lp_vout / samples);
       $display("lp_iq_ua = %.6f", 1e6 * lp_iq / samples);
       $display("lp_sleep_us = %.3f", (lp_start - done_time) * 1e-3);
       $display("lp_period_us = %.3f", ($realtime - lp_start) * 1e-3);

@@ -38,6 +38,10 @@ LP_PERIODIC = 1e-3
 OVERRIDE_CODES = (0, 16, 31)
 OVERRIDE_TAUS = 25
 OVERRIDE_SETTLED = 0.5e-3
+
+# ngspice puts a time into a stop command with six digits, which can end a run a few ns short,
+# so the record goes on this much after the hand-back's hold
+RECORD_TAIL = 2e-6
 TOP_TESTER_PORTS = ("test_en", "test_code4", "test_code3", "test_code2", "test_code1", "test_code0", "lp_en")
 
 OVERRIDE_VECTORS = ["v(vout)", "v(done)", "v(vb)", "i(vsupply)", "v(trim4)", "v(trim3)", "v(trim2)",
@@ -570,7 +574,8 @@ def tester_control(hold):
              + [f"alter vtest_en dc = {model_fit.HIGH:g}"]]
     steps += [code_levels(code) for code in OVERRIDE_CODES]
     steps.append(["alter vtest_en dc = 0"])
-    ends = ["override_start"] + [f"override_start + {index * hold:.9g}" for index in range(1, len(steps))]
+    ends = ["override_start"] + [f"override_start + {index * hold:.9g}" for index in range(1, len(steps) - 1)]
+    ends.append(f"override_start + {(len(steps) - 1) * hold + RECORD_TAIL:.9g}")
     for index, (step, end) in enumerate(zip(steps, ends)):
         lines += ["delete all", *step, f"let step_{index} = {end}", f"stop when time = $&step_{index}", "resume"]
     lines += [f"wrdata tester.dat {' '.join(OVERRIDE_VECTORS)}"]
@@ -606,7 +611,7 @@ def calibration_deck(hold):
     if len(transient) != 1:
         raise BenchError("calibration.inc holds no single 'tran STEP STOP uic' line")
     step, stop = transient[0]
-    longer = spice_number(stop) + (len(OVERRIDE_CODES) + 2) * hold + LP_RUN_CYCLES / CLOCK_HZ
+    longer = spice_number(stop) + (len(OVERRIDE_CODES) + 2) * hold + RECORD_TAIL + LP_RUN_CYCLES / CLOCK_HZ
     stimulus = replace_once(stimulus, f"tran {step} {stop} uic", f"tran {step} {longer:.6g} uic", "calibration.inc")
 
     written = [line for line in stimulus.splitlines() if line.startswith("wrdata calibration.dat")]

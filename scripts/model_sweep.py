@@ -19,8 +19,8 @@ VOUT_TARGET = 1.2
 BAND = 0.03
 COMMAND = "make model-sweep"
 BENCH_FIGURES = ("code_model", "code_transistor", "vout_model_v", "vout_transistor_v", "vout_error_mv",
-                 "fit_error_mv", "temp_error_mv", "margin_mv", "decision_error_mv", "iref_na", "beta", "lsb_mv",
-                 "ea_offset_mv", "ea_gain", "tau_us", "offset_mv", "kick_mv")
+                 "fit_error_mv", "temp_error_mv", "override_error_mv", "margin_mv", "decision_error_mv", "iref_na",
+                 "beta", "lsb_mv", "ea_offset_mv", "ea_gain", "tau_us", "offset_mv", "kick_mv")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -160,7 +160,8 @@ def render(commit, sigma, corners):
         "held, ldo_vref fed by an ideal current, the divider of ldo_pass, ldo_ea with ldo_pass in open loop, and "
         "ldo_cmp), and then run in Icarus. The first table compares the model with the transistors: its "
         "calibration with the cal bench's transistor calibration of ldo_top, its VOUT at every code with a "
-        "closed-loop run of ldo_analog, and its VOUT at 0 C and 70 C on the code of a calibration at 27 C. "
+        "closed-loop run of ldo_analog, its VOUT at 0 C and 70 C on the code of a calibration at 27 C, and "
+        "its VOUT at the codes that the tester's override forces on ldo_top after the transistor calibration. "
         "The second gives the fitted block parameters. The other tables come from the model alone.",
         "",
         "## Fit at each corner",
@@ -169,26 +170,29 @@ def render(commit, sigma, corners):
     rows, blocks = [], []
     for corner in CORNERS:
         if "failure" in corners[corner]:
-            rows.append([corner] + [corners[corner]["failure"]] + [""] * 8)
+            rows.append([corner] + [corners[corner]["failure"]] + [""] * 9)
             blocks.append([corner] + [corners[corner]["failure"]] + [""] * 6)
             continue
         figures = corners[corner]["figures"]
         rows.append([corner, int(figures["code_model"]), int(figures["code_transistor"]),
                      f"{figures['vout_model_v']:.4f}", f"{figures['vout_transistor_v']:.4f}",
                      f"{figures['vout_error_mv']:.3f}", f"{figures['fit_error_mv']:.3f}",
-                     f"{figures['temp_error_mv']:.3f}", f"{figures['margin_mv']:.3f}",
+                     f"{figures['temp_error_mv']:.3f}", f"{figures['override_error_mv']:.3f}",
+                     f"{figures['margin_mv']:.3f}",
                      f"{figures['decision_error_mv']:.3f}"])
         blocks.append([corner, f"{figures['iref_na']:.2f}", f"{figures['lsb_mv']:.2f}", f"{figures['beta']:.5f}",
                        f"{figures['ea_offset_mv']:.3f}", f"{figures['ea_gain']:.0f}", f"{figures['tau_us']:.2f}",
                        f"{figures['offset_mv']:.3f}", f"{figures['kick_mv']:.2f}"])
     text += [table(["Corner", "Code, model", "Code, transistors", "VOUT, model (V)", "VOUT, transistors (V)",
                     "Calibrated error (mV)", "Worst code error (mV)", "Error at 0 and 70 C (mV)",
+                    "Override error (mV)",
                     "Smallest decision margin at fb (mV)", "Model's fb error at the decisions (mV)"], rows), ""]
     text += [table(["Corner", "Iref (nA)", "LSB at VOUT (mV)", "beta", "EA offset (mV)", "EA gain", "tau (us)",
                     "Comparator offset (mV)", "Kick (mV)"], blocks), ""]
 
     text += ["## Trim transfer", "",
-             "VOUT of the model at every code with done high and 20 uA (60 kOhm), settled.", ""]
+             "VOUT of the model at every code forced through the tester's override, which inserts the half-LSB "
+             "segment as done does, at 20 uA (60 kOhm), settled.", ""]
     rows = [[code] + [f"{corners[corner]['transfer'][code]:.4f}" if "transfer" in corners[corner] else "failed"
                       for corner in CORNERS] for code in range(CODES)]
     text += [table(["Code"] + [f"VOUT at {corner} (V)" for corner in CORNERS], rows), ""]

@@ -258,7 +258,7 @@ def test_control_steps_and_their_order():
     assert lines.index("alter vlp_en dc = 1.2") < lines.index("let step_0 = override_start")
     assert lines.index("alter vlp_en dc = 0") < lines.index("alter vtest_en dc = 1.2")
     assert lines.index("let step_1 = override_start + 5e-05") > lines.index("alter vtest_en dc = 1.2")
-    assert lines.index("alter vtest_en dc = 0") < lines.index("let step_5 = override_start + 0.00025")
+    assert lines.index("alter vtest_en dc = 0") < lines.index("let step_5 = override_start + 0.000252")
     assert "let step_6 = override_start + 0.0003" not in lines
     assert lines[-1].startswith("wrdata tester.dat v(vout)")
 
@@ -270,7 +270,7 @@ def test_calibration_deck_keeps_the_calibration():
     (instance,) = [line.split() for line in deck.splitlines() if line.startswith("xdut ")]
     assert [instance[1 + ports.index(port)] for port in bench.TOP_TESTER_PORTS] == list(bench.TOP_TESTER_PORTS)
     assert "vtest_en test_en_src 0 dc 0" in deck
-    stop = 2.2e-3 + 5 * HOLD + 38 / 32768
+    stop = 2.2e-3 + 5 * HOLD + 2e-6 + 38 / 32768
     assert f"tran 100n {stop:.6g} uic" in deck
     head = deck.split("wrdata calibration.dat")[0]
     for line in original.split("wrdata calibration.dat")[0].splitlines():

@@ -204,3 +204,11 @@ The amplifier's systematic offset follows VIN through the drain voltages of its 
 **False loop gain in the stability bench.** At ff, 0 C, 1.95 V with high passives and 100 uA, the operating point hit a singular matrix at the divider's inner nodes and fell back to gmin stepping, and the AC solve that followed read -943 deg. At fs, 70 C and 1.95 V with 100 uA the operating point put VOUT at 2.11 V with fb at -5.6 kV despite the .nodeset hints. Both came from intermediate amplifier netlists and did not recur on the final one. The stab post script now refuses a loop phase that steps by more than 90 deg between two points of the sweep, which no pole or zero does at 20 points a decade.
 
 **Pass gate hint in the stability bench.** On the final netlists the stab bench at sf, 70 C, 1.95 V and 1 uA still found an operating point with the pass gate low and VOUT at 1.947 V, despite the hints on VOUT and fb. The same deck run by hand outside signoff converged to VOUT = 1.14 V, so the landing depends on the simulator's settings. A .nodeset of the gate 0.6 V below VIN gives the regulating point at every crossing and signed corner.
+
+## Tester override and low-power mode
+
+**Forced codes held too briefly.** The model bench first held each forced code for 20 of the fitted loop time constants (52 us at tt). The step from code 16 to 31, 195 mV up, slews and rings, and at the end of its hold VOUT still moved by 1.45 mV between the last two 10 us windows, so the bench refused the level. Each code is now held for 25 time constants (65 us at tt, 76 us at slow), and a level must move by less than 0.5 mV between the two windows.
+
+**Normal level taken in a slow tail.** In the first order of the run the low-power mode followed the hand-back. VOUT returns from code 31 with a slow tail, 0.57 mV below the calibrated level 52 us after the hand-back at tt, and that tail was read as the normal mode's VOUT and then recovered inside the mode's period. The mode now runs first, straight after the calibration's settled end, and the override follows it.
+
+**Times printed with six digits.** ngspice's echo printed the start of the override as 0.00292782, so at slow the last hold was computed to end 2.5 ns after the last point of the record and the bench stopped. The control section prints its times with numdgt set to 12.

@@ -152,12 +152,12 @@ The state column gives the model bench's runs named in it, and no whole ``signof
    * - 20
      - Override without hold. A code forced while done is low would keep the half-LSB segment shorted and the bleed sinking about 4 uA, so VOUT under the override would sit half an LSB (5.0 mV to 6.5 mV) below the level the part keeps after done, and the comparator would go on clocking and kicking fb by 3.7 mV at each decision. A release before done would hand the ladder back to a search half way through its bits.
      - medium
-     - ldo_cal raises hold (done or test_en) at once with test_en, which inserts the half-LSB segment and turns the bleed and the dropout flag off, and holds cmp_clk low. From the second clock edge the search is held at 10000, so a release before done starts a whole search. After done the release returns the found code at once with done high.
+     - ldo_cal raises hold (done or test_en) at once with test_en, which inserts the half-LSB segment, turns the bleed off, parks the dropout flag high and holds cmp_clk low. From the second clock edge the search is held at 10000, so a release before done starts a whole search. After done the release returns the found code at once with done high.
      - model bench on ldo_top after its calibration, at every corner: codes forced beside the found one and at 0, 16 and 31, then the hand-back (row override_vout, at most 5 mV); the model's check testbench forces a code and hands back
-     - met, 0.851 mV at worst in the model bench's runs at commit 0aedb2b (slow, code 16)
+     - met, 0.851 mV at worst (slow, code 16) in the model bench's runs of `make model-sweep` at commit 524f558
    * - 21
      - Low-power mode during the search. With lp_en high before done the amplifier would sleep for 30 of every 32 cycles, while a bit is decided 4 cycles after its trial code is set. A trial from 16 to 8 asks VOUT to fall 104 mV, which takes tens of microseconds with the amplifier on (case 8), so decisions would be read on a VOUT left from the previous trial.
      - high
      - ldo_cal passes lp_en and done together through its synchroniser, so the mode starts on the fourth clock edge after both are high, and ea_sleep falls at once when lp_en falls. The window counter restarts from the first window each time the mode is entered.
      - the model's calibration testbench with lp_en high from power-up, which fails if ea_sleep rises before done; one whole period of the mode on ldo_top in the model bench
-     - the mode's circuit is not in the runs at commit 0aedb2b, so no figure of the mode is given here
+     - the mode's circuit is not in the runs at commit 524f558, so no figure of the mode is given here

@@ -2,7 +2,7 @@
 
 icefloe-ldo is a capacitor-less 1.2 V low-dropout regulator for the always-on domain of a wearable chip, in SKY130. It runs from a 1.5 V to 1.95 V rail, supplies up to 100 uA between 0 C and 70 C, and draws under 2 uA of its own at typical. At power-up it trims itself against the chip's bootstrap bandgap, which is powered only while the chip boots, and then holds a 5-bit code, so the always-on domain needs no fuses and no tester trim.
 
-The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po give I1 (cascoded) and I2 (plain and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147 chosen to null the first-order supply slope of Iref. Iref flows through a diode of four nfet_01v8_lvt units in moderate inversion on top of a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V, filtered by 1.8 pF. The diode is the low-threshold variant of the nfet_01v8 that the specification names, because a standard diode's Vgs falls too fast with temperature for the ladder's PTAT part to null it at 0.6 V (doc/failures.md, Vref drift with the resistor's coefficient). A five-transistor error amplifier with Miller compensation drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. The amplifier's tail is 200 nA plus a share of the pass current (capped near 5 uA), a lift when VOUT rises and a rectified boost when it falls, so that line and load steps stay within 200 mV at no more than 1.2 uA of quiescent current. A StrongARM comparator compares the divider tap with the bandgap during the trim search, and its latch settles out low at power-up. A dropout flag holds the search until VIN is high enough for the loop to regulate. The reference, the ladder and the bleed (ldo_core) are drawn and extracted, and every bench simulates the extracted core.
+The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po give I1 (cascoded) and I2 (plain and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147 chosen to null the first-order supply slope of Iref. Iref flows through a diode of four nfet_01v8_lvt units in moderate inversion on top of a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V, filtered by 1.8 pF. The diode is the low-threshold variant of the nfet_01v8 that the specification names, because a standard diode's Vgs falls too fast with temperature for the ladder's PTAT part to null it at 0.6 V (doc/failures.md, Vref drift with the resistor's coefficient). A five-transistor error amplifier with Miller compensation drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. The amplifier's tail is 200 nA plus a share of the pass current (capped near 5 uA), a lift when VOUT rises and a rectified boost when it falls, so that line and load steps stay within 200 mV at no more than 1.2 uA of quiescent current. A StrongARM comparator compares the divider tap with the bandgap during the trim search, and its latch settles out low at power-up. A dropout flag holds the search until VIN is high enough for the loop to regulate. A tester can force any code through test_en and test_code[4:0] and hand back to the found one, and once the code is final a low-power mode runs the error amplifier in short windows only. The reference, the ladder and the bleed (ldo_core) are drawn and extracted, and every bench simulates the extracted core.
 
 ## Block diagram
 
@@ -106,6 +106,7 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 | model_fit_error, the model's VOUT at each of the 32 codes | at most 2 mV | 0.501 mV | tt | met |
 | model_fit_error_goal (stretch) | at most 1 mV | 0.501 mV | tt | met |
 | model_temp_error, the model at 0 C and 70 C on the code held from 27 C | at most 5 mV | 0.820 mV | tt | met |
+| override_vout, the model against ldo_top at codes forced through the tester's override and after the hand-back | at most 5 mV | 0.851 mV | slow, code 16 | met, not yet in a whole run |
 | logic_bench, failures of the calibration bench around the model | 0 | 0 | Icarus | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | Icarus | met |
 | flow_setup_slack, ss_n40C_1v28 and ff_n40C_1v56, 5% derate | at least 0 | 15245 ns | slow | met |
@@ -114,6 +115,8 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 | phase_margin_noload (stretch) | at least 45 deg | 30.51 deg | tt | missed |
 | vref_drift, without the resistor's coefficient (stretch) | at most 150 ppm/C | 130.3 ppm/C | slow | met |
 | psrr_dc (stretch) | at least 55 dB | 56.13 dB | fast | met |
+
+The row override_vout was added after that run. Its figure comes from the model bench at the three corners in `make model-sweep` at commit 524f558 (0.661 mV at tt, 0.851 mV at slow and 0.447 mV at fast), which gave every other model row as in the table. The low-power mode's figures are left out until the mode's circuit is in ldo_ea.
 
 The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS.
 

@@ -56,7 +56,7 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | clk | input, VOUT domain | 32.768 kHz, needed until done and while lp_en is high |
 | rst_n | input, VOUT domain | Active low, asserted asynchronously. It may rise as soon as VOUT is up (a power-on reset on VOUT releases near VIN = 1.08 V), before VIN is high enough to regulate. It must not pulse once vboot has been powered down. |
 | vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done; the dropout flag and the comparator both read it |
-| test_en | input, VOUT domain | Tester override, low in the application. While high the ladder takes test_code[4:0], the half-LSB segment is in, the bleed and the dropout flag are off, the comparator is not clocked and the search is held at code 10000 |
+| test_en | input, VOUT domain | Tester override, low in the application. While high the ladder takes test_code[4:0], the half-LSB segment is in, the bleed is off, the dropout flag is parked high, the comparator is not clocked and the search is held at code 10000 |
 | test_code[4:0] | input, VOUT domain | Code put on the ladder while test_en is high |
 | lp_en | input, VOUT domain | Low-power mode, acted on after done only. While high the error amplifier is on for the first 2 of every 32 clock cycles |
 | done | output, VOUT domain | High once the code is final |
@@ -80,7 +80,7 @@ With VIN already above the threshold, the search runs on the rising edges of clk
 
 A bit is cleared when fb is above vboot at its decision. When done rises the half-LSB segment is inserted, which centres the quantisation error, the bleed turns off, cmp_clk stays low and the logic's clock stops in the clock gate, so the code and done hold until the next reset. At 32.768 kHz done comes 0.92 to 0.95 ms after the later of rst_n rising and VIN crossing the threshold. vboot may be removed once done is high.
 
-The logic's inputs test_en, test_code[4:0] and lp_en are low in the application. Their effect over the power-up sequence is summarised below. hold is the internal net that inserts the half-LSB segment and turns the bleed and the dropout flag off, and is done or test_en.
+The logic's inputs test_en, test_code[4:0] and lp_en are low in the application. Their effect over the power-up sequence is summarised below. hold is the internal net that inserts the half-LSB segment, turns the bleed off and parks the dropout flag high, and is done or test_en.
 
 | Phase | test_en high | test_en falling | lp_en high |
 |---|---|---|---|
@@ -94,7 +94,15 @@ A tester reads the found code on trim[4:0] once done is high and test_en is low.
 
 A forced code is meant for after done. If test_en is high before done, the search is held and restarts when test_en falls, and the dropout flag, which hold parks high, is read again from that moment on. The search then needs vboot as at power-up.
 
-The model bench checks the override on the transistors after its calibration of ldo_top. It forces a code beside the found one, then 0, 16 and 31, holding each for 25 of the fitted loop time constants (about 65 us at tt), hands back with test_code left at 31, and compares VOUT at each forced code and after the hand-back with the model's VOUT at the same code with done high (row override_vout, at most 5 mV). The run fails if done falls, if the comparator is clocked or if vboot is present after the calibration.
+The model bench checks the override on the transistors after its calibration of ldo_top. It forces a code beside the found one, then 0, 16 and 31, holding each for 25 of the fitted loop time constants (55 us at fast to 76 us at slow), hands back with test_code left at 31, and compares VOUT at each forced code and after the hand-back with the model's VOUT at the same code with done high (row override_vout, at most 5 mV). The run fails if done falls, if the comparator is clocked or if vboot is present after the calibration. The model bench's runs in `make model-sweep` at commit 524f558 gave the levels below.
+
+| Corner | Found code | VOUT after calibration (V) | Code beside | VOUT there (V) | VOUT at 0 (V) | VOUT at 16 (V) | VOUT at 31 (V) | VOUT after the hand-back (V) | Worst error against the model (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 17 | 1.2023 | 18 | 1.2139 | 0.9799 | 1.1901 | 1.3852 | 1.2019 | 0.661 (hand-back) |
+| slow | 13 | 1.1979 | 14 | 1.2083 | 1.0434 | 1.2329 | 1.4085 | 1.1973 | 0.851 (code 16) |
+| fast | 19 | 1.1950 | 20 | 1.2140 | 0.9103 | 1.1526 | 1.3790 | 1.1947 | 0.447 (code 0) |
+
+VOUT after the hand-back is read over the last 10 us of its hold, 55 us to 76 us after test_en falls, and sits 0.29 mV to 0.58 mV below the calibrated level, because the step of about 190 mV down from code 31 leaves a slow tail.
 
 ### Low-power mode
 
@@ -136,6 +144,7 @@ VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are take
 | Model against transistors, calibrated VOUT | 20 uA, same final code (17, 13 and 19) | 0.113 | 0.261 | 0.269 | mV | model_vout (at most 10) | model against transistors |
 | Model against transistors, every code | closed loop, done high, 32 codes | 0.217 | 0.501 | 0.501 | mV | model_fit_error (at most 2) | model against transistors |
 | Model against transistors, 0 C and 70 C | code held from 27 C, resistor coefficient in | 0.154 | 0.820 | 0.820 | mV | model_temp_error (at most 5) | model against transistors |
+| Model against transistors, tester override | 20 uA, codes beside the found one, 0, 16 and 31, then the hand-back | 0.447 | 0.661 | 0.851 | mV | override_vout (at most 5) | model against transistors |
 | Calibration bench failures | Icarus | | 0 | | | logic_bench (at most 0) | Icarus, RTL |
 | Unknown outputs after reset | Icarus | | 0 | | | logic_reset (at most 0) | Icarus, RTL |
 | Setup slack | ss_n40C_1v28 and ff_n40C_1v56, 5% derate | | 15245 | | ns | flow_setup_slack (at least 0) | OpenROAD, routed |
@@ -145,6 +154,8 @@ VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are take
 The vout_temp figures are from that run's first 2 samples a corner, the configuration's count, and a clean-clone run of fe2d47c with 2 samples gave the same; the third and fourth samples of the first run gave 0.33% to 1.73%. The dropout flag's typ and its currents come from the uvlo bench (`signoff sim signoff/ldo.toml uvlo`): during the search it draws about 0.86 uA from VIN (0.62 uA at slow, 1.09 uA at fast) and 0.13 to 0.21 uA from VOUT, and once done is high at most 1.4 nA.
 
 The comparator figures come from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10`. The comparator's own benches hold only ldo_cmp.
+
+The row override_vout came after that run. Its figures come from the model bench at the three corners in `make model-sweep` at commit 524f558, which gave every other model row as above.
 
 ### Load capacitance
 
@@ -184,7 +195,7 @@ The loop is broken at the error amplifier's fb input, and the phase is that of -
 
 This plot predates the model built from its blocks and the lvt diode. VOUT at each code was taken from the model bench's fit, which settles the closed loop of ldo_analog with the extracted core at every code with done high and 20 uA, and divides fb by the divider's ratio. One code moves VOUT by 13.7 mV at tt, 12.4 mV at slow and 15.9 mV at fast, since the LSB is Iref times a res_xhigh_po segment and Iref is PTAT. The half-LSB segment inserted at done adds 5.6 mV, 5.0 mV and 6.5 mV. Code 0 gives 0.93 V (fast) to 1.06 V (slow) and code 31 gives 1.42 V to 1.44 V, so the range covers the untrimmed spread of -2.9% to +6.0% with room on both sides.
 
-The model also carries the searches that are too many for the transistors. The sweep below was run on the previous, table-driven model; the model built from its blocks solves its equations at every step and its sweep has not been rerun. `make model-sweep` ran the whole search of ldo_cal around the fitted model 1000 times at each corner, with comparator offsets drawn with a fixed seed from a normal distribution of 1.98 mV at 1 sigma about the fitted offset. The worst calibrated error was -1.53% at tt, -1.48% at slow and -1.34% at fast, and every search ended within 3%. The tables are in the project's Model sweep report, generated by `make model-sweep` at commit e710670.
+The model also carries the searches that are too many for the transistors. `make model-sweep` at commit 524f558 ran the whole search of ldo_cal around the model fitted at each corner 1000 times, with comparator offsets drawn with a fixed seed from a normal distribution of 1.98 mV at 1 sigma about the fitted offset. The worst calibrated error was +1.18% at tt, +1.62% at slow and -1.63% at fast, and every search ended within 3%. The same run read the model's trim transfer through the tester's override. The tables are in the project's Model sweep report, generated by that run.
 
 ## Real-number model
 

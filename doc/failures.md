@@ -212,3 +212,5 @@ The amplifier's systematic offset follows VIN through the drain voltages of its 
 **Normal level taken in a slow tail.** In the first order of the run the low-power mode followed the hand-back. VOUT returns from code 31 with a slow tail, 0.57 mV below the calibrated level 52 us after the hand-back at tt, and that tail was read as the normal mode's VOUT and then recovered inside the mode's period. The mode now runs first, straight after the calibration's settled end, and the override follows it.
 
 **Times printed with six digits.** ngspice's echo printed the start of the override as 0.00292782, so at slow the last hold was computed to end 2.5 ns after the last point of the record and the bench stopped. The control section prints its times with numdgt set to 12.
+
+**Model sweep with the block model, rerun.** Once the model solved its settled level only when an input moved, `make model-sweep` at commit 524f558 finished in 20 minutes with its 1000 searches a corner, and the Model sweep report now holds the sweep of the model built from its blocks.

@@ -226,3 +226,11 @@ The amplifier's systematic offset follows VIN through the drain voltages of its 
 | Divider also disconnected between windows of 2 cycles in 32 | 0.542 uA, but VOUT rose to 1.404 V in every gap at no load, because the held pass device lost its only load (ldo_analog at code 10000) |
 
 The goal needs the reference in ldo_core cut or duty-cycled with Vref held, which is a change to the drawn core.
+
+## Tester override
+
+**Forced codes held too briefly.** The model bench first held each forced code for 20 of the fitted loop time constants (52 us at tt). The step from code 16 to 31, 195 mV up, slews and rings, and at the end of its hold VOUT still moved by 1.45 mV between the last two 10 us windows, so the bench refused the level. Each code is now held for 25 time constants (65 us at tt, 76 us at slow), and a level must move by less than 0.5 mV between the two windows.
+
+**Normal level taken in a slow tail.** In the first order of the run the low-power mode followed the hand-back. VOUT returns from code 31 with a slow tail, 0.57 mV below the calibrated level 52 us after the hand-back at tt, and that tail was read as the normal mode's VOUT and then recovered inside the mode's period. The mode now runs first, straight after the calibration's settled end, and the override follows it.
+
+**Times printed with six digits.** ngspice's echo printed the start of the override as 0.00292782, so at slow the last hold was computed to end 2.5 ns after the last point of the record and the bench stopped. The control section prints its times with numdgt set to 12.

@@ -122,7 +122,7 @@ make test
 
 The drawn core has its own targets. `make layout` runs the Magic script layout/ldo_core.tcl and writes build/layout/ldo_core.gds, `make drc` runs Magic's full rules, `make lvs` extracts the layout and compares it with spice/ldo_core.spice in netgen, `make pex` extracts its capacitance, and `make layout-png` redraws doc/ldo_core_layout.png through KLayout. signoff/core.toml signs off the core alone: DRC, LVS, extraction and vref_line on the extracted core.
 
-The model and the logic have theirs. `make model-check CORNER=tt` fits the real-number model from block simulations at that corner, runs the calibration on the model and on the transistors, and prints the figures tagged model or extracted. `make model-sweep` runs the model over the fitted tables of the three corners (the whole trim transfer and a long spread of comparator offsets) and writes doc/model_sweep.md. `make logic` runs the calibration logic's self-checking bench and its reset test in Icarus, and `make pnr` takes ldo_cal through the stock OpenROAD flow in `$FLOW_HOME` and prints its slack and violations. `make plots` runs the benches for the datasheet's curves through `signoff sim` and redraws doc/plots/.
+The model and the logic have theirs. `make model-check CORNER=tt` fits the real-number model from block simulations at that corner, runs the calibration on the model and on the transistors, and prints the figures tagged model or extracted. `make model-sweep` fits the model at the three corners and runs it over the whole trim transfer and a long spread of comparator offsets, and writes doc/model_sweep.md. `make logic` runs the calibration logic's self-checking bench and its reset test in Icarus, and `make pnr` takes ldo_cal through the stock OpenROAD flow in `$FLOW_HOME` and prints its slack and violations. `make plots` runs the benches for the datasheet's curves through `signoff sim` and redraws doc/plots/.
 
 `make crossings JOBS=2` runs the shortest bench of each block once at the crossings of the specification's ranges that the signed corners leave out (crossings/crossings.toml), outside CI, and writes doc/crossings.md.
 

@@ -118,29 +118,31 @@ The comparator figures come from `signoff sim signoff/ldo.toml cmpos --corner tt
 
 ### Load capacitance
 
-The phase margin stays at 45 deg or more with up to 150 pF of extra capacitance on VOUT, at every corner from 1 uA to 100 uA. At 220 pF it falls to 43.6 deg at fast and 1 uA. At light load the extra capacitance lowers the output pole and the margin falls, while at 100 uA it rises. The figures come from the stab bench with a capacitor added on VOUT, run by `make plots` (`signoff sim signoff/ldo.toml stab --samples 0 --at iload=1e-6,1e-5,1e-4 --at cextra=...`) at commit 422be66.
+The phase margin stays at 45 deg or more with up to 150 pF of extra capacitance on VOUT, at every corner from 1 uA to 100 uA. At 220 pF it falls to 44.0 deg at fast and 1 uA. At light load the extra capacitance lowers the output pole and the margin falls, while at 100 uA it rises. The figures come from the stab bench with a capacitor added on VOUT, run by `make plots` (`signoff sim signoff/ldo.toml stab --samples 0 --at iload=1e-6,1e-5,1e-4 --at cextra=...`) at commit b8c1562.
 
 | Extra capacitance (pF) | 0 | 22 | 47 | 100 | 150 | 220 | 470 | 1000 |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1 uA | 72.1 | 67.9 | 63.8 | 57.0 | 52.2 | 47.2 | 36.9 | 27.9 |
-| slow, 1 uA | 75.8 | 72.1 | 68.3 | 61.9 | 57.1 | 52.0 | 41.1 | 31.2 |
-| fast, 1 uA | 69.5 | 64.8 | 60.4 | 53.3 | 48.5 | 43.6 | 33.8 | 25.6 |
-| fast, 10 uA | 115.5 | 111.9 | 108.1 | 101.0 | 95.3 | 88.7 | 73.0 | 56.3 |
-| slow, 100 uA | 66.2 | 73.7 | 80.8 | 91.0 | 97.0 | 102.1 | 108.8 | 109.9 |
+| tt, 1 uA | 72.2 | 68.0 | 64.0 | 57.2 | 52.5 | 47.5 | 37.2 | 28.3 |
+| slow, 1 uA | 75.9 | 72.1 | 68.4 | 62.0 | 57.3 | 52.2 | 41.3 | 31.4 |
+| fast, 1 uA | 69.7 | 65.1 | 60.7 | 53.7 | 48.9 | 44.0 | 34.2 | 26.1 |
+| fast, 10 uA | 115.1 | 111.5 | 107.8 | 100.8 | 95.2 | 88.6 | 72.9 | 56.3 |
+| slow, 100 uA | 73.6 | 80.0 | 85.9 | 94.5 | 99.6 | 104.1 | 109.8 | 110.4 |
 
 ![Phase margin against extra load capacitance](plots/load_capacitance.png)
 
 ## Typical curves
 
-The curves below predate the changes of the reference diode, the gate clamp and the amplifier's mirror load, and were not redrawn for them; the figures in the characteristics table are current. The curves are made by `make plots` at commit 422be66, which runs the benches through `signoff sim` without mismatch at the three corners, on the extracted core, and draws them with matplotlib. Each plot carries the commit it was made at.
+The curves are made by `make plots` at commit b8c1562, which runs the benches through `signoff sim` without mismatch at the three corners, on the extracted core, and draws them with matplotlib. Each plot carries the commit it was made at.
 
 ![Power-up and calibration at the three corners, 20 uA load](plots/powerup.png)
 
-VOUT overshoots to about 1.74 V at tt before the loop takes the pass gate at power-up, and then regulates at the reset code. rst_n is released at 0.15 ms, and the steps from about 0.5 ms to 0.85 ms are the search's trials.
+VOUT overshoots to 1.70 V at tt (1.61 V at fast, and 1.50 V at slow, where it follows VIN) before the loop takes the pass gate at power-up, and then regulates at the reset code. rst_n is released at 0.15 ms, and the steps from about 0.5 ms to 0.85 ms are the search's trials.
 
 ![Load steps: 1 to 50 uA at slow, and 0 to 100 uA at the three corners](plots/loadsteps.png)
 
-![Line step of VIN from 1.5 V to 1.95 V and back in 1 us at 50 uA](plots/linestep.png)
+![Line step of VIN from 1.5 V to 1.95 V and back in 1 us at 1 uA](plots/linestep.png)
+
+The line step is drawn at 1 uA, where the line_step row has its worst case. The code is held at 10000 in this bench, so each corner settles at its own untrimmed level.
 
 ![Loop gain and phase at 1 uA and 100 uA](plots/loopgain.png)
 
@@ -152,9 +154,9 @@ The loop is broken at the error amplifier's fb input, and the phase is that of -
 
 ![VOUT against the trim code with done high](plots/trim_transfer.png)
 
-This plot predates the model built from its blocks and the lvt diode. VOUT at each code was taken from the model bench's fit, which settles the closed loop of ldo_analog with the extracted core at every code with done high and 20 uA, and divides fb by the divider's ratio. One code moves VOUT by 13.7 mV at tt, 12.4 mV at slow and 15.9 mV at fast, since the LSB is Iref times a res_xhigh_po segment and Iref is PTAT. The half-LSB segment inserted at done adds 5.6 mV, 5.0 mV and 6.5 mV. Code 0 gives 0.93 V (fast) to 1.06 V (slow) and code 31 gives 1.42 V to 1.44 V, so the range covers the untrimmed spread of -2.9% to +6.0% with room on both sides.
+The plot comes from the model bench of `make plots` at commit b8c1562. The transistors' VOUT at each code is the closed loop of ldo_analog with the extracted core, settled at every code with done high and 20 uA, and the model's is computed from its block fits, which never see these runs. One code moves VOUT by 13.1 mV at tt, 11.7 mV at slow and 15.1 mV at fast, since the LSB is Iref times a res_xhigh_po segment and Iref is PTAT. Code 0 gives 0.91 V (fast) to 1.04 V (slow) and code 31 gives 1.38 V to 1.41 V, so the range covers the untrimmed spread of -6.55% to +5.18% with room on both sides. The model and the transistors differ by at most 0.50 mV at any code.
 
-The model also carries the searches that are too many for the transistors. The sweep below was run on the previous, table-driven model; the model built from its blocks solves its equations at every step and its sweep has not been rerun. `make model-sweep` ran the whole search of ldo_cal around the fitted model 1000 times at each corner, with comparator offsets drawn with a fixed seed from a normal distribution of 1.98 mV at 1 sigma about the fitted offset. The worst calibrated error was -1.53% at tt, -1.48% at slow and -1.34% at fast, and every search ended within 3%. The tables are in the project's Model sweep report, generated by `make model-sweep` at commit e710670.
+The model also carries the searches that are too many for the transistors. `make model-sweep` ran the whole search of ldo_cal around the fitted model 1000 times at each corner, with comparator offsets drawn with a fixed seed from a normal distribution of 1.98 mV at 1 sigma about the fitted offset. The worst calibrated error was 1.18% at tt, 1.62% at slow and -1.63% at fast, and every search ended within 3%. The tables are in the project's Model sweep report, generated by `make model-sweep` at commit fa07ab7 with only this datasheet changed beside it.
 
 ## Real-number model
 
@@ -172,18 +174,18 @@ The closed loop of ldo_analog at each of the 32 codes and a calibration at 27 C 
 
 ## Crossings
 
-The crossings below were run before the changes of the reference diode, the gate clamp, the amplifier's mirror load and the dropout flag, and have not been rerun on them. The shortest bench of each block was run once at the crossings of the specification's ranges that the three corners leave out, by `make crossings` at commit 8f71abf with only the pending list changed since, on the extracted core. Every figure with a limit met it (64 of 64).
+The shortest bench of each block was run once at the crossings of the specification's ranges that the three corners leave out, by `make crossings` at commit b8c1562, on the extracted core. Every figure with a limit met it (64 of 64).
 
 | Crossing | Process | VIN | Temp | Res and cap | vref_line (%/V) | ref_startup_time (us) | phase_margin at 1 uA (deg) | phase_margin at 100 uA (deg) | undershoot (mV) | vout_cal (%) | done_time (ms) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_rc_low | ss | 1.5 V | 0 C | low | 0.0816 | 48.55 | 69.76 | 71.72 | 144.5 | 0.228 | 0.968 |
-| ss_hot_rc_high | ss | 1.95 V | 70 C | high | 0.0879 | 63.05 | 75.14 | 74.83 | 151.4 | 0.281 | 0.968 |
-| ff_hot_vin_low | ff | 1.5 V | 70 C | typical | 0.1212 | 58.35 | 72.25 | 79.53 | 163.3 | 0.262 | 0.968 |
-| ff_cold_rc_high | ff | 1.95 V | 0 C | high | 0.0427 | 61.65 | 75.85 | 70.66 | 126.0 | 0.382 | 0.968 |
-| sf_cold | sf | 1.5 V | 0 C | typical | 0.0642 | 60.65 | 72.97 | 71.47 | 144.0 | 0.261 | 0.968 |
-| sf_hot | sf | 1.95 V | 70 C | typical | 0.1078 | 53.85 | 72.53 | 81.20 | 141.2 | 0.197 | 0.968 |
-| fs_cold | fs | 1.5 V | 0 C | typical | 0.0679 | 56.75 | 73.06 | 68.45 | 159.5 | 0.104 | 0.968 |
-| fs_hot | fs | 1.95 V | 70 C | typical | 0.0923 | 52.05 | 72.94 | 77.62 | 177.0 | 0.431 | 0.968 |
+| ss_cold_rc_low | ss | 1.5 V | 0 C | low | 0.0769 | 47.25 | 69.82 | 79.90 | 147.8 | 0.066 | 0.968 |
+| ss_hot_rc_high | ss | 1.95 V | 70 C | high | 0.0795 | 60.15 | 75.24 | 81.24 | 148.0 | 0.402 | 0.968 |
+| ff_hot_vin_low | ff | 1.5 V | 70 C | typical | 0.1144 | 56.55 | 72.36 | 86.03 | 148.7 | 0.296 | 0.968 |
+| ff_cold_rc_high | ff | 1.95 V | 0 C | high | 0.0414 | 59.55 | 75.91 | 77.67 | 110.0 | 0.125 | 0.968 |
+| sf_cold | sf | 1.5 V | 0 C | typical | 0.0619 | 59.05 | 72.95 | 79.33 | 128.0 | 0.440 | 0.968 |
+| sf_hot | sf | 1.95 V | 70 C | typical | 0.1007 | 51.85 | 72.68 | 87.40 | 139.4 | 0.344 | 0.968 |
+| fs_cold | fs | 1.5 V | 0 C | typical | 0.0641 | 55.05 | 73.09 | 75.80 | 151.7 | 0.292 | 0.968 |
+| fs_hot | fs | 1.95 V | 70 C | typical | 0.0855 | 49.95 | 73.15 | 84.19 | 174.6 | 0.317 | 0.968 |
 
 The whole table, with the undershoot after a release and the comparator's offset and kick at each crossing, is in the project's Crossings report.
 
@@ -207,7 +209,7 @@ The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An Open
 
 **Missing clock.** Without clk the search never starts. The code stays 10000 with the half-LSB segment shorted, done stays low and the bleed keeps drawing about 4 uA, so VOUT holds its untrimmed value (-2.89% to +6.03% over 30 samples) and the bleed adds about 3.9 uA (tt) to the quiescent current.
 
-**Missing bootstrap reference.** With vboot at 0 V every decision reads fb above vboot, every bit is cleared and the search ends at code 00000, at the bottom of the trim range, where VOUT is 0.93 V (fast) to 1.06 V (slow), 12% to 23% low. An rst_n pulse after the bandgap has been powered down reruns the search against nothing and ends the same way, so the power-on reset must not pulse rst_n once the chip has booted. This case and the missing clock follow from the logic and the trim transfer above, and were not simulated as such.
+**Missing bootstrap reference.** With vboot at 0 V every decision reads fb above vboot, every bit is cleared and the search ends at code 00000, at the bottom of the trim range, where VOUT is 0.91 V (fast) to 1.04 V (slow), 13% to 24% low. An rst_n pulse after the bandgap has been powered down reruns the search against nothing and ends the same way, so the power-on reset must not pulse rst_n once the chip has booted. This case and the missing clock follow from the logic and the trim transfer above, and were not simulated as such.
 
 **Light load.** With no load the phase margin is about 30 deg (stretch row, missed), and the bleed turning off at done rings for a few hundred microseconds with no load. From 1 uA the margin is 66 deg or more.
 

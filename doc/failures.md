@@ -75,7 +75,7 @@ The second is kept. The drift is nulled at code 10000 only. Each code adds about
 
 **Settling time.** The model's tau is the group delay of the closed loop from the open loop's gain (2.6 us at tt). A step of eight codes in the closed-loop run settles with 9.7 us to 63%, because the amplifier slews. Both are printed. Neither decides a code, because each bit waits four clock cycles.
 
-**Model sweep with the block model.** `make model-sweep` ran the model bench at the three corners, but the spread of 1000 searches at tt had not finished after 11 minutes in Icarus. The model now solves the ladder, the diode and the loop at every 100 ns step, where the table model read one entry. The run was stopped, and the Model sweep report still holds the sweep of the table model. Computing the settled level only when the code, done, the load or the temperature changes would remove most of that work.
+**Model sweep with the block model.** `make model-sweep` ran the model bench at the three corners, but the spread of 1000 searches at tt had not finished after 11 minutes in Icarus, because the model solved the ladder, the diode and the loop at every 100 ns step where the table model had read one entry. The model now solves the settled level only when the code, done, VIN, the temperature or the resistor's coefficient changes, or the load moves by more than 100 nA, and follows smaller load moves along its linear slope. The model bench gave the same figures to the last printed digit at tt, slow and fast (`make plots` at b8c1562), and `make model-sweep` then finished in 17 minutes for the three corners.
 
 **Output names read as letters.** The model bench's ngspice runner came to take a list of the files that a run must write, while the drift_tc and vout_temp benches still passed one name as a string, so the runner looked for files named by its single letters and both rows gave no value in a whole run ("ngspice wrote no v"). The two benches pass lists, and the runner refuses a string.
 

@@ -152,11 +152,11 @@ The state column gives the model bench's runs named in it, and no whole ``signof
    * - 20
      - Override without hold. A code forced while done is low would keep the half-LSB segment shorted and the bleed sinking about 4 uA, so VOUT under the override would sit half an LSB (5.0 mV to 6.5 mV) below the level the part keeps after done, and the comparator would go on clocking and kicking fb by 3.7 mV at each decision. A release before done would hand the ladder back to a search half way through its bits.
      - medium
-     - ldo_cal raises hold (done or test_en) at once with test_en, which inserts the half-LSB segment, turns the bleed off, parks the dropout flag high and holds cmp_clk low. From the second clock edge the search is held at 10000, so a release before done starts a whole search. After done the release returns the found code at once with done high.
-     - model bench on ldo_top after its calibration, at every corner: codes forced beside the found one and at 0, 16 and 31, then the hand-back (row override_vout, at most 5 mV); the model's check testbench forces a code and hands back
+     - ldo_cal raises hold (done or test_en) at once with test_en, which inserts the half-LSB segment, turns the bleed off, and parks the dropout flag high. A comparator pulse under way completes, because a pulse cut short could end the last bit on a half-made decision, and from the third clock edge cmp_clk stays low and the search is held at 10000, so a release before done starts a whole search. After done the release returns the found code at once with done high.
+     - model bench on ldo_top after its calibration, at every corner: codes forced beside the found one and at 0, 16 and 31, then the hand-back (row override_vout, at most 5 mV); the logic bench's override cases (at rest, in reset, during the search, after done, at six points of the clock period; row logic_bench) and the planted fault that routes test_code[1] to trim[0]; the model's check testbench forces a code and hands back
      - met, 0.851 mV at worst (slow, code 16) in the model bench's runs of `make model-sweep` at commit 524f558
    * - 21
-     - Low-power mode during the search. With lp_en high before done the amplifier would sleep for 30 of every 32 cycles, while a bit is decided 4 cycles after its trial code is set. A trial from 16 to 8 asks VOUT to fall 104 mV, which takes tens of microseconds with the amplifier on (case 8), so decisions would be read on a VOUT left from the previous trial.
+     - Low-power mode during the search. With lp_en high before done the amplifier would sleep for 14 of every 16 cycles, while a bit is decided 4 cycles after its trial code is set. A trial from 16 to 8 asks VOUT to fall 104 mV, which takes tens of microseconds with the amplifier on (case 8), so decisions would be read on a VOUT left from the previous trial.
      - high
      - ldo_cal passes lp_en and done together through its synchroniser, so the mode starts on the fourth clock edge after both are high, and ea_sleep falls at once when lp_en falls. The window counter restarts from the first window each time the mode is entered.
      - the model's calibration testbench with lp_en high from power-up, which fails if ea_sleep rises before done; one whole period of the mode on ldo_top in the model bench

@@ -64,7 +64,7 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done |
 | test_en | input, VOUT domain | Tester override, low in the application. While high the ladder takes test_code[4:0], the half-LSB segment is in, the bleed is off and the search is held |
 | test_code[4:0] | input, VOUT domain | Code put on the ladder while test_en is high |
-| lp_en | input, VOUT domain | Low-power mode, acted on after done only. While high the error amplifier is on for 2 of every 32 clock cycles |
+| lp_en | input, VOUT domain | Low-power mode, acted on after done only. While high the error amplifier is on for 2 of every 16 clock cycles |
 | done | output, VOUT domain | High once the code is final |
 | trim[4:0] | output, VOUT domain | Code on the ladder: the search's code, or test_code[4:0] while test_en is high |
 
@@ -72,9 +72,9 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 
 The reference starts by itself as VIN ramps. The search runs only while vin_ok is high, which ldo_uvlo raises once 3/7 of VIN exceeds vboot (1.35 V to 1.41 V of VIN over the corners with mismatch). While vin_ok is low the code is held at 10000, and if it falls before done the search starts again from 10000 with a fresh settling period, so done comes 31 cycles after the later of rst_n rising and VIN crossing the threshold. After done the flag is off and ignored. While rst_n is low the code is 10000, the half-LSB segment is shorted and the bleed in ldo_core sinks about 4 uA from VOUT. Two clock cycles after rst_n rises the search waits 8 cycles, then for each bit from the MSB it sets the bit, waits 4 cycles, clocks the comparator once and clears the bit if fb is above vboot. After the LSB it raises done, which inserts the half-LSB segment, turns the bleed off, holds the comparator clock low and stops the logic's own clock. Done comes 31 cycles (about 0.95 ms) after rst_n is released. vboot may be removed once done is high.
 
-A tester reads the code on trim[4:0]. It forces a code by raising test_en with the code on test_code[4:0], which the ladder takes at once through the logic's multiplexer, with the half-LSB segment in, the bleed off and the comparator not clocked. After done, lowering test_en hands the ladder back to the found code at once, done stays high and no search runs, so vboot is no longer needed. Before done, test_en holds the search at code 10000 from its second clock edge, and lowering it starts a whole search, so done comes 31 cycles after test_en falls and vboot must still be valid.
+A tester reads the code on trim[4:0]. It forces a code by raising test_en with the code on test_code[4:0], which the ladder takes at once through the logic's multiplexer, with the half-LSB segment in and the bleed off. After done the comparator is never clocked. After done, lowering test_en hands the ladder back to the found code at once, done stays high and no search runs, so vboot is no longer needed. Before done, test_en holds the search at code 10000 from its third clock edge (a comparator pulse under way completes), and lowering it starts a whole search, so done comes 31 cycles after test_en falls and vboot must still be valid.
 
-In the low-power mode the error amplifier and its bias are off except for a window of 2 clock cycles (61 us) in every 32 (977 us). lp_en acts after done only. Raising it restarts the logic's clock, and the first sleep begins on the fourth clock edge after lp_en rises or done rises, whichever is later. The amplifier wakes at once when lp_en falls. clk must keep running while lp_en is high.
+In the low-power mode the error amplifier and its bias are off except for a window of 2 clock cycles (61 us) in every 16 (488 us). lp_en acts after done only. Raising it restarts the logic's clock, and the first sleep begins on the fourth clock edge after lp_en rises or done rises, whichever is later. The amplifier wakes at once when lp_en falls. clk must keep running while lp_en is high.
 
 ## Results
 

@@ -58,7 +58,7 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done; the dropout flag and the comparator both read it |
 | test_en | input, VOUT domain | Tester override, low in the application. While high the ladder takes test_code[4:0], the half-LSB segment is in, the bleed is off, the dropout flag is parked high, the comparator is not clocked and the search is held at code 10000 |
 | test_code[4:0] | input, VOUT domain | Code put on the ladder while test_en is high |
-| lp_en | input, VOUT domain | Low-power mode, acted on after done only. While high the error amplifier is on for the first 2 of every 32 clock cycles |
+| lp_en | input, VOUT domain | Low-power mode, acted on after done only. While high the error amplifier is on for the first 2 of every 16 clock cycles |
 | done | output, VOUT domain | High once the code is final |
 | trim[4:0] | output, VOUT domain | Code on the ladder, through buffers on VOUT: the search's code, or test_code[4:0] while test_en is high |
 
@@ -85,7 +85,7 @@ The logic's inputs test_en, test_code[4:0] and lp_en are low in the application.
 | Phase | test_en high | test_en falling | lp_en high |
 |---|---|---|---|
 | rst_n low | The ladder takes test_code at once, hold is high | The ladder returns to 10000, hold falls | No effect |
-| Search (rst_n high, done low) | The ladder takes test_code at once, hold is high, cmp_clk stays low. From the second clock edge the search is held at 10000 | The search starts again from 10000 with a fresh settling period once the synchroniser clears, so done comes 31 cycles after test_en falls. vboot must still be valid | No effect |
+| Search (rst_n high, done low) | The ladder takes test_code at once and hold is high. A comparator pulse under way completes, a new one may start on the first or second clock edge and its decision is discarded, and from the third edge cmp_clk stays low and the search is held at 10000 | The search starts again from 10000 with a fresh settling period once the synchroniser clears, so done comes 31 cycles after test_en falls. vboot must still be valid | No effect |
 | After done | The ladder takes test_code at once. done stays high | The ladder returns to the found code at once. done stays high and no search runs | The low-power mode (below) |
 
 ### Tester override
@@ -106,9 +106,13 @@ VOUT after the hand-back is read over the last 10 us of its hold, 55 us to 76 us
 
 ### Low-power mode
 
-In the low-power mode the error amplifier and its bias are off between short windows, which leaves the reference, the divider and the pass device drawing current. ldo_cal drives ea_sleep from a counter of clk, with the amplifier on for the first 2 cycles (61 us) of every 32 (977 us). lp_en acts only once done is high. Raising it restarts the logic's clock in the clock gate, lp_en passes a two-stage synchroniser, the first window follows, and the first sleep begins on the fourth clock edge after the later of lp_en rising and done rising. The amplifier wakes at once when lp_en falls, without waiting for the clock, and the counter starts again from the first window the next time the mode is entered. clk must keep running while lp_en is high, because without it ea_sleep stays as it was.
+In the low-power mode the error amplifier and its bias are off between short windows, which leaves the reference, the divider and the pass device drawing current. ldo_cal drives ea_sleep from a counter of clk, with the amplifier on for the first 2 cycles (61 us) of every 16 (488 us). lp_en acts only once done is high. Raising it restarts the logic's clock in the clock gate, lp_en passes a two-stage synchroniser, the first window follows, and the first sleep begins on the fourth clock edge after the later of lp_en rising and done rising. The amplifier wakes at once when lp_en falls, without waiting for the clock, and the counter starts again from the first window the next time the mode is entered. clk must keep running while lp_en is high, because without it ea_sleep stays as it was.
 
-Between windows the loop does not regulate, so a change of load during a sleep is corrected only in the next window, up to 916 us later. The mode is for the light and steady load of the always-on domain while the chip sleeps, where the amplifier's own current is a large part of the quiescent current. Its quiescent current and its mean VOUT against the normal mode are taken by the model bench from one whole period of the mode on ldo_top at 20 uA, after the calibration (lp_iq_ua and lp_shift_mv).
+In a sleep, ea_sleep blocks the 80 nA bias from ldo_core in series, so that the reference's copy stops drawing it as well, and grounds the amplifier's internal bias, which turns off the tail, the tail lift, the adaptive tail's limiter, the boost switch and the gate clamp's sink. The clamp's own gate is grounded too, because its 1 to 40 mirror would otherwise turn a fraction of a nanoampere of leakage into a pull on the pass gate. The bias switch is driven from VIN through a small level shifter, so that a dip of VOUT in the normal mode never reaches the bias through its gate. The pass gate then floats on the 20 pF compensation capacitor and follows VOUT, and the held pass device regulates by itself: a fall of VOUT raises its Vsg by about as much, and in weak inversion a tenfold load needs about n*Ut*ln(10) more. What leaks out of the gate (about 50 pA at tt and 120 pA at fast) moves VOUT by 1 mV to 3 mV over a gap. No early wake is used, because a 1 to 10 uA step settles 120 mV to 135 mV low on the held gate alone, inside the 200 mV allowed.
+
+Between windows the loop does not regulate, so a change of load during a sleep is corrected only in the next window, up to 427 us later. At no load the loop crosses near 9 kHz, so one window of 61 us corrects most but not all of an error, and the period of 16 cycles keeps the ripple near 10 mV, where 32 cycles gave 31 mV at slow. The mode is for the light and steady load of the always-on domain while the chip sleeps, from 0 to 10 uA, where the amplifier's own current is a large part of the quiescent current. The reference and the divider stay on, and draw about 0.70 uA of the 0.73 uA of the mode at tt. A step of VIN during a sleep is not corrected until the next window and was not simulated in the mode, so the supply must be steady while lp_en is high.
+
+The lp bench runs the mode on ldo_top after a calibration with no load: two whole periods at no load and steady levels at 1 uA and 10 uA (vout_lp), seven load steps between 1 uA and 10 uA, up and down, at phases spread over the window and the gap (lp_step), and an exit, an entry and an exit at 20 uA (lp_entry). The model bench takes the mode's quiescent current and its mean VOUT against the normal mode from one whole period of the mode on ldo_top at 20 uA, after the calibration (lp_iq_ua and lp_shift_mv).
 
 ## Electrical characteristics
 

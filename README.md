@@ -168,6 +168,7 @@ The project needs these tools on the path: `signoff`, ngspice 45 with the XSPICE
 | cmpos | ldo_cmp, inp through 1.5 MOhm and 10 pF, inn through 10 kOhm | offset_mv, kick_mv | none |
 | cmpidle | ldo_cmp with its clock low, from an operating point without hints and from a supply ramp | supply_op_na, supply_ramp_na | cmp_idle_current |
 | model | command: the fit of ldo_model from its blocks (Iref from ldo_core with vref held, the diode and ladder from ldo_vref fed by an ideal current, the divider from ldo_pass, the amplifier with ldo_pass in open loop, the comparator from the cmpos bench), the closed loop of ldo_analog at every code and at 0 C and 70 C as checks, the calibration on the model in Icarus and on ldo_top in ngspice. The same ldo_top run then goes on with one period of the low-power mode, whose sleep gives the model's iq_sleep and sleep_shift, and with the tester's override: a code beside the found one, then 0, 16 and 31, each held for 25 of the fitted loop time constants, and the hand-back | vout_error_mv, fit_error_mv, temp_error_mv, both final codes, the smallest decision margin, the fitted parameters, override_error_mv with VOUT at each forced code and after the hand-back, the mode's quiescent current and mean VOUT shift on the transistors and on the model | model_vout, model_fit_error, model_temp_error, override_vout |
+| lp | ldo_top after a calibration with no load, lp_en high: two periods at no load, steady 1 uA and 10 uA, seven steps between 1 uA and 10 uA with 100 ns edges at phases spread over the window and the gap, an exit, an entry and an exit at 20 uA | iq_lp_ua, vout_lp_pct, lp_step_mv, lp_entry_mv, the window and period, each step's phase | iq_lp, iq_lp_goal (stretch), vout_lp, lp_step, lp_entry |
 | logic | command: the calibration bench around ldo_model and the reset test, in Icarus | failures, unknown_outputs | logic_bench, logic_reset |
 | flow | command: ldo_cal through the stock OpenROAD flow on sky130_fd_sc_hd | setup_slack_ns, hold_slack_ns, route_violations | flow_setup_slack, flow_hold_slack, flow_violations |
 
@@ -177,7 +178,7 @@ Figures that need more than one ngspice measure are computed by the post scripts
 
 Under signoff's model set res_xhigh_po has no temperature coefficient. The drift_tc, vout_temp and model benches put it back by scaling each resistor body's length by 1 + tc1(T - 25) + tc2(T - 25)^2, with the kit's device model's tc1 = -1.47e-3 /K and tc2 = 2.7e-6 /K2 (scripts/res_tc.py). Vref does move with absolute resistance, because Iref rises as the resistors fall and the diode's Vgs follows Iref. The locked stretch row vref_drift leaves the coefficient out, and the project's row vref_drift_tc stands in for it. drift_tc also prints the drift with the other model set's tc1 (-2.47e-3 /K) as a sensitivity. With that coefficient multiplier 1 does not start at tt and 60 C, so its figure at tt is no drift figure (doc/failures.md). The calibration logic runs as an event-driven model in d_cosim, so its own leakage is not in iq_ua. ngspice's devices make no noise in a transient, so no figure here includes noise.
 
-At power-up VOUT peaks at about 1.74 V at tt (vout_peak_v of the cal bench on the extracted core, 1.72 V on the schematic) before the loop takes the gate. That is above the 1.55 V that icefloe-ldo architecture, section Ports, expects at code 31, and inside the 1.95 V rating of the always-on domain that the same section names. The specification sets no limit on it, and the always-on domain sees it before rst_n is released.
+At power-up VOUT peaks at about 1.70 V at tt (vout_peak_v of the cal bench on the extracted core) before the loop takes the gate. That is above the 1.55 V that icefloe-ldo architecture, section Ports, expects at code 31, and inside the 1.95 V rating of the always-on domain that the same section names. The specification sets no limit on it, and the always-on domain sees it before rst_n is released.
 
 With mismatch the comparator's latch can still settle at mid-supply from an operating point without hints (2 of 30 samples in the cmpidle bench), which signoff/pending lists. From a supply ramp it always ends on a rail.
 

@@ -4,6 +4,7 @@ Design review findings
 The plan was reviewed before design work by reviewers who worked concrete cases through it and ran no simulation.
 A second reading of the plan added cases 7 to 9, and runs of the benches on the first cut's netlists found cases 10 to 14.
 An independent reading of the signed-off circuit, with runs of cases outside the benches, found cases 15 to 19.
+A reading of the plan for the tester override and the low-power mode added cases 20 and 21, and runs of the mode's first cut found case 22.
 Each finding below holds its failing case, its severity, the fix taken into the design, and the bench or row that covers it.
 The state column gives the outcome of the ``signoff run`` recorded in the README.
 
@@ -22,7 +23,7 @@ The state column gives the outcome of the ``signoff run`` recorded in the README
      - high
      - Each divider half carries about 5 pF of MIM capacitance with equal time constants, so fb sees 10 pF at beta 0.5 and the kick falls to about 1 mV. The offset is measured with the divider's impedance on inp.
      - trim bench (fb minus vboot at each decision), cmpos bench, vout_cal_mismatch
-     - met, 1.022% at worst and the kick on fb 3.7 mV at tt
+     - met, 0.731% at worst and the kick on fb 3.7 mV at tt
    * - 2
      - Quantisation. The search keeps the largest code with fb below vboot, so fb ends up to one LSB low. With a PTAT LSB of 13.3 mV at VOUT at 70 C the fast corner summed to 35.9 mV against 36 mV.
      - high
@@ -34,7 +35,7 @@ The state column gives the outcome of the ``signoff run`` recorded in the README
      - high
      - The divider is drawn at 1.41 um width, about 0.22% at 3 sigma.
      - vout_cal_mismatch
-     - met, 1.022% at worst
+     - met, 0.731% at worst
    * - 4
      - Trim range against the untrimmed spread. A 5.3 mV LSB at 0 C covered only 13.6% at slow, and the subtraction amplifies branch mismatch by 1/(1 - x).
      - medium
@@ -76,7 +77,7 @@ The state column gives the outcome of the ``signoff run`` recorded in the README
      - high
      - Every power-up bench (cal, trim) loads VOUT through 60 kOhm, 20 uA at 1.2 V and nothing at 0 V, and the calibration post script refuses a run in which VOUT or done goes below -0.1 V.
      - cal and trim benches, post_calibration.py and its tests
-     - fixed; vout_cal 0.418% at worst, vout_cal_mismatch 1.022%
+     - fixed; vout_cal 0.418% at worst, vout_cal_mismatch 0.731%
    * - 11
      - Line step. At 50 uA a 1 us step of VIN from 1.5 V to 1.95 V lifted VOUT by 450 mV at slow and 448 mV at fast, and the step back pulled it 298 mV low. The pass device acted as a diode during the edge, the 400 nA tail needed about 30 us to slew the gate back, and Vref jumped 72 mV within the edge.
      - high
@@ -88,7 +89,7 @@ The state column gives the outcome of the ``signoff run`` recorded in the README
      - medium
      - The same load-adaptive tail, with the boost capacitor reaching the tail through a rectifying lvt device, so that it adds current on a fall of VOUT only.
      - loadfull bench, row load_step_full (at most 200 mV), with iq_typ and phase_margin
-     - met, 194.0 mV at worst; iq_typ 1.128 uA, phase_margin 69.72 deg
+     - met, 196.8 mV at worst (fast); iq_typ 1.128 uA, phase_margin 69.63 deg
    * - 13
      - Light-load stability. With no load the phase margin was 24 deg at tt, 29 deg at slow and 25 deg at fast, and the bleed switching off at done rang for several hundred microseconds.
      - low
@@ -118,7 +119,7 @@ The state column gives the outcome of the ``signoff run`` recorded in the README
      - medium
      - The drift_tc and vout_temp benches scale every res_xhigh_po length for its temperature. The Vref diode is four nfet_01v8_lvt units of 1.2/1 um in moderate inversion, whose Vgs falls slowly enough for the ladder's PTAT part to null it near 0.6 V, and r0 is 19 stripes.
      - rows vref_drift_tc (150 ppm/C) and vout_temp (3%, 2 samples a corner); the locked stretch row vref_drift without the coefficient
-     - met, vref_drift_tc 37.55 ppm/C and vout_temp 1.747% at worst; vref_drift 130.3 ppm/C. Open: with the other model set's tc1, multiplier 1 does not start at tt and 60 C
+     - met, vref_drift_tc 37.55 ppm/C and vout_temp 1.02% at worst (clean-clone run of 9e8b76f); vref_drift 130.3 ppm/C. Open: with the other model set's tc1, multiplier 1 does not start at tt and 60 C
    * - 18
      - Line step at light load. The row was judged at 50 uA only, and at 1 uA the step of VIN back to 1.5 V pulled VOUT 216.8 mV low at slow, because the pass device turns off and the gate clamp's mirrors took about 10 us to act.
      - medium
@@ -130,7 +131,7 @@ The state column gives the outcome of the ``signoff run`` recorded in the README
      - low
      - The amplifier's mirror load is 2/1 um, at which its systematic offset moves against the reference's line slope.
      - psrr bench, stretch row psrr_dc
-     - met, 56.13 dB at worst (fast), a cancellation of two slopes with about 1 dB of margin
+     - met, 56.12 dB at worst (fast), a cancellation of two slopes with about 1 dB of margin
 
 Tester override and low-power mode
 ----------------------------------
@@ -154,10 +155,16 @@ The state column gives the model bench's runs named in it, and no whole ``signof
      - medium
      - ldo_cal raises hold (done or test_en) at once with test_en, which inserts the half-LSB segment, turns the bleed off, and parks the dropout flag high. A comparator pulse under way completes, because a pulse cut short could end the last bit on a half-made decision, and from the third clock edge cmp_clk stays low and the search is held at 10000, so a release before done starts a whole search. After done the release returns the found code at once with done high.
      - model bench on ldo_top after its calibration, at every corner: codes forced beside the found one and at 0, 16 and 31, then the hand-back (row override_vout, at most 5 mV); the logic bench's override cases (at rest, in reset, during the search, after done, at six points of the clock period; row logic_bench) and the planted fault that routes test_code[1] to trim[0]; the model's check testbench forces a code and hands back
-     - met, 0.851 mV at worst (slow, code 16) in the model bench's runs of `make model-sweep` at commit 524f558
+     - met, 0.804 mV at worst (slow, code 16) in the clean-clone run of 9e8b76f; the planted multiplexer fault gave 3756 failures
    * - 21
      - Low-power mode during the search. With lp_en high before done the amplifier would sleep for 14 of every 16 cycles, while a bit is decided 4 cycles after its trial code is set. A trial from 16 to 8 asks VOUT to fall 104 mV, which takes tens of microseconds with the amplifier on (case 8), so decisions would be read on a VOUT left from the previous trial.
      - high
      - ldo_cal passes lp_en and done together through its synchroniser, so the mode starts on the fourth clock edge after both are high, and ea_sleep falls at once when lp_en falls. The window counter restarts from the first window each time the mode is entered.
      - the model's calibration testbench with lp_en high from power-up, which fails if ea_sleep rises before done; one whole period of the mode on ldo_top in the model bench
-     - the mode's circuit is not in the runs at commit 524f558, so no figure of the mode is given here
+     - met in the clean-clone run of 9e8b76f (logic_bench 0 failures, with 51 low-power cases)
+   * - 22
+     - Held pass gate discharged between windows. With the amplifier's bias off, the gate clamp's 1 to 40 mirror turned the leakage of its sense device into 0.67 nA out of the floating pass gate at tt, and VOUT climbed about 30 mV/ms in every gap, at no load and at 20 uA. A bias switch driven from VOUT also let a dip of VOUT reach the bias in the normal mode, and line_step at slow and 1 uA went from 185.7 mV to 236.1 mV.
+     - high
+     - The clamp's gate is grounded in sleep, which leaves 50 pA out of the gate at tt and 120 pA at fast (1 mV to 3 mV over a gap). The bias switch's gate comes from a level shifter to VIN. The window is 2 clock cycles in 16, because at no load the loop crosses near 9 kHz and 2 in 32 left 31 mV of ripple at slow.
+     - lp bench at every corner (rows iq_lp, vout_lp, lp_step, lp_entry), and every normal-mode row on the same benches with ea_sleep low
+     - met in the clean-clone run of 9e8b76f: iq_lp 0.734 uA, vout_lp 0.912%, lp_step 134.1 mV, lp_entry 15.9 mV; the stretch goal iq_lp_goal (0.5 uA) is missed, since ldo_core alone draws 0.49 uA

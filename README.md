@@ -83,44 +83,47 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | vout_cal_typ, VOUT error after calibration at 20 uA, typical | at most 3% | 0.192% | tt | met |
-| vout_cal, the same at every corner | at most 3% | 0.418% | fast | met |
-| vout_cal_mismatch, the whole circuit with 10 mismatch samples a corner | at most 3% | 1.022% | fast, sample 8 | met |
-| vout_untrimmed, error at the reset code (stretch) | none | -6.55% to +5.18% | 30 samples | measured |
+| vout_cal, the same at every corner | at most 3% | 0.419% | fast | met |
+| vout_cal_mismatch, the whole circuit with 10 mismatch samples a corner | at most 3% | 0.731% | fast, sample 10 | met |
+| vout_untrimmed, error at the reset code (stretch) | none | -6.54% to +3.97% | 30 samples | measured |
 | done_time, done with VOUT in band after the ramp | at most 1.5 ms | 0.968 ms | tt | met |
 | iq_typ, quiescent current after done | at most 2 uA | 1.128 uA | tt | met |
 | vref_line, Vref line sensitivity | at most 1.0 %/V | 0.1436 %/V | fast, sample 5 | met |
-| load_reg, 20 to 100 uA at 1.5 V | at most 25 mV | 1.743 mV | fast | met |
+| load_reg, 20 to 100 uA at 1.5 V | at most 25 mV | 1.742 mV | fast | met |
 | undershoot, 1 to 50 uA in 100 ns | at most 200 mV | 135.7 mV | slow | met |
-| phase_margin, 1 to 100 uA | at least 45 deg | 69.72 deg | fast, 1 uA | met |
+| phase_margin, 1 to 100 uA | at least 45 deg | 69.63 deg | fast, 1 uA | met |
 | ref_startup_time, both multipliers and Vref settled | at most 100 us | 67.25 us | slow | met |
 | vout_cal_noload, calibration with no load | at most 3% | 0.541% | tt | met |
 | undershoot_after_release, 50 uA back 100 us after a release | at most 200 mV | 135.7 mV | slow | met |
 | line_step, VIN 1.5 V to 1.95 V and back in 1 us at 1, 50 and 100 uA | at most 200 mV | 185.7 mV | slow, 1 uA | met |
-| load_step_full, 0 to 100 uA and back in 100 ns from no load | at most 200 mV | 194.0 mV | fast | met |
+| load_step_full, 0 to 100 uA and back in 100 ns from no load | at most 200 mV | 196.8 mV | fast | met |
 | cmp_idle_current, comparator with its clock low, from an operating point | at most 10 nA | 3.66 nA | fast | met |
-| vout_cal_ramp, calibration on a 5 ms ramp with rst_n released at VIN = 1.08 V | at most 3% | 0.418% | fast | met |
+| vout_cal_ramp, calibration on a 5 ms ramp with rst_n released at VIN = 1.08 V | at most 3% | 0.419% | fast | met |
 | vin_ok_threshold, VIN at which the dropout flag rises, 10 samples a corner | at most 1.45 V | 1.4095 V | slow, sample 3 | met |
 | vref_drift_tc, Vref drift with the resistor's coefficient | at most 150 ppm/C | 37.55 ppm/C | fast | met |
-| vout_temp, VOUT at 27, 0 and 70 C after a calibration at 27 C, 2 samples a corner | at most 3% | 1.747% | fast, sample 2 | met |
-| model_vout, model against transistors, calibrated VOUT | at most 10 mV | 0.269 mV | slow, both on code 13 | met |
+| vout_temp, VOUT at 27, 0 and 70 C after a calibration at 27 C, 2 samples a corner | at most 3% | 1.02% | tt, sample 1 | met |
+| model_vout, model against transistors, calibrated VOUT | at most 10 mV | 0.271 mV | slow, both on code 13 | met |
 | model_fit_error, the model's VOUT at each of the 32 codes | at most 2 mV | 0.501 mV | tt | met |
 | model_fit_error_goal (stretch) | at most 1 mV | 0.501 mV | tt | met |
-| model_temp_error, the model at 0 C and 70 C on the code held from 27 C | at most 5 mV | 0.820 mV | tt | met |
-| override_vout, the model against ldo_top at codes forced through the tester's override and after the hand-back | at most 5 mV | 0.851 mV | slow, code 16 | met, not yet in a whole run |
-| logic_bench, failures of the calibration bench around the model | 0 | 0 | Icarus | met |
+| model_temp_error, the model at 0 C and 70 C on the code held from 27 C | at most 5 mV | 0.821 mV | tt | met |
+| override_vout, the model against ldo_top at codes forced through the tester's override and after the hand-back | at most 5 mV | 0.804 mV | slow, code 16 | met |
+| iq_lp, supply current in the low-power mode, no load | at most 0.8 uA | 0.734 uA | tt | met |
+| iq_lp_goal (stretch) | at most 0.5 uA | 0.734 uA | tt | missed |
+| vout_lp, VOUT in the low-power mode at 0, 1 and 10 uA, ripple included | at most 3% | 0.912% | tt | met |
+| lp_step, 1 to 10 uA and back in 100 ns at phases over the window and the gap | at most 200 mV | 134.1 mV | fast | met |
+| lp_entry, entering and leaving the low-power mode at 20 uA | at most 50 mV | 15.9 mV | fast | met |
+| logic_bench, failures of the calibration bench around the model, override and low-power cases included | 0 | 0 | Icarus | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | Icarus | met |
-| flow_setup_slack, ss_n40C_1v28 and ff_n40C_1v56, 5% derate | at least 0 | 15245 ns | slow | met |
-| flow_hold_slack | at least 0 | 0.297 ns | fast | met |
+| flow_setup_slack, ss_n40C_1v28 and ff_n40C_1v56, 5% derate | at least 0 | 9139 ns | slow, test_en to trim | met |
+| flow_hold_slack | at least 0 | 0.300 ns | fast | met |
 | flow_violations, routed ldo_cal | 0 | 0 | | met |
-| phase_margin_noload (stretch) | at least 45 deg | 30.51 deg | tt | missed |
+| phase_margin_noload (stretch) | at least 45 deg | 30.12 deg | slow | missed |
 | vref_drift, without the resistor's coefficient (stretch) | at most 150 ppm/C | 130.3 ppm/C | slow | met |
-| psrr_dc (stretch) | at least 55 dB | 56.13 dB | fast | met |
-
-The row override_vout was added after that run. Its figure comes from the model bench at the three corners in `make model-sweep` at commit 524f558 (0.661 mV at tt, 0.851 mV at slow and 0.447 mV at fast), which gave every other model row as in the table. The low-power mode's figures are left out until the mode's circuit is in ldo_ea.
+| psrr_dc (stretch) | at least 55 dB | 56.12 dB | fast | met |
 
 The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS.
 
-The run was `.ci/run` on a clean clone of commit 3100126 with ../shared beside it and an empty HOME, which ended SIGNOFF PASS for signoff/core.toml and for signoff/ldo.toml in 32 minutes 36 seconds on 8 cores, with every planted fault caught: the Miller capacitor (phase_margin), a dropped digit in the length of one divider unit (vout_cal), two ladder taps swapped in the layout (LVS) and an off-by-one in the search's slot count (logic_bench). That run took vout_temp with 4 samples a corner (0.311% to 1.747%, worst at fast, sample 2). The configuration now takes 2, and `.ci/run` on a clean clone of fe2d47c, set up the same way, ended SIGNOFF PASS for both configurations in 26 minutes 3 seconds with every figure of the table unchanged. The stretch row phase_margin_noload is missed and printed, and signoff/pending keeps the comparator latch under mismatch and the reset test's listed miss. signoff marks a row "met on the schematic" when any cell of its bench is a schematic. The trim search ended between codes 10 and 21 over its 30 samples. drift_tc also gives 79.5 ppm/C at slow and 124.9 ppm/C at fast with the other model set's tc1, and no drift figure at tt, where multiplier 1 does not start at 60 C with that coefficient.
+The run was `.ci/run` on a clean clone of commit 9e8b76f with ../shared beside it and an empty HOME, which ended SIGNOFF PASS for signoff/core.toml and for signoff/ldo.toml (spec 32 of 32, faults 4 of 4) in 24 minutes 19 seconds on 8 cores, with every planted fault caught: the Miller capacitor (phase_margin), a dropped digit in the length of one divider unit (vout_cal), two ladder taps swapped in the layout (LVS), an off-by-one in the search's slot count (logic_bench) and test_code[1] routed to trim[0] in the override's multiplexer (logic_bench). The commits after it change the README and the datasheet only. The stretch rows phase_margin_noload and iq_lp_goal are missed and printed, and signoff/pending keeps the comparator latch under mismatch and the reset test's listed miss. signoff marks a row "met on the schematic" when any cell of its bench is a schematic. The trim search ended between codes 11 and 21 over its 30 samples. The low-power mode's switches added devices to ldo_ea, which draws every mismatch sample afresh, so the rows with samples moved from the previous run (vout_cal_mismatch 1.022% to 0.731%, vout_temp 1.747% to 1.02%). load_step_full moved from 194.0 mV to 196.8 mV at fast; removing single devices of the mode or adding 0.2 pF on the amplifier's bias moved it by up to 0.4 mV either way, and the previous ldo_ea in the same deck gave 194.0 mV, so the figure has about 3 mV of margin at fast. drift_tc also gives 79.5 ppm/C at slow and 124.9 ppm/C at fast with the other model set's tc1, and no drift figure at tt, where multiplier 1 does not start at 60 C with that coefficient.
 
 The comparator's offset is 1.98 mV at 1 sigma with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the netlists of commit 98a7b81; ldo_cmp has not changed since. The extraction holds capacitance only, so the DC figures of calibration do not move with it; a comparison of the extracted core against its schematic was not rerun on the new diode.
 

@@ -94,15 +94,15 @@ A tester reads the found code on trim[4:0] once done is high and test_en is low.
 
 A forced code is meant for after done. If test_en is high before done, the search is held and restarts when test_en falls, and the dropout flag, which hold parks high, is read again from that moment on. The search then needs vboot as at power-up.
 
-The model bench checks the override on the transistors after its calibration of ldo_top. It forces a code beside the found one, then 0, 16 and 31, holding each for 25 of the fitted loop time constants (55 us at fast to 76 us at slow), hands back with test_code left at 31, and compares VOUT at each forced code and after the hand-back with the model's VOUT at the same code with done high (row override_vout, at most 5 mV). The run fails if done falls, if the comparator is clocked or if vboot is present after the calibration. The model bench's runs in `make model-sweep` at commit 524f558 gave the levels below.
+The model bench checks the override on the transistors after its calibration of ldo_top. It forces a code beside the found one, then 0, 16 and 31, holding each for 25 of the fitted loop time constants (55 us at fast to 76 us at slow), hands back with test_code left at 31, and compares VOUT at each forced code and after the hand-back with the model's VOUT at the same code with done high (row override_vout, at most 5 mV). The run fails if done falls, if the comparator is clocked or if vboot is present after the calibration. The model bench's runs in the clean-clone run of 9e8b76f gave the levels below.
 
 | Corner | Found code | VOUT after calibration (V) | Code beside | VOUT there (V) | VOUT at 0 (V) | VOUT at 16 (V) | VOUT at 31 (V) | VOUT after the hand-back (V) | Worst error against the model (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 17 | 1.2023 | 18 | 1.2139 | 0.9799 | 1.1901 | 1.3852 | 1.2019 | 0.661 (hand-back) |
-| slow | 13 | 1.1979 | 14 | 1.2083 | 1.0434 | 1.2329 | 1.4085 | 1.1973 | 0.851 (code 16) |
-| fast | 19 | 1.1950 | 20 | 1.2140 | 0.9103 | 1.1526 | 1.3790 | 1.1947 | 0.447 (code 0) |
+| tt | 17 | 1.2023 | 18 | 1.2138 | 0.9798 | 1.1901 | 1.3852 | 1.2018 | 0.731 (hand-back) |
+| slow | 13 | 1.1979 | 14 | 1.2082 | 1.0433 | 1.2329 | 1.4085 | 1.1972 | 0.804 (code 16) |
+| fast | 19 | 1.1950 | 20 | 1.2138 | 0.9101 | 1.1526 | 1.3789 | 1.1947 | 0.561 (code 0) |
 
-VOUT after the hand-back is read over the last 10 us of its hold, 55 us to 76 us after test_en falls, and sits 0.29 mV to 0.58 mV below the calibrated level, because the step of about 190 mV down from code 31 leaves a slow tail.
+VOUT after the hand-back is read over the last 10 us of its hold, 55 us to 76 us after test_en falls, and sits 0.33 mV to 0.64 mV below the calibrated level, because the step of about 190 mV down from code 31 leaves a slow tail.
 
 ### Low-power mode
 
@@ -116,28 +116,28 @@ The lp bench runs the mode on ldo_top after a calibration with no load: two whol
 
 ## Electrical characteristics
 
-VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap), and over the mismatch samples where the row has them. Typ is the tt corner without mismatch. Every figure comes from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 3100126, except the comparator's offset and kick. The transistor figures are from ngspice with ldo_core extracted from its layout (capacitance only) and ldo_ea, ldo_pass, ldo_cmp and ldo_uvlo as schematics. The model rows compare the real-number model, fitted from its blocks at each corner, with the transistors.
+VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap), and over the mismatch samples where the row has them. Typ is the tt corner without mismatch. Every figure comes from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 9e8b76f, except the comparator's offset and kick. The transistor figures are from ngspice with ldo_core extracted from its layout (capacitance only) and ldo_ea, ldo_pass, ldo_cmp and ldo_uvlo as schematics. The model rows compare the real-number model, fitted from its blocks at each corner, with the transistors.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Source |
 |---|---|---|---|---|---|---|---|
 | VOUT error after calibration | 20 uA, three corners | 0.179 | 0.192 | 0.418 | % | vout_cal, vout_cal_typ (at most 3) | transistors, extracted core |
-| VOUT error after calibration, mismatch | 20 uA, 30 samples | 0.011 | | 1.022 | % | vout_cal_mismatch (at most 3) | transistors, extracted core |
+| VOUT error after calibration, mismatch | 20 uA, 30 samples | 0.009 | | 0.731 | % | vout_cal_mismatch (at most 3) | transistors, extracted core |
 | VOUT error after calibration, no load | three corners | 0.054 | 0.541 | 0.541 | % | vout_cal_noload (at most 3) | transistors, extracted core |
 | VOUT error after calibration, slow supply ramp | 5 ms ramp, rst_n released at VIN = 1.08 V | 0.179 | 0.192 | 0.418 | % | vout_cal_ramp (at most 3) | transistors, extracted core |
-| VOUT error at 0 C and 70 C after a calibration at 27 C | resistor coefficient in, 6 samples | 0.311 | | 1.747 | % | vout_temp (at most 3) | transistors, extracted core |
-| VOUT error at the reset code | 30 samples | -6.55 | | +5.18 | % | vout_untrimmed (stretch, no limit) | transistors, extracted core |
-| Final code | 30 samples | 10 | | 21 | | trim bench | transistors, extracted core |
+| VOUT error at 0 C and 70 C after a calibration at 27 C | resistor coefficient in, 6 samples | 0.695 | | 1.020 | % | vout_temp (at most 3) | transistors, extracted core |
+| VOUT error at the reset code | 30 samples | -6.54 | | +3.97 | % | vout_untrimmed (stretch, no limit) | transistors, extracted core |
+| Final code | 30 samples | 11 | | 21 | | trim bench | transistors, extracted core |
 | Time to done with VOUT in band | after the 100 us supply ramp | 0.968 | 0.968 | 0.968 | ms | done_time (at most 1.5) | transistors, extracted core |
 | Dropout flag threshold, VIN rising | 30 samples | 1.354 | 1.384 | 1.410 | V | vin_ok_threshold (at most 1.45) | schematic of ldo_uvlo |
 | Quiescent current | no load, after done, 1.8 V, 27 C | | 1.128 | | uA | iq_typ (at most 2) | transistors, extracted core |
 | Vref line sensitivity | 1.5 V to 1.95 V, 30 samples, extracted core | 0.0062 | | 0.144 | %/V | vref_line (at most 1.0) | extracted core |
-| Load regulation | 20 uA to 100 uA at 1.5 V | 1.653 | 1.657 | 1.743 | mV | load_reg (at most 25) | transistors, extracted core |
+| Load regulation | 20 uA to 100 uA at 1.5 V | 1.653 | 1.657 | 1.742 | mV | load_reg (at most 25) | transistors, extracted core |
 | Undershoot | 1 to 50 uA in 100 ns, slow | | | 135.7 | mV | undershoot (at most 200) | transistors, extracted core |
 | Undershoot after a release | 50 uA returning 100 us after a release to 0 | | | 135.7 | mV | undershoot_after_release (at most 200) | transistors, extracted core |
-| Full-range load step | 0 to 100 uA and back in 100 ns, from no load settled | 170.5 | 182.5 | 194.0 | mV | load_step_full (at most 200) | transistors, extracted core |
-| Line step | VIN 1.5 V to 1.95 V and back in 1 us, 1, 50 and 100 uA | 170.0 | 180.4 | 185.7 | mV | line_step (at most 200) | transistors, extracted core |
-| Phase margin | 1, 10 and 100 uA | 69.7 | 72.2 | 131.7 | deg | phase_margin (at least 45) | transistors, extracted core |
-| Phase margin, no load | 0 uA | 30.5 | 30.5 | 38.9 | deg | phase_margin_noload (stretch, at least 45), missed | transistors, extracted core |
+| Full-range load step | 0 to 100 uA and back in 100 ns, from no load settled | 170.5 | 182.5 | 196.8 | mV | load_step_full (at most 200) | transistors, extracted core |
+| Line step | VIN 1.5 V to 1.95 V and back in 1 us, 1, 50 and 100 uA | 170.3 | 180.5 | 185.7 | mV | line_step (at most 200) | transistors, extracted core |
+| Phase margin | 1, 10 and 100 uA | 69.6 | 72.2 | 131.7 | deg | phase_margin (at least 45) | transistors, extracted core |
+| Phase margin, no load | 0 uA | 30.1 | 30.5 | 31.5 | deg | phase_margin_noload (stretch, at least 45), missed | transistors, extracted core |
 | Reference start-up | both multipliers and Vref settled after the ramp | 42.05 | 51.55 | 67.25 | us | ref_startup_time (at most 100) | extracted core |
 | Vref drift, resistor coefficient in | 0 C to 70 C at code 10000 | 22.0 | 22.0 | 37.5 | ppm/C | vref_drift_tc (at most 150) | extracted core |
 | Vref drift, without the coefficient | 0 C to 70 C at a fixed code | 104.4 | 122.7 | 130.3 | ppm/C | vref_drift (stretch, at most 150) | extracted core |
@@ -145,21 +145,23 @@ VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are take
 | Comparator idle current | clock low, operating point without hints | 0.019 | 0.048 | 3.66 | nA | cmp_idle_current (at most 10) | schematic of ldo_cmp |
 | Comparator offset | 10 samples at tt, 1 sigma | | 1.98 | | mV | none | schematic of ldo_cmp |
 | Comparator kick on fb | 10 samples at tt | 3.67 | | 3.71 | mV | none | schematic of ldo_cmp |
-| Model against transistors, calibrated VOUT | 20 uA, same final code (17, 13 and 19) | 0.113 | 0.261 | 0.269 | mV | model_vout (at most 10) | model against transistors |
+| Model against transistors, calibrated VOUT | 20 uA, same final code (17, 13 and 19) | 0.103 | 0.259 | 0.271 | mV | model_vout (at most 10) | model against transistors |
 | Model against transistors, every code | closed loop, done high, 32 codes | 0.217 | 0.501 | 0.501 | mV | model_fit_error (at most 2) | model against transistors |
-| Model against transistors, 0 C and 70 C | code held from 27 C, resistor coefficient in | 0.154 | 0.820 | 0.820 | mV | model_temp_error (at most 5) | model against transistors |
-| Model against transistors, tester override | 20 uA, codes beside the found one, 0, 16 and 31, then the hand-back | 0.447 | 0.661 | 0.851 | mV | override_vout (at most 5) | model against transistors |
+| Model against transistors, 0 C and 70 C | code held from 27 C, resistor coefficient in | 0.153 | 0.821 | 0.821 | mV | model_temp_error (at most 5) | model against transistors |
+| Model against transistors, tester override | 20 uA, codes beside the found one, 0, 16 and 31, then the hand-back | 0.561 | 0.731 | 0.804 | mV | override_vout (at most 5) | model against transistors |
+| Supply current, low-power mode | no load, 1.8 V, 27 C, whole periods | | 0.734 | | uA | iq_lp (at most 0.8); iq_lp_goal (stretch, at most 0.5), missed | transistors, extracted core |
+| VOUT error, low-power mode | settled at 0, 1 and 10 uA, ripple included | 0.605 | 0.912 | 0.912 | % | vout_lp (at most 3) | transistors, extracted core |
+| Load step, low-power mode | 1 to 10 uA and back in 100 ns, seven phases of the window and the gap | 121.3 | 129.9 | 134.1 | mV | lp_step (at most 200) | transistors, extracted core |
+| Entry and exit, low-power mode | 20 uA | 7.6 | 11.8 | 15.9 | mV | lp_entry (at most 50) | transistors, extracted core |
 | Calibration bench failures | Icarus | | 0 | | | logic_bench (at most 0) | Icarus, RTL |
 | Unknown outputs after reset | Icarus | | 0 | | | logic_reset (at most 0) | Icarus, RTL |
-| Setup slack | ss_n40C_1v28 and ff_n40C_1v56, 5% derate | | 15245 | | ns | flow_setup_slack (at least 0) | OpenROAD, routed |
-| Hold slack | the same | | 0.297 | | ns | flow_hold_slack (at least 0) | OpenROAD, routed |
+| Setup slack | ss_n40C_1v28 and ff_n40C_1v56, 5% derate | | 9139 | | ns | flow_setup_slack (at least 0) | OpenROAD, routed |
+| Hold slack | the same | | 0.300 | | ns | flow_hold_slack (at least 0) | OpenROAD, routed |
 | Routing and DRC violations | routed ldo_cal | | 0 | | | flow_violations (at most 0) | OpenROAD, routed |
 
-The vout_temp figures are from that run's first 2 samples a corner, the configuration's count, and a clean-clone run of fe2d47c with 2 samples gave the same; the third and fourth samples of the first run gave 0.33% to 1.73%. The dropout flag's typ and its currents come from the uvlo bench (`signoff sim signoff/ldo.toml uvlo`): during the search it draws about 0.86 uA from VIN (0.62 uA at slow, 1.09 uA at fast) and 0.13 to 0.21 uA from VOUT, and once done is high at most 1.4 nA.
+The vout_temp figures are from 2 samples a corner, the configuration's count. The dropout flag's typ and its currents come from the uvlo bench (`signoff sim signoff/ldo.toml uvlo`): during the search it draws about 0.86 uA from VIN (0.62 uA at slow, 1.09 uA at fast) and 0.13 to 0.21 uA from VOUT, and once done is high at most 1.4 nA.
 
 The comparator figures come from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10`. The comparator's own benches hold only ldo_cmp.
-
-The row override_vout came after that run. Its figures come from the model bench at the three corners in `make model-sweep` at commit 524f558, which gave every other model row as above.
 
 ### Load capacitance
 

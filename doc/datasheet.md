@@ -263,8 +263,12 @@ The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An Open
 
 **Supply rejection.** The DC rejection meets the stretch goal of 55 dB at every corner through a cancellation: with the amplifier's 2/1 um mirror load its systematic offset moves against the reference's own line slope. The margin at fast is about 1 dB, and the figure is taken without mismatch.
 
+**Low-power mode.** The mode draws 0.73 uA at tt, above its goal of 0.5 uA (stretch row iq_lp_goal, missed), because the reference in ldo_core (0.49 uA) and the divider (0.20 uA) stay on. Reaching the goal needs the reference cut or duty-cycled with Vref held, which is a change to the drawn core. A load change during a gap is met by the held pass device alone, about 130 mV low for a 1 to 10 uA step, until the next window. A step of VIN in the mode was not simulated, and the supply must be steady while lp_en is high. The adaptive tail's replica still draws about 1% of the load between windows.
+
+**Full-range load step at fast.** load_step_full is 196.8 mV at fast against its limit of 200 mV. The same deck gave 194.0 mV with ldo_ea before the low-power mode's switches, and single changes away from the signal path (removing one of the new devices, or 0.2 pF on the amplifier's bias) moved it by up to 0.4 mV either way, so the margin is about 3 mV.
+
 **Comparator latch under mismatch.** From an operating point without hints, 2 of 30 mismatch samples leave the comparator's set-reset latch at mid-supply, drawing 45 nA (slow) to 3.1 uA (fast) until the first comparator clock. From a supply ramp the latch always ends on a rail.
 
-**Power-up overshoot.** Before the loop takes the gate VOUT peaks at about 1.74 V at tt, inside the 1.95 V rating of the always-on domain, before rst_n is released.
+**Power-up overshoot.** Before the loop takes the gate VOUT peaks at about 1.70 V at tt, inside the 1.95 V rating of the always-on domain, before rst_n is released.
 
 **What the figures leave out.** The calibration logic runs as an event-driven model in the whole-circuit simulations, so its leakage is not in the quiescent current. ngspice's devices make no noise in a transient, so no figure includes noise.

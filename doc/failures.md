@@ -227,6 +227,8 @@ The amplifier's systematic offset follows VIN through the drain voltages of its 
 
 The goal needs the reference in ldo_core cut or duty-cycled with Vref held, which is a change to the drawn core.
 
+**Full-range load step after the mode's switches.** With the low-power mode's switches in ldo_ea, load_step_full at fast went from 194.0 mV to 196.8 mV, the undershoot of the step from no load to 100 uA (clean-clone run of 9e8b76f). A wider bias switch (4/0.5 um) gave 196.9 mV, 0.2 pF on the bias node 197.2 mV, the switch replaced by a short 196.8 mV, and the level shifter and its inverter removed 196.9 mV, while the previous ldo_ea in the same deck gave 194.0 mV. No single device of the mode accounts for it, and the row is met with about 3 mV of margin, so the circuit was kept.
+
 ## Tester override
 
 **Forced codes held too briefly.** The model bench first held each forced code for 20 of the fitted loop time constants (52 us at tt). The step from code 16 to 31, 195 mV up, slews and rings, and at the end of its hold VOUT still moved by 1.45 mV between the last two 10 us windows, so the bench refused the level. Each code is now held for 25 time constants (65 us at tt, 76 us at slow), and a level must move by less than 0.5 mV between the two windows.

@@ -1,5 +1,34 @@
 `timescale 1ns / 1ps
 
+// one ldo_cal with its outputs gathered, trim first
+module ldo_cal_reset_case (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cmp,
+    input  logic       vin_ok,
+    input  logic       test_en,
+    input  logic [4:0] test_code,
+    input  logic       lp_en,
+    output logic [8:0] outputs
+);
+
+  ldo_cal cal (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .cmp      (cmp),
+      .vin_ok   (vin_ok),
+      .test_en  (test_en),
+      .test_code(test_code),
+      .lp_en    (lp_en),
+      .trim     (outputs[8:4]),
+      .cmp_clk  (outputs[3]),
+      .done     (outputs[2]),
+      .hold     (outputs[1]),
+      .ea_sleep (outputs[0])
+  );
+
+endmodule
+
 module ldo_cal_reset_tb;
 
   // the comparator's latch has no defined state before its first clock, nor
@@ -10,146 +39,43 @@ module ldo_cal_reset_tb;
   // rst_n high at start
   logic       clk_high = 1'b0;
   logic       rst_n_high = 1'b1;
-  logic [4:0] trim_high;
-  logic       cmp_clk_high;
-  logic       done_high;
-  logic       hold_high;
-  logic       ea_sleep_high;
-
-  ldo_cal cal_high (
-      .clk      (clk_high),
-      .rst_n    (rst_n_high),
-      .cmp      (cmp),
-      .vin_ok   (vin_ok),
-      .test_en  (1'b0),
-      .test_code(5'b00000),
-      .lp_en    (1'b0),
-      .trim     (trim_high),
-      .cmp_clk  (cmp_clk_high),
-      .done     (done_high),
-      .hold     (hold_high),
-      .ea_sleep (ea_sleep_high)
-  );
+  logic [8:0] out_high;
+  ldo_cal_reset_case case_high (clk_high, rst_n_high, cmp, vin_ok, 1'b0, 5'b00000, 1'b0, out_high);
 
   // rst_n unknown at start
   logic       clk_rst_unknown = 1'b0;
   logic       rst_n_rst_unknown;
-  logic [4:0] trim_rst_unknown;
-  logic       cmp_clk_rst_unknown;
-  logic       done_rst_unknown;
-  logic       hold_rst_unknown;
-  logic       ea_sleep_rst_unknown;
-
-  ldo_cal cal_rst_unknown (
-      .clk      (clk_rst_unknown),
-      .rst_n    (rst_n_rst_unknown),
-      .cmp      (cmp),
-      .vin_ok   (vin_ok),
-      .test_en  (1'b0),
-      .test_code(5'b00000),
-      .lp_en    (1'b0),
-      .trim     (trim_rst_unknown),
-      .cmp_clk  (cmp_clk_rst_unknown),
-      .done     (done_rst_unknown),
-      .hold     (hold_rst_unknown),
-      .ea_sleep (ea_sleep_rst_unknown)
-  );
+  logic [8:0] out_rst_unknown;
+  ldo_cal_reset_case case_rst_unknown (clk_rst_unknown, rst_n_rst_unknown, cmp, vin_ok, 1'b0, 5'b00000,
+                                       1'b0, out_rst_unknown);
 
   // clk and rst_n unknown at start, clk left unknown
   logic       clk_clk_unknown;
   logic       rst_n_clk_unknown;
-  logic [4:0] trim_clk_unknown;
-  logic       cmp_clk_clk_unknown;
-  logic       done_clk_unknown;
-  logic       hold_clk_unknown;
-  logic       ea_sleep_clk_unknown;
-
-  ldo_cal cal_clk_unknown (
-      .clk      (clk_clk_unknown),
-      .rst_n    (rst_n_clk_unknown),
-      .cmp      (cmp),
-      .vin_ok   (vin_ok),
-      .test_en  (1'b0),
-      .test_code(5'b00000),
-      .lp_en    (1'b0),
-      .trim     (trim_clk_unknown),
-      .cmp_clk  (cmp_clk_clk_unknown),
-      .done     (done_clk_unknown),
-      .hold     (hold_clk_unknown),
-      .ea_sleep (ea_sleep_clk_unknown)
-  );
+  logic [8:0] out_clk_unknown;
+  ldo_cal_reset_case case_clk_unknown (clk_clk_unknown, rst_n_clk_unknown, cmp, vin_ok, 1'b0, 5'b00000,
+                                       1'b0, out_clk_unknown);
 
   // rst_n low from time zero, so the reset is never seen as an edge
   logic       clk_from_start = 1'b0;
   logic       rst_n_from_start = 1'b0;
-  logic [4:0] trim_from_start;
-  logic       cmp_clk_from_start;
-  logic       done_from_start;
-  logic       hold_from_start;
-  logic       ea_sleep_from_start;
-
-  ldo_cal cal_from_start (
-      .clk      (clk_from_start),
-      .rst_n    (rst_n_from_start),
-      .cmp      (cmp),
-      .vin_ok   (vin_ok),
-      .test_en  (1'b0),
-      .test_code(5'b00000),
-      .lp_en    (1'b0),
-      .trim     (trim_from_start),
-      .cmp_clk  (cmp_clk_from_start),
-      .done     (done_from_start),
-      .hold     (hold_from_start),
-      .ea_sleep (ea_sleep_from_start)
-  );
+  logic [8:0] out_from_start;
+  ldo_cal_reset_case case_from_start (clk_from_start, rst_n_from_start, cmp, vin_ok, 1'b0, 5'b00000,
+                                      1'b0, out_from_start);
 
   // a search clocked with the flag unknown, then rst_n asserted
   logic       clk_flag_unknown = 1'b0;
   logic       rst_n_flag_unknown = 1'b0;
-  logic [4:0] trim_flag_unknown;
-  logic       cmp_clk_flag_unknown;
-  logic       done_flag_unknown;
-  logic       hold_flag_unknown;
-  logic       ea_sleep_flag_unknown;
-
-  ldo_cal cal_flag_unknown (
-      .clk      (clk_flag_unknown),
-      .rst_n    (rst_n_flag_unknown),
-      .cmp      (cmp),
-      .vin_ok   (vin_ok),
-      .test_en  (1'b0),
-      .test_code(5'b00000),
-      .lp_en    (1'b0),
-      .trim     (trim_flag_unknown),
-      .cmp_clk  (cmp_clk_flag_unknown),
-      .done     (done_flag_unknown),
-      .hold     (hold_flag_unknown),
-      .ea_sleep (ea_sleep_flag_unknown)
-  );
+  logic [8:0] out_flag_unknown;
+  ldo_cal_reset_case case_flag_unknown (clk_flag_unknown, rst_n_flag_unknown, cmp, vin_ok, 1'b0,
+                                        5'b00000, 1'b0, out_flag_unknown);
 
   // override and low-power inputs high from the start, unknown flag, rst_n asserted
   logic       clk_inputs_high = 1'b0;
   logic       rst_n_inputs_high = 1'b1;
-  logic [4:0] trim_inputs_high;
-  logic       cmp_clk_inputs_high;
-  logic       done_inputs_high;
-  logic       hold_inputs_high;
-  logic       ea_sleep_inputs_high;
-
-  ldo_cal cal_inputs_high (
-      .clk      (clk_inputs_high),
-      .rst_n    (rst_n_inputs_high),
-      .cmp      (cmp),
-      .vin_ok   (vin_ok),
-      .test_en  (1'b1),
-      .test_code(5'b01101),
-      .lp_en    (1'b1),
-      .trim     (trim_inputs_high),
-      .cmp_clk  (cmp_clk_inputs_high),
-      .done     (done_inputs_high),
-      .hold     (hold_inputs_high),
-      .ea_sleep (ea_sleep_inputs_high)
-  );
+  logic [8:0] out_inputs_high;
+  ldo_cal_reset_case case_inputs_high (clk_inputs_high, rst_n_inputs_high, cmp, vin_ok, 1'b1, 5'b01101,
+                                       1'b1, out_inputs_high);
 
   // a search to done, the override and the low-power mode switched while the
   // clock runs, then rst_n asserted inside the mode with the override released
@@ -158,41 +84,20 @@ module ldo_cal_reset_tb;
   logic       test_en_mode = 1'b0;
   logic [4:0] test_code_mode = 5'b00000;
   logic       lp_en_mode = 1'b0;
-  logic [4:0] trim_mode;
-  logic       cmp_clk_mode;
-  logic       done_mode;
-  logic       hold_mode;
-  logic       ea_sleep_mode;
+  logic [8:0] out_mode;
   logic       ea_sleep_seen = 1'b0;
+  ldo_cal_reset_case case_mode (clk_mode, rst_n_mode, 1'b0, 1'b1, test_en_mode, test_code_mode, lp_en_mode,
+                                out_mode);
 
-  ldo_cal cal_mode (
-      .clk      (clk_mode),
-      .rst_n    (rst_n_mode),
-      .cmp      (1'b0),
-      .vin_ok   (1'b1),
-      .test_en  (test_en_mode),
-      .test_code(test_code_mode),
-      .lp_en    (lp_en_mode),
-      .trim     (trim_mode),
-      .cmp_clk  (cmp_clk_mode),
-      .done     (done_mode),
-      .hold     (hold_mode),
-      .ea_sleep (ea_sleep_mode)
-  );
+  always @(posedge out_mode[0]) ea_sleep_seen = 1'b1;
 
-  always @(posedge ea_sleep_mode) ea_sleep_seen = 1'b1;
-
-  function automatic int count_unknown(input string label, input logic [4:0] trim,
-                                       input logic cmp_clk, input logic done, input logic hold,
-                                       input logic ea_sleep);
-    logic [8:0] outputs;
+  function automatic int count_unknown(input string label, input logic [8:0] outputs);
     int unknown = 0;
 
-    outputs = {trim, cmp_clk, done, hold, ea_sleep};
     for (int index = 0; index < 9; index++)
       if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknown++;
-    $display("%s: trim %b, cmp_clk %b, done %b, hold %b, ea_sleep %b, %0d unknown", label, trim,
-             cmp_clk, done, hold, ea_sleep, unknown);
+    $display("%s: trim %b, cmp_clk %b, done %b, hold %b, ea_sleep %b, %0d unknown", label, outputs[8:4],
+             outputs[3], outputs[2], outputs[1], outputs[0], unknown);
     return unknown;
   endfunction
 
@@ -244,30 +149,18 @@ module ldo_cal_reset_tb;
     rst_n_mode = 1'b0;
     #1000;
 
-    unknown_outputs += count_unknown("rst_n high at start", trim_high, cmp_clk_high, done_high,
-                                     hold_high, ea_sleep_high);
-    unknown_outputs += count_unknown("rst_n unknown at start", trim_rst_unknown, cmp_clk_rst_unknown,
-                                     done_rst_unknown, hold_rst_unknown, ea_sleep_rst_unknown);
-    unknown_outputs += count_unknown("clk and rst_n unknown at start", trim_clk_unknown,
-                                     cmp_clk_clk_unknown, done_clk_unknown, hold_clk_unknown,
-                                     ea_sleep_clk_unknown);
-    unknown_outputs += count_unknown("vin_ok unknown during a search", trim_flag_unknown,
-                                     cmp_clk_flag_unknown, done_flag_unknown, hold_flag_unknown,
-                                     ea_sleep_flag_unknown);
-    unknown_outputs += count_unknown("test_en, test_code 01101 and lp_en high from the start",
-                                     trim_inputs_high, cmp_clk_inputs_high, done_inputs_high,
-                                     hold_inputs_high, ea_sleep_inputs_high);
+    unknown_outputs += count_unknown("rst_n high at start", out_high);
+    unknown_outputs += count_unknown("rst_n unknown at start", out_rst_unknown);
+    unknown_outputs += count_unknown("clk and rst_n unknown at start", out_clk_unknown);
+    unknown_outputs += count_unknown("vin_ok unknown during a search", out_flag_unknown);
+    unknown_outputs += count_unknown("test_en, test_code 01101 and lp_en high from the start", out_inputs_high);
     unknown_outputs += count_unknown(
-        $sformatf("reset in the low-power mode after done, ea_sleep seen high %b", ea_sleep_seen),
-        trim_mode, cmp_clk_mode, done_mode, hold_mode, ea_sleep_mode);
-    unknown_from_start = count_unknown("rst_n low from time zero", trim_from_start,
-                                       cmp_clk_from_start, done_from_start, hold_from_start,
-                                       ea_sleep_from_start);
+        $sformatf("reset in the low-power mode after done, ea_sleep seen high %b", ea_sleep_seen), out_mode);
+    unknown_from_start = count_unknown("rst_n low from time zero", out_from_start);
 
     clk_from_start = 1'b1;
     #1000;
-    void'(count_unknown("rst_n low from time zero, after one clock edge", trim_from_start,
-                        cmp_clk_from_start, done_from_start, hold_from_start, ea_sleep_from_start));
+    void'(count_unknown("rst_n low from time zero, after one clock edge", out_from_start));
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("unknown_outputs_reset_from_start = %0d", unknown_from_start);

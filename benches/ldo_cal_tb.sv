@@ -64,13 +64,13 @@ module ldo_cal_tb;
   real        iq;
 
   ldo_cal dut (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .cmp    (cmp),
-      .vin_ok (vin_ok),
-      .trim   (trim),
-      .cmp_clk(cmp_clk),
-      .done   (done),
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .cmp      (cmp),
+      .vin_ok   (vin_ok),
+      .trim     (trim),
+      .cmp_clk  (cmp_clk),
+      .done     (done),
       .test_en  (test_en),
       .test_code(test_code),
       .lp_en    (lp_en),
@@ -80,7 +80,7 @@ module ldo_cal_tb;
 
   ldo_model model (
       .trim   (trim),
-      .done   (done),
+      .done   (hold),
       .cmp_clk(cmp_clk),
       .vboot  (vboot),
       .iload  (iload),

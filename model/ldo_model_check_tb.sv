@@ -36,13 +36,13 @@ module ldo_model_check_tb;
   real        iq;
 
   ldo_cal cal (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .cmp    (cmp),
-      .vin_ok (1'b1),
-      .trim   (cal_trim),
-      .cmp_clk(cmp_clk),
-      .done   (cal_done),
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .cmp      (cmp),
+      .vin_ok   (1'b1),
+      .trim     (cal_trim),
+      .cmp_clk  (cmp_clk),
+      .done     (cal_done),
       .test_en  (test_en),
       .test_code(test_code),
       .lp_en    (1'b0),

@@ -29,13 +29,13 @@ module ldo_model_sweep_tb;
   real        iq;
 
   ldo_cal cal (
-      .clk    (clk),
-      .rst_n  (rst_n),
-      .cmp    (cmp),
-      .vin_ok (1'b1),
-      .trim   (trim),
-      .cmp_clk(cmp_clk),
-      .done   (done),
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .cmp      (cmp),
+      .vin_ok   (1'b1),
+      .trim     (trim),
+      .cmp_clk  (cmp_clk),
+      .done     (done),
       .test_en  (test_en),
       .test_code(test_code),
       .lp_en    (1'b0),

@@ -236,3 +236,15 @@ The goal needs the reference in ldo_core cut or duty-cycled with Vref held, whic
 **Normal level taken in a slow tail.** In the first order of the run the low-power mode followed the hand-back. VOUT returns from code 31 with a slow tail, 0.57 mV below the calibrated level 52 us after the hand-back at tt, and that tail was read as the normal mode's VOUT and then recovered inside the mode's period. The mode now runs first, straight after the calibration's settled end, and the override follows it.
 
 **Times printed with six digits.** ngspice's echo printed the start of the override as 0.00292782, so at slow the last hold was computed to end 2.5 ns after the last point of the record and the bench stopped. The control section prints its times with numdgt set to 12.
+
+## Bootstrap reference detector
+
+**Search run against an absent vboot.** With vboot at 0 V in the cal bench at tt, 3/7 of VIN beat 0 V, so the dropout flag rose, the search ran down to code 00000 and VOUT ended at 0.980 V (-18.3%) with done high. An open vboot read the same through the flag's input. ldo_uvlo now holds vboot against the divider's lowest tap (VIN/7) in a second small comparator, and vin_ok is the AND of the two decisions, so the logic holds and restarts the search as it does in dropout. A weak pull-down makes an open pin read as absent. The planted fault with the pair's gates swapped gives 18.84% and one rise of done in the vboot bench at tt.
+
+**Pull-down at L = 20 um.** The first pull-down, a 0.42/20 um copy of the bias, stopped the uvlo bench at slow with "Pclm = -0.00432 is not positive", because L = 20 um falls into a bin of the ss set whose Pclm goes negative. It is 0.42/16 um, which sinks 10.9 nA at slow.
+
+**Solver stall at done's edge.** With the enable below the pull-down's copy, the node between them floats once both are off, and the uvlo bench at slow stopped at done's rising edge with "Timestep too small ... trouble with node vb". The enable now sits between vboot and the copy, whose gate rises with the bias node after done and holds the node between them at ground.
+
+**Detector output parked low.** Parking det at ground after done, so that a later reset would start from "absent", opened a path from VOUT through the detector's mirror diode, the input device on vboot, the tail node and the input on the tap (at VIN after done) into the parking device: 4.48 uA after done at slow in the uvlo bench, against 0.026 nA. det is parked high, as the flag's own output is, and the logic's restart covers the 100 us that a parked det takes to fall.
+
+**Slow decision near 0.2 V.** With both gates near 0.2 V the detector's pair starves its tail. A 4/2 um pair let vin_ok fall only when vboot was down to 99 mV on a 1.2 mV/us ramp at slow (VIN/7 is 0.214 V there). A short, wide pair of the same area (8/1 um) has four times the subthreshold current and fell at 149 mV.

@@ -245,6 +245,6 @@ The goal needs the reference in ldo_core cut or duty-cycled with Vref held, whic
 
 **Solver stall at done's edge.** With the enable below the pull-down's copy, the node between them floats once both are off, and the uvlo bench at slow stopped at done's rising edge with "Timestep too small ... trouble with node vb". The enable now sits between vboot and the copy, whose gate rises with the bias node after done and holds the node between them at ground.
 
-**Detector output parked low.** Parking det at ground after done, so that a later reset would start from "absent", opened a path from VOUT through the detector's mirror diode, the input device on vboot, the tail node and the input on the tap (at VIN after done) into the parking device: 4.48 uA after done at slow in the uvlo bench, against 0.026 nA. det is parked high, as the flag's own output is, and the logic's restart covers the 100 us that a parked det takes to fall.
+**Detector output parked low.** Parking det at ground after done, so that a later reset would start from "absent", opened a path from VOUT through the detector's mirror diode, the input device on vboot, the tail node and the input on the tap (at VIN after done) into the parking device: 4.48 uA after done at slow in the uvlo bench, against 0.026 nA. det is parked high, as the flag's own output is. Once done falls with vboot at 0 V it falls within 14 us at slow (uvlo bench), well inside the 8 cycles that the search waits before its first decision.
 
 **Slow decision near 0.2 V.** With both gates near 0.2 V the detector's pair starves its tail. A 4/2 um pair let vin_ok fall only when vboot was down to 99 mV on a 1.2 mV/us ramp at slow (VIN/7 is 0.214 V there). A short, wide pair of the same area (8/1 um) has four times the subthreshold current and fell at 149 mV.

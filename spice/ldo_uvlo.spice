@@ -54,6 +54,7 @@ xpark out en vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 * its sign and only slows. The pair is short and wide (W/L of 8, the area of
 * the flag's own pair) for four times the subthreshold current of a 4/2 pair:
 * a parked det falls within 14 us at slow once done falls with vboot at 0 V.
+* The tail is half the flag's, about 50 nA, since only the sign is wanted.
 xdtail dtail bias off vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xdin1 ddiode vboot dtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdin2 det b2 dtail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

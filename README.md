@@ -44,7 +44,7 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | ldo_vref | spice/ldo_vref.spice | Diode of four nfet_01v8_lvt units on a res_xhigh_po ladder of equal stripes (R0, half-LSB, 1 to 16 LSB), NMOS shorting switches, one inverter per bit on VOUT |
 | ldo_ea | spice/ldo_ea.spice | nfet_01v8_lvt pair, pfet mirror, 20 pF Miller capacitor with nulling resistor, pass-gate clamp, load-adaptive tail with its lift and rectified boost, sleep input (ea_sleep) for the low-power mode |
 | ldo_pass | spice/ldo_pass.spice | pfet_01v8 pass device, 2 x 3 MOhm divider at 1.41 um with 5 pF across each half, 100 pF output capacitor |
-| ldo_uvlo | spice/ldo_uvlo.spice | Dropout flag vin_ok: 3/7 of VIN against vboot in a small comparator on VOUT, switched off while hold is high |
+| ldo_uvlo | spice/ldo_uvlo.spice | Dropout flag vin_ok: 3/7 of VIN against vboot, and vboot against VIN/7, in two small comparators on VOUT, with a weak pull-down on vboot, all switched off while hold is high |
 | ldo_cmp | spice/ldo_cmp.spice | StrongARM latch with NAND set-reset output that settles out low, 20 um2 lvt input devices |
 | ldo_analog | spice/ldo_analog.spice | The four leaves |
 | ldo_logic | spice/ldo_logic.spice | ldo_cal in ngspice's d_cosim (Icarus), bridges with 10 ns edges, sky130_fd_sc_hd__buf_2 on every output |
@@ -70,7 +70,7 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 
 ## Operation
 
-The reference starts by itself as VIN ramps. The search runs only while vin_ok is high, which ldo_uvlo raises once 3/7 of VIN exceeds vboot (1.35 V to 1.41 V of VIN over the corners with mismatch). While vin_ok is low the code is held at 10000, and if it falls before done the search starts again from 10000 with a fresh settling period, so done comes 31 cycles after the later of rst_n rising and VIN crossing the threshold. After done the flag is off and ignored. While rst_n is low the code is 10000, the half-LSB segment is shorted and the bleed in ldo_core sinks about 4 uA from VOUT. Two clock cycles after rst_n rises the search waits 8 cycles, then for each bit from the MSB it sets the bit, waits 4 cycles, clocks the comparator once and clears the bit if fb is above vboot. After the LSB it raises done, which inserts the half-LSB segment, turns the bleed off, holds the comparator clock low and stops the logic's own clock. Done comes 31 cycles (about 0.95 ms) after rst_n is released. vboot may be removed once done is high.
+The reference starts by itself as VIN ramps. The search runs only while vin_ok is high, which ldo_uvlo raises once 3/7 of VIN exceeds vboot (1.35 V to 1.41 V of VIN over the corners with mismatch) and vboot exceeds VIN/7, so that a bandgap held at 0 V, left open or not yet powered holds the search as a low VIN does. While vin_ok is low the code is held at 10000, and if it falls before done the search starts again from 10000 with a fresh settling period, so done comes 31 cycles after the latest of rst_n rising, VIN crossing the threshold and vboot arriving. Without vboot done stays low and VOUT keeps the untrimmed level of code 10000. After done the flag is off and ignored. While rst_n is low the code is 10000, the half-LSB segment is shorted and the bleed in ldo_core sinks about 4 uA from VOUT. Two clock cycles after rst_n rises the search waits 8 cycles, then for each bit from the MSB it sets the bit, waits 4 cycles, clocks the comparator once and clears the bit if fb is above vboot. After the LSB it raises done, which inserts the half-LSB segment, turns the bleed off, holds the comparator clock low and stops the logic's own clock. Done comes 31 cycles (about 0.95 ms) after rst_n is released. vboot may be removed once done is high.
 
 A tester reads the code on trim[4:0]. It forces a code by raising test_en with the code on test_code[4:0], which the ladder takes at once through the logic's multiplexer, with the half-LSB segment in and the bleed off. After done the comparator is never clocked. After done, lowering test_en hands the ladder back to the found code at once, done stays high and no search runs, so vboot is no longer needed. Before done, test_en holds the search at code 10000 from its third clock edge (a comparator pulse under way completes), and lowering it starts a whole search, so done comes 31 cycles after test_en falls and vboot must still be valid.
 

@@ -42,7 +42,7 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | ldo_core | The reference (ldo_ref), the Vref ladder (ldo_vref), a 1.8 pF Vref filter and the bleed, drawn and extracted |
 | ldo_ea | nfet_01v8_lvt input pair, pfet mirror, 20 pF Miller capacitor with a 150 kOhm nulling resistor, pass-gate clamp, tail of 200 nA plus a share of the pass current capped near 5 uA, tail lift on a rise of VOUT and rectified tail boost on a fall, sleep input (ea_sleep) of the low-power mode |
 | ldo_pass | pfet_01v8 pass device of 100 fingers of 1/0.25 um, divider of 2 x 3 MOhm res_xhigh_po at 1.41 um with 5 pF across each half, 100 pF on VOUT |
-| ldo_uvlo | Dropout flag: a divider of 3/7 of VIN against vboot in a five-transistor lvt comparator on VOUT with its own 100 nA bias, cut off at its ground ends while hold is high |
+| ldo_uvlo | Dropout flag: a divider of 3/7 of VIN against vboot in a five-transistor lvt comparator on VOUT with its own 100 nA bias, a second such comparator that holds vboot against the divider's VIN/7 tap, and a pull-down of about 10 nA on vboot, all cut off at their ground ends while hold is high |
 | ldo_cmp | StrongARM comparator with 20 um2 lvt input devices and a set-reset latch that settles out low |
 | ldo_cal | Reset synchroniser, vin_ok synchroniser, search, comparator clock, tester override of the code, window counter of the low-power mode and the kit's clock-gating cell (sky130_fd_sc_hd__dlclkp_1) |
 
@@ -55,7 +55,7 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | vout | output | 1.2 V, 0 to 100 uA, up to 150 pF of extra load capacitance |
 | clk | input, VOUT domain | 32.768 kHz, needed until done and while lp_en is high |
 | rst_n | input, VOUT domain | Active low, asserted asynchronously. It may rise as soon as VOUT is up (a power-on reset on VOUT releases near VIN = 1.08 V), before VIN is high enough to regulate. It must not pulse once vboot has been powered down. |
-| vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done; the dropout flag and the comparator both read it |
+| vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done; the dropout flag and the comparator both read it, and the search waits for it |
 | test_en | input, VOUT domain | Tester override, low in the application. While high the ladder takes test_code[4:0], the half-LSB segment is in, the bleed is off, the dropout flag is parked high, the comparator is not clocked and the search is held at code 10000 |
 | test_code[4:0] | input, VOUT domain | Code put on the ladder while test_en is high |
 | lp_en | input, VOUT domain | Low-power mode, acted on after done only. While high the error amplifier is on for the first 2 of every 16 clock cycles |
@@ -68,6 +68,16 @@ The reference starts by itself as VIN ramps, and the loop regulates at the reset
 
 The search runs only while VIN leaves the pass device room to regulate. ldo_uvlo compares 3/7 of VIN with vboot and raises vin_ok above 1.38 V of VIN at tt (1.35 V to 1.41 V over the corners with 10 mismatch samples each, uvlo bench). ldo_cal synchronises vin_ok over two clock edges and holds the code at 10000 while it is low. If it falls at any point before done, the logic returns to code 10000 on the third clock edge and starts again with a fresh settling period once it is back. After done the flag is switched off and ignored, and the code holds. At slow and 1.4 V the loop still regulates 20 uA to 100 uA within 1 mV, so decisions taken just above the threshold are valid.
 
+The same flag holds the search while the bootstrap bandgap is missing. A second comparator in ldo_uvlo compares vboot with the divider's lowest tap, VIN/7 (0.21 V at 1.5 V, 0.28 V at 1.95 V), and vin_ok is high only while both comparators agree. A present vboot clears the highest threshold by about 0.32 V, and an absent one lies at least 0.14 V below the lowest wherever VOUT is up. While done is low a pull-down of about 10 nA (0.1 mV across the bandgap's 10 kOhm) holds an open vboot pin at a few millivolts, so an output stage that is powered down, or a line that was never connected, reads as absent. The detector's thresholds from the uvlo bench, with vboot ramped at 1.2 mV/us and 10 mismatch samples a corner, are given below.
+
+| Corner | VIN/7 | vboot rising | vboot falling |
+|---|---|---|---|
+| tt | 0.257 V | 0.249 V to 0.263 V | 0.237 V to 0.251 V |
+| slow | 0.214 V | 0.233 V to 0.247 V | 0.137 V to 0.160 V |
+| fast | 0.279 V | 0.263 V to 0.276 V | 0.259 V to 0.272 V |
+
+The falling thresholds at slow are lower because the pair starves its tail with both gates near 0.2 V, which delays the decision without changing its sign. Without vboot, done stays low, trim[4:0] stays at 10000, the half-LSB segment stays shorted and the bleed stays on, so VOUT holds the untrimmed level of the reset code (1.184 V at tt, 1.227 V at slow and 1.146 V at fast in the vboot bench) and the regulator draws 7.5 uA at tt. Once vboot arrives the search starts with a fresh settling period, and done follows about 31 clock cycles (0.93 ms to 0.97 ms) later, however late vboot comes. A later rst_n pulse after the bandgap has been powered down returns the code to 10000 and holds it there in the same way, rather than searching against nothing, so the found code is lost. The chip should keep vboot valid and clk running until done is high, and treat done still low 1.5 ms after vboot was made valid as a missing bootstrap reference, with VOUT at its untrimmed accuracy of about 7%.
+
 With VIN already above the threshold, the search runs on the rising edges of clk after rst_n rises.
 
 | Clock edge after rst_n rises | Event |
@@ -78,7 +88,7 @@ With VIN already above the threshold, the search runs on the rising edges of clk
 | 15 to 18, 19 to 22, 23 to 26, 27 to 30 | Bits 3 to 0 in the same way, each bit set at the start of its slot |
 | 31 | done rises |
 
-A bit is cleared when fb is above vboot at its decision. When done rises the half-LSB segment is inserted, which centres the quantisation error, the bleed turns off, cmp_clk stays low and the logic's clock stops in the clock gate, so the code and done hold until the next reset. At 32.768 kHz done comes 0.92 to 0.95 ms after the later of rst_n rising and VIN crossing the threshold. vboot may be removed once done is high.
+A bit is cleared when fb is above vboot at its decision. When done rises the half-LSB segment is inserted, which centres the quantisation error, the bleed turns off, cmp_clk stays low and the logic's clock stops in the clock gate, so the code and done hold until the next reset. At 32.768 kHz done comes 0.92 to 0.95 ms after the latest of rst_n rising, VIN crossing the threshold and vboot arriving. vboot may be removed once done is high.
 
 The logic's inputs test_en, test_code[4:0] and lp_en are low in the application. Their effect over the power-up sequence is summarised below. hold is the internal net that inserts the half-LSB segment, turns the bleed off and parks the dropout flag high, and is done or test_en.
 
@@ -257,7 +267,7 @@ The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An Open
 
 **Missing clock.** Without clk the search never starts. The code stays 10000 with the half-LSB segment shorted, done stays low and the bleed keeps drawing about 4 uA, so VOUT holds its untrimmed value (-2.89% to +6.03% over 30 samples) and the bleed adds about 3.9 uA (tt) to the quiescent current.
 
-**Missing bootstrap reference.** With vboot at 0 V every decision reads fb above vboot, every bit is cleared and the search ends at code 00000, at the bottom of the trim range, where VOUT is 0.91 V (fast) to 1.04 V (slow), 13% to 24% low. An rst_n pulse after the bandgap has been powered down reruns the search against nothing and ends the same way, so the power-on reset must not pulse rst_n once the chip has booted. This case and the missing clock follow from the logic and the trim transfer above, and were not simulated as such.
+**Missing bootstrap reference.** Without vboot the search is held at code 10000 and done stays low (vboot bench, rows vboot_absent and vboot_absent_done), so VOUT has only the untrimmed accuracy of the reset code, within 7%, and the bleed keeps drawing about 4 uA. The logic gives no other sign of it than done staying low, and the chip must read done to find out.
 
 **Light load.** With no load the phase margin is about 30 deg (stretch row, missed), and the bleed turning off at done rings for a few hundred microseconds with no load. From 1 uA the margin is 66 deg or more.
 

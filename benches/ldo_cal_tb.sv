@@ -13,6 +13,9 @@ module ldo_cal_tb;
   localparam int LONG_HOLD_CYCLES = 2048;
   localparam int BENCH_CYCLES = 60000;
 
+  // periods of the low-power mode checked edge by edge in the steady case
+  localparam int STEADY_PERIODS = 4;
+
   // rising clock edges after lp_en falls that may still pass the clock gate
   localparam int LP_EXIT_EDGES = SYNC_CYCLES + 1;
 
@@ -263,6 +266,30 @@ module ldo_cal_tb;
     if (checking && $realtime != clk_rise_time && $realtime != lp_change_time &&
         $realtime != rst_change_time)
       fail($sformatf("ea_sleep moved to %b between clock edges", ea_sleep));
+
+  // ea_sleep drives the amplifier's level shifter, so it moves at most once in
+  // a time step, and each stay awake in the mode is recorded for the steady case
+  realtime sleep_change_time = -1.0;
+  realtime sleep_fall_time = 0.0;
+  realtime awake_span = 0.0;
+  int      sleep_falls = 0;
+  int      sleep_rises = 0;
+
+  always @(ea_sleep) begin
+    if (checking && $realtime == sleep_change_time)
+      fail($sformatf("ea_sleep moved twice at %0.3f us", $realtime / 1000.0));
+    sleep_change_time = $realtime;
+  end
+
+  always @(negedge ea_sleep) begin
+    sleep_falls++;
+    sleep_fall_time = $realtime;
+  end
+
+  always @(posedge ea_sleep) begin
+    sleep_rises++;
+    awake_span = $realtime - sleep_fall_time;
+  end
 
   // gated clock
   // each pulse is checked 1 ns after it starts or ends, so that the records of
@@ -750,6 +777,39 @@ module ldo_cal_tb;
     check_hold(code, HOLD_CYCLES, label);
   endtask
 
+  // whole periods from the first sleep: in each, ea_sleep falls once and rises
+  // once, and the amplifier is awake for exactly the window
+  task automatic low_power_steady(input logic [4:0] code);
+    string label;
+    int falls;
+    int rises;
+
+    label = "ea_sleep over whole periods of the low-power mode";
+    low_power_cases++;
+    after_edge(1);
+    lp_en = 1'b1;
+    repeat (SYNC_CYCLES + dut.LP_WINDOW_CYCLES) @(posedge clk);
+    #1;
+    if (ea_sleep !== 1'b1) fail($sformatf("%s: ea_sleep %b at the first sleep", label, ea_sleep));
+    for (int period = 0; period < STEADY_PERIODS; period++) begin
+      falls = sleep_falls;
+      rises = sleep_rises;
+      repeat (dut.LP_PERIOD_CYCLES) @(posedge clk);
+      #1;
+      if (sleep_falls - falls != 1 || sleep_rises - rises != 1)
+        fail($sformatf("%s: %0d falls and %0d rises of ea_sleep in period %0d, not one each", label,
+                       sleep_falls - falls, sleep_rises - rises, period));
+      else if (awake_span < dut.LP_WINDOW_CYCLES * PERIOD - 0.01 ||
+               awake_span > dut.LP_WINDOW_CYCLES * PERIOD + 0.01)
+        fail($sformatf("%s: awake for %0.3f us in period %0d, not %0d clock cycles", label,
+                       awake_span / 1000.0, period, dut.LP_WINDOW_CYCLES));
+    end
+    after_edge(3);
+    lp_en = 1'b0;
+    repeat (LP_EXIT_EDGES) @(posedge clk);
+    check_hold(code, HOLD_CYCLES, label);
+  endtask
+
   // lp_en moving before done is ignored, and the clock stops at done
   task automatic low_power_before_done(input int offset_index, input real target);
     string label;
@@ -916,6 +976,7 @@ module ldo_cal_tb;
            edges++)
         low_power(code, edges % EDGE_OFFSETS, (edges + edges / EDGE_OFFSETS) % EDGE_OFFSETS, edges);
       low_power_pulses(code);
+      low_power_steady(code);
     end
     for (int index = 0; index < EDGE_OFFSETS; index++) begin
       low_power_before_done(index, threshold(11 + 2 * index) - MARGIN);

@@ -44,6 +44,8 @@ module ldo_cal #(
   logic [1:0]               lp_sync;
   logic                     lp_mode;
   logic [LP_COUNT_BITS-1:0] lp_count;
+  logic [LP_COUNT_BITS-1:0] lp_count_next;
+  logic                     lp_sleep;
   logic                     lp_busy;
   logic [4:0]               code;
   logic                     strobe;
@@ -149,17 +151,27 @@ module ldo_cal #(
   end
 
   assign lp_mode = lp_sync[1];
-  assign lp_busy = lp_en || lp_sync != 2'b00 || lp_count != '0;
+  assign lp_busy = lp_en || lp_sync != 2'b00 || lp_count != '0 || lp_sleep;
 
   // period count, the window first
+  assign lp_count_next = !lp_mode || lp_count == LP_COUNT_BITS'(LP_PERIOD_CYCLES - 1) ? '0 : lp_count + 1'b1;
+
   always_ff @(posedge gated_clk or negedge reset_n) begin
     if (!reset_n) lp_count <= '0;
-    else if (!lp_mode || lp_count == LP_COUNT_BITS'(LP_PERIOD_CYCLES - 1)) lp_count <= '0;
-    else lp_count <= lp_count + 1'b1;
+    else lp_count <= lp_count_next;
   end
 
-  // the amplifier wakes at once when lp_en falls, and sleeps only between windows
-  assign ea_sleep = lp_en && lp_mode && lp_count >= LP_COUNT_BITS'(LP_WINDOW_CYCLES);
+  // sleep between windows, from a flip-flop
+  // ea_sleep drives a level shifter in the amplifier, so it must not glitch as a
+  // decode of the counter would. The flip-flop takes the next state of the mode
+  // and the counter, which keeps the window on the same edges, and lp_en gates
+  // its output so that the amplifier still wakes at once when lp_en falls.
+  always_ff @(posedge gated_clk or negedge reset_n) begin
+    if (!reset_n) lp_sleep <= 1'b0;
+    else lp_sleep <= lp_sync[0] && lp_count_next >= LP_COUNT_BITS'(LP_WINDOW_CYCLES);
+  end
+
+  assign ea_sleep = lp_en && lp_sleep;
 
   // tester override: the ladder takes test_code at once, and the half-LSB segment is
   // in and the bleed off as after done

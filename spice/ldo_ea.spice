@@ -1,30 +1,99 @@
 .subckt ldo_ea vin vss vref fb gate vout ibias sleep
 
 * sleep
-* Between the windows of the low-power mode the amplifier and its bias are
-* off and the pass gate floats on Cc, so it follows VOUT. The held pass device
-* then regulates by itself, since a fall of VOUT raises its Vsg by as much: a
-* 1 to 10 uA step settles 120 to 135 mV low at every corner, inside the
-* 200 mV allowed, and no early wake is needed. The window is 2 of 16 cycles of
-* clk (61 us every 488 us). At no load the loop crosses near 9 kHz, so one
-* window corrects most but not all of an error, and 32 cycles gave 31 mV of
-* ripple at slow against 9 mV at 16. The amplifier's 350 nA averages 44 nA.
-* ibias is blocked in series rather than pulled down, so that ldo_core's copy
-* stops drawing its 80 nA as well. The switch's gate is shifted up to VIN:
-* driven from VOUT, a dip of VOUT after a load or line step reached the bias
-* through its gate and slowed the recovery by 1 to 15 mV.
-xawakep awake sleep vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xawaken awake sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xshiftp enable enableb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xshiftpb enableb enable vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xshiftn enable sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xshiftnb enableb awake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbiason ibias enable bias vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbiasoff bias sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Between the windows of the low-power mode the amplifier's currents stop but
+* its bias is held, so that it wakes within nanoseconds with every fast path
+* in place. ibias is blocked in series, so ldo_core's copy stops drawing its
+* 80 nA, and the diode xbias is cut from bias, which then holds its level on
+* the gates it drives (about 1 pF). Every current sink of the amplifier has
+* its source on sink, which xsink grounds while awake. The rectified boost
+* needs no current, so a fast fall of VOUT still pulls the gate down in sleep.
+* The pass gate floats on Cc and follows VOUT, so a step of VIN or of the load
+* moves VOUT, and four detectors wake the amplifier at once.
+xbiason ibias enable biasd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long, so that its leakage droops the held bias by a few mV over a gap at fast
+xbiashold biasd enable bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1.8 pF more on the held bias, which drooped 11 mV over a gap at tt without it
+xbiascap bias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* in the tail's drain, since in their sources a floating node lifted the held
+* bias by 33 mV through the sinks' gate-source capacitance
+xtailon tail enable tailsw vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* window detectors
+* Two 5T comparators on fb and vref, each with 10 nA from the held bias. The
+* input on the output side is one unit against two on the diode side, so a
+* comparator trips at nUt*ln2, about 25 mV at fb. Its output pulls low
+* through the input device, which needs no pfet headroom and still reads with
+* VOUT down near 0.5 V. qlow is low while fb is low, qhigh while fb is high.
+xlowtail lowtail bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlowfb1 lowm fb lowtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlowfb2 lowm fb lowtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlowref qlow vref lowtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlowd lowm lowm vout vout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlowo qlow lowm vout vout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhightail hightail bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhighref1 highm vref hightail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhighref2 highm vref hightail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhighfb qhigh fb hightail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhighd highm highm vout vout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhigho qhigh highm vout vout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* load detector
+* About 1/240 of the pass device against about 160 nA, so heavy rises above
+* about 40 uA of load, and above that the amplifier's 350 nA is under 1% of
+* the load, so it stays on and a release meets an amplifier awake. The sink's
+* gate is tailg, which a fall of VOUT pulls down through xctg, so on a fast
+* load step the threshold drops tenfold and the amplifier wakes within tens of
+* nanoseconds. It is short, so that its gate loads tailg by only 17 fF.
+xheavys heavy gate vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xheavyn heavy tailg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqheavyp qheavy heavy vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqheavyn qheavy heavy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* starved detector
+* A copy of the clamp's xshort carries the pass device's shortfall below the
+* clamp's threshold, about 100 nA, which is less than the divider draws. A
+* fall of VIN turns the pass device off within a microsecond at light load,
+* long before fb leaves its window with vref kicked down by the same step.
+xstarvep starve sense vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xstarven starve bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqstarvep qstarve starve vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xqstarven qstarve starve vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wake gate, on vout
+* awake = not (sleep and qlow and qhigh and qheavy and qstarve)
+* awake rises within nanoseconds but falls through about 40 nA from xwakeslow
+* into xwakecap (0.2 pF), so every wake lasts at least 3 us. heavy clears as
+* soon as the pass current falls after a release, about 1 us before the
+* window comparators, whose tails are only 8 nA, have caught the overshoot.
+xwakep1 awake sleep vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwakep2 awake qlow vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwakep3 awake qhigh vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwakep4 awake qheavy vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwakep5 awake qstarve vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwaken1 awake sleep wake1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwaken2 wake1 qlow wake2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwaken3 wake2 qhigh wake3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwaken4 wake3 qheavy wake4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwaken5 wake4 qstarve wake5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwakeslow wake5 bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwakecap awake vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xdozep dozing awake vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdozen dozing awake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* level shifter to vin, awake by default
+* xshiftnb must flip the latch with awake at only 0.5 V (VOUT dragged low, or
+* VOUT rising at power-up), so xshiftpb is long and weak. xshiftp is the
+* stronger pull-up, so enable rises first as VIN ramps from zero, and
+* xshiftn pulls against it only with a regulated VOUT.
+xshiftp enable enableb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshiftpb enableb enable vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshiftn enable dozing vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshiftnb enableb awake vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias, 80 nA in, 200 nA tail
-xbias bias bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbias biasd bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tailsw bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load-adaptive tail
 * A replica of a hundredth of the pass device adds six times its current to
@@ -37,14 +106,14 @@ xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 
 * 70 mV of the line and load steps.
 xadsense adapt gate vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xadiode adapt adapt vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xadtail tail adapt adlim vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xadtail tailsw adapt adlim vss sky130_fd_pr__nfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xadlim adlim bias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * tail lift on a rise of VOUT
 * 100 nA at rest. A rise of VOUT lifts tailg through xctg for about 20 us
 * (10 MOhm), which multiplies this current while the gate is pulled up after
 * a load release or a supply step. A fall only removes these 100 nA.
-xtailup tail tailg vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtailup tailsw tailg vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrtg bias tailg vss sky130_fd_pr__res_xhigh_po_0p35 l=1750
 xctg tailg vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -81,6 +150,10 @@ xcc zero vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 * supply step up.
 xboost boost vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
 xboostsw tail bias boost vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* About 8 nA through xboostsw keeps it at the edge of conduction. In sleep the
+* tail has no other current, and without this the boost node rose to the
+* tail's idle level, so VOUT had to fall 200 mV before the boost acted.
+xboostkeep boost bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate clamp
 * A tenth of the pass device senses its current against a sink of about
@@ -102,13 +175,27 @@ xclamp gate pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=40 ad=0.15 as=0.1
 * turned the leakage of xshortm into 0.67 nA out of the gate at tt, which
 * moved VOUT 30 mV/ms on Cc. About 50 pA is left at tt and 120 pA at fast,
 * 1 to 3 mV over a gap.
-xclampoff pull sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclampoff pull dozing vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 cw_sleep sleep vss 2f
-cw_awake awake vss 2f
-cw_enable enable vss 2f
+cw_awake awake vss 3f
+cw_dozing dozing vss 2f
+cw_enable enable vss 3f
 cw_enableb enableb vss 2f
+cw_biasd biasd vss 2f
+cw_tailsw tailsw vss 5f
+cw_lowtail lowtail vss 1f
+cw_lowm lowm vss 1f
+cw_qlow qlow vss 2f
+cw_hightail hightail vss 1f
+cw_highm highm vss 1f
+cw_qhigh qhigh vss 2f
+cw_heavy heavy vss 1f
+cw_qheavy qheavy vss 2f
+cw_starve starve vss 1f
+cw_qstarve qstarve vss 2f
+cw_wake5 wake5 vss 1f
 cw_bias bias vss 3f
 cw_gate gate vss 5f
 cw_tail tail vss 3f

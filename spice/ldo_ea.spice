@@ -2,25 +2,26 @@
 
 * sleep
 * Between the windows of the low-power mode the amplifier's currents stop but
-* its bias is held, so that it wakes within nanoseconds with every fast path
-* in place. ibias is blocked in series, so ldo_core's copy stops drawing its
-* 80 nA, and the diode xbias is cut from bias, which then holds its level on
-* the gates it drives (about 1 pF). Every current sink of the amplifier has
-* its source on sink, which xsink grounds while awake. The rectified boost
-* needs no current, so a fast fall of VOUT still pulls the gate down in sleep.
-* The pass gate floats on Cc and follows VOUT, so a step of VIN or of the load
-* moves VOUT, and four detectors wake the amplifier at once.
+* its bias is held, so that it wakes within nanoseconds with its fast paths in
+* place. ibias is blocked in series, so ldo_core's copy stops drawing its
+* 80 nA, and xbiashold cuts the diode xbias from bias, which then holds its
+* level on xbiascap and the gates it drives. xtailon cuts the tail's sinks
+* from the pair. The rectified boost needs no current, so a fast fall of VOUT
+* still pulls the gate down in sleep. The pass gate floats on Cc and follows
+* VOUT, so a step of VIN or of the load moves VOUT, and four detectors then
+* wake the amplifier at once.
 xbiason ibias enable biasd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* long, so that its leakage droops the held bias by a few mV over a gap at fast
-xbiashold biasd enable bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 1.8 pF more on the held bias, which drooped 11 mV over a gap at tt without it
+* long for little leakage from the held bias at fast
+xbiashold biasd enable bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 1.8 pF more on the held bias, which drooped 11 mV over a gap without it
 xbiascap bias vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* in the tail's drain, since in their sources a floating node lifted the held
-* bias by 33 mV through the sinks' gate-source capacitance
+* In the sinks' drain, because a switch in their sources let a floating node
+* lift the held bias by 33 mV through their gate-source capacitance. About
+* 400 ohm, 8 mV at a 20 uA lift of the tail.
 xtailon tail enable tailsw vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * window detectors
-* Two 5T comparators on fb and vref, each with 10 nA from the held bias. The
+* Two 5T comparators on fb and vref, each with 4 nA from the held bias. The
 * input on the output side is one unit against two on the diode side, so a
 * comparator trips at nUt*ln2, about 25 mV at fb. Its output pulls low
 * through the input device, which needs no pfet headroom and still reads with

@@ -83,14 +83,19 @@ xdozep dozing awake vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xdozen dozing awake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * level shifter to vin, awake by default
-* xshiftnb must flip the latch with awake at only 0.5 V (VOUT dragged low, or
-* VOUT rising at power-up), so xshiftpb is long and weak. xshiftp is the
-* stronger pull-up, so enable rises first as VIN ramps from zero, and
-* xshiftn pulls against it only with a regulated VOUT.
+* xshiftnb flips the latch from the wake gate, and xshiftpb is long and weak
+* so that it does so with VOUT at 0.7 V. Below that the gates on VOUT are too
+* slow to count on, so heavy and starve, which swing to VIN, pull enableb down
+* directly: VOUT is only dragged that low by a load beyond the pass device, or
+* left there by a fall of VIN that starves it. xshiftp is the stronger
+* pull-up, so enable rises first as VIN ramps from zero, and xshiftn pulls
+* against it only with a regulated VOUT.
 xshiftp enable enableb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshiftpb enableb enable vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshiftn enable dozing vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshiftnb enableb awake vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshiftheavy enableb heavy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshiftstarve enableb starve vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias, 80 nA in, 200 nA tail
 xbias biasd bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -18,9 +18,14 @@ EXIT = 2 * PERIOD + 200e-6
 END = 1.28e-3
 
 
-def bench(lows=(0.5, 0.5), errors=(0.0, 0.0), drags=DRAGS, exit_time=EXIT):
-    """vout pulled to each low during a drag, then off its level by each error for 400 us."""
+def bench(lows=(0.5, 0.5), errors=(0.0, 0.0), drags=DRAGS, exit_time=EXIT, asleep=()):
+    """vout pulled to each low during a drag, then off its level by each error for 400 us; the shifter's
+    output is at VIN except over the (start, end, level) spans in asleep."""
     time = grid(END)
+    vin = np.full_like(time, 1.95)
+    enable = vin.copy()
+    for start, end, level in asleep:
+        enable[(time >= start) & (time < end)] = level
     drag = np.zeros_like(time)
     vout = np.full_like(time, 1.19)
     for number, (start, low, error) in enumerate(zip(drags, lows, errors)):
@@ -29,7 +34,7 @@ def bench(lows=(0.5, 0.5), errors=(0.0, 0.0), drags=DRAGS, exit_time=EXIT):
         vout[held] = low
         vout[(time >= start + HELD) & (time < start + HELD + 400e-6)] = 1.19 + error
     lp_en = np.where(time < exit_time, 1.2, 0.0)
-    return time, vout, sleep_wave(time, vout, exit_time), lp_en, drag
+    return time, vout, sleep_wave(time, vout, exit_time), lp_en, drag, enable, vin
 
 
 def test_known_answer():
@@ -43,6 +48,15 @@ def test_each_figure_from_its_own_drag():
     result = post_lpwake.figures(*bench(errors=(0.0119, -0.0357)))
     assert result["lp_wake_window_pct"] == pytest.approx(1.0, abs=0.01)
     assert result["lp_wake_exit_pct"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_shifter_asleep_during_a_drag():
+    # the first microseconds of a drag are left to the shifter, and the lowest level after them counts
+    spans = [(DRAGS[0], DRAGS[0] + 1.5e-6, 0.0), (DRAGS[1] + 5e-6, DRAGS[1] + 8e-6, 0.39)]
+    result = post_lpwake.figures(*bench(asleep=spans))
+    assert result["lp_wake_drag_enable_pct"] == pytest.approx(20.0, abs=0.01)
+    result = post_lpwake.figures(*bench(asleep=[(DRAGS[0] + 10e-6, DRAGS[0] + 12e-6, 0.195)]))
+    assert result["lp_wake_drag_enable_pct"] == pytest.approx(10.0, abs=0.01)
 
 
 def test_drag_that_does_not_pull_vout_low_fails():
@@ -61,9 +75,9 @@ def test_exit_before_the_second_drag_ends_fails():
 
 
 def test_script_prints_figures(tmp_path):
-    time, vout, sleep, lp_en, drag = bench(errors=(-0.0238, 0.0119))
+    time, vout, sleep, lp_en, drag, enable, vin = bench(errors=(-0.0238, 0.0119))
     write(tmp_path / "lpwake.txt", time, {"v(vout)": vout, "v(ea_sleep)": sleep, "v(lpsrc)": lp_en,
-                                          "v(dragsrc)": drag})
+                                          "v(dragsrc)": drag, "v(xdut.xea.enable)": enable, "v(vin)": vin})
     result = run("post_lpwake.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert printed(result)["lp_wake_window_pct"] == pytest.approx(2.0, abs=0.01)

@@ -236,3 +236,29 @@ The goal needs the reference in ldo_core cut or duty-cycled with Vref held, whic
 **Normal level taken in a slow tail.** In the first order of the run the low-power mode followed the hand-back. VOUT returns from code 31 with a slow tail, 0.57 mV below the calibrated level 52 us after the hand-back at tt, and that tail was read as the normal mode's VOUT and then recovered inside the mode's period. The mode now runs first, straight after the calibration's settled end, and the override follows it.
 
 **Times printed with six digits.** ngspice's echo printed the start of the override as 0.00292782, so at slow the last hold was computed to end 2.5 ns after the last point of the record and the bench stopped. The control section prints its times with numdgt set to 12.
+
+## Low-power mode under supply and load steps
+
+The mode first let the pass gate float on Cc with the amplifier and its bias off, so in a gap the pass device was a source follower from VIN. At tt a step of VIN from 1.5 V to 1.95 V lifted VOUT by about 400 mV until the next window, a step from no load to 100 uA pulled it 374 mV low, and after the step back of VIN the ratioed sleep shifter could not flip with VOUT at 0.75 to 0.81 V. The amplifier now holds its bias on xbiascap between windows with its sinks cut from the tail, and detectors on fb, on the pass current and on the clamp's sense node wake it within nanoseconds. The shifter is awake by default.
+
+**Wake on fb alone.** The first cut woke the amplifier only when fb left a window of about 25 mV around vref. At 1 uA and tt the step of VIN back to 1.5 V still pulled VOUT 244 mV low (a 1.2 ms ldo_analog deck at code 10000), because Vref dips by 40 mV with the same step, so fb left its window only 13 us later. A detector on the clamp's sense node, which falls within a microsecond once the pass device stops conducting, gave 176 mV, and with the clamp's sink kept on in sleep the lpline bench gives 188.4, 190.7 and 186.6 mV at 1 uA at tt, slow and fast.
+
+**Held bias disturbed by the sink switch.** With the switch in the sources of the tail's sinks, the floating source node rose by 0.3 V in sleep and lifted the held bias by 33 mV through the sinks' gate-source capacitance, so the detectors drew twice their current. The switch now sits in the sinks' drain (xtailon), and the held bias moves by under 15 mV at fast.
+
+**Full load step from sleep (row lp_load_full, open).** A step from no load to 100 uA in 100 ns meets an amplifier whose tail is idle, so the rectified boost and the pass current's detector set the undershoot. The attempts:
+
+| Attempt | Undershoot |
+|---|---|
+| Bias held, sinks switched in their sources, detector of the pass current at 3 uA | 234 mV at tt, because the boost node rose to the tail's idle level in sleep and VOUT had to fall 200 mV before the boost acted |
+| About 8 nA kept through the boost switch (xboostkeep), sinks switched in their drain | 167 mV at tt, but with the detector at 3 uA the amplifier never slept at 20 uA and lp_entry read 0.11 mV; with the detector moved to 25 uA, 192 mV |
+| Detector's sink on tailg, so a fall of VOUT lowers its 40 uA threshold | 190.0, 190.7 and 207.0 mV at tt, slow and fast (lpload bench) |
+
+At fast the step 5 us before a window gives 207.0 mV and the step in mid-gap 198.2 mV. The boost node is primed by only about 4 nA at fast and creeps up over a gap on its 14 pF, so a late step meets a less primed boost. More current through the boost switch costs sleep current, and iq_lp is within 10 nA of its limit.
+
+**Supply step at 10 uA (row lp_line_step, open at 10 uA).** The step of VIN back to 1.5 V at 10 uA pulls VOUT 237.2, 231.8 and 251.8 mV low at tt, slow and fast (lpline bench), and the same step inside a window, with the amplifier awake, gives 237.1, 231.6 and 251.8 mV. The linestep bench at 10 uA gives 243.3 mV at tt on the amplifier before these changes and 235.6 mV after, so the miss is the awake amplifier's, at a load that line_step does not cover. The attempts, at tt:
+
+| Attempt | Step back at 10 uA |
+|---|---|
+| Wake on fb and on the clamp's sense node, detector of the pass current at 3 uA | 259 mV in a gap, 240 mV in a window |
+| Detector of the pass current at 40 uA, so the amplifier sleeps at 10 uA | 237.2 mV in a gap, 237.1 mV in a window |
+| 0.2 pF from VOUT to the clamp's sense node, so that a fall of VOUT speeds the clamp | 237.4 mV on the linestep bench, no gain, not kept |

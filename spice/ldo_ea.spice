@@ -83,11 +83,11 @@ xdozep dozing awake vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xdozen dozing awake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * level shifter to vin, awake by default
-* xshiftnb flips the latch from the wake gate, and xshiftpb is long and weak
-* so that it does so with VOUT at 0.7 V. Below that the gates on VOUT are too
-* slow to count on, so heavy and starve, which swing to VIN, pull enableb down
-* directly: VOUT is only dragged that low by a load beyond the pass device, or
-* left there by a fall of VIN that starves it. xshiftp is the stronger
+* xshiftnb flips the latch from the wake gate against the long, weak
+* xshiftpb. With VOUT dragged to 0.5 V the gates on VOUT left the latch
+* asleep at tt and slow, so heavy and starve, which swing to VIN, pull
+* enableb down directly: VOUT is only that low under a load beyond the pass
+* device or after a fall of VIN that starves it. xshiftp is the stronger
 * pull-up, so enable rises first as VIN ramps from zero, and xshiftn pulls
 * against it only with a regulated VOUT.
 xshiftp enable enableb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

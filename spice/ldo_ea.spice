@@ -84,18 +84,12 @@ xdozen dozing awake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 
 * level shifter to vin, awake by default
 * xshiftnb flips the latch from the wake gate against the long, weak
-* xshiftpb. With VOUT dragged to 0.5 V the gates on VOUT left the latch
-* asleep at tt and slow, so heavy and starve, which swing to VIN, pull
-* enableb down directly: VOUT is only that low under a load beyond the pass
-* device or after a fall of VIN that starves it. xshiftp is the stronger
-* pull-up, so enable rises first as VIN ramps from zero, and xshiftn pulls
-* against it only with a regulated VOUT.
+* xshiftpb. xshiftp is the stronger pull-up, so enable rises first as VIN
+* ramps from zero, and xshiftn pulls against it only with a regulated VOUT.
 xshiftp enable enableb vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshiftpb enableb enable vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshiftn enable dozing vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshiftnb enableb awake vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshiftheavy enableb heavy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshiftstarve enableb starve vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias, 80 nA in, 200 nA tail
 xbias biasd bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -159,7 +153,7 @@ xboostsw tail bias boost vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.
 * About 8 nA through xboostsw keeps it at the edge of conduction. In sleep the
 * tail has no other current, and without this the boost node rose to the
 * tail's idle level, so VOUT had to fall 200 mV before the boost acted.
-xboostkeep boost bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xboostkeep boost bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate clamp
 * A tenth of the pass device senses its current against a sink of about

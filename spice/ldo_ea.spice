@@ -24,8 +24,8 @@ xtailon tail enable tailsw vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 * Two 5T comparators on fb and vref, each with 4 nA from the held bias. The
 * input on the output side is one unit against two on the diode side, so a
 * comparator trips at nUt*ln2, about 25 mV at fb. Its output pulls low
-* through the input device, which needs no pfet headroom and still reads with
-* VOUT down near 0.5 V. qlow is low while fb is low, qhigh while fb is high.
+* through the input device. qlow is low while fb is low, qhigh while fb is
+* high.
 xlowtail lowtail bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlowfb1 lowm fb lowtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlowfb2 lowm fb lowtail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,8 +44,9 @@ xhigho qhigh highm vout vout sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=
 * about 40 uA of load, and above that the amplifier's 350 nA is under 1% of
 * the load, so it stays on and a release meets an amplifier awake. The sink's
 * gate is tailg, which a fall of VOUT pulls down through xctg, so on a fast
-* load step the threshold drops tenfold and the amplifier wakes within tens of
-* nanoseconds. It is short, so that its gate loads tailg by only 17 fF.
+* load step the threshold falls with VOUT, and at fast the amplifier wakes
+* about 0.2 us into a 100 ns step to 100 uA. It is short, so that its gate
+* loads tailg by only 17 fF.
 xheavys heavy gate vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xheavyn heavy tailg vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqheavyp qheavy heavy vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -245,15 +245,24 @@ The mode first let the pass gate float on Cc with the amplifier and its bias off
 
 **Held bias disturbed by the sink switch.** With the switch in the sources of the tail's sinks, the floating source node rose by 0.3 V in sleep and lifted the held bias by 33 mV through the sinks' gate-source capacitance, so the detectors drew twice their current. The switch now sits in the sinks' drain (xtailon), and the held bias moves by under 15 mV at fast.
 
-**Full load step from sleep (row lp_load_full, open).** A step from no load to 100 uA in 100 ns meets an amplifier whose tail is idle, so the rectified boost and the pass current's detector set the undershoot. The attempts:
+**Shifter with VOUT at 0.5 V (row lp_wake_drag_shifter, open at tt and slow).** A drag of VOUT to 0.5 V for 20 us in a gap leaves the shifter asleep through the drag at tt and slow, at 1.5 V and 1.95 V, because the wake gate on VOUT barely switches at 0.5 V. It reads awake within 2 us at fast, and at every corner VOUT is back within 1.2% by the end of the next window and within 0.7% after lp_en falls (lpwake bench), since the gates recover as soon as the drag ends. The attempts, from the lpwake and lpline benches:
+
+| Attempt | Shifter during the drag | Cost |
+|---|---|---|
+| xshiftnb lvt 2/0.15 um against xshiftpb 0.42/8 um, driven from the wake gate | asleep at tt and slow, awake at fast | none |
+| The load and starved detectors, whose outputs swing to VIN, also pulling enableb down directly | above 99.8% of VIN at every corner | the step of VIN up at 1 uA in a gap woke the amplifier 1 us later at fast, 272.6 mV against 187.5 mV |
+| The same with xshiftn's stack opened by qheavy and qstarve | not rerun | 335.6 mV for the same step; not kept |
+
+**Full load step from sleep.** A step from no load to 100 uA in 100 ns meets an amplifier whose tail is idle, so the rectified boost and the pass current's detector set the undershoot. The attempts:
 
 | Attempt | Undershoot |
 |---|---|
 | Bias held, sinks switched in their sources, detector of the pass current at 3 uA | 234 mV at tt, because the boost node rose to the tail's idle level in sleep and VOUT had to fall 200 mV before the boost acted |
 | About 8 nA kept through the boost switch (xboostkeep), sinks switched in their drain | 167 mV at tt, but with the detector at 3 uA the amplifier never slept at 20 uA and lp_entry read 0.11 mV; with the detector moved to 25 uA, 192 mV |
 | Detector's sink on tailg, so a fall of VOUT lowers its 40 uA threshold | 190.0, 190.7 and 207.0 mV at tt, slow and fast (lpload bench) |
+| About 8 nA rather than 4 nA through the boost switch in sleep (xboostkeep at 0.42/4 um) | 194.8 mV at fast, with iq_lp 0.789 uA at tt |
 
-At fast the step 5 us before a window gives 207.0 mV and the step in mid-gap 198.2 mV. The boost node is primed by only about 4 nA at fast and creeps up over a gap on its 14 pF, so a late step meets a less primed boost. More current through the boost switch costs sleep current, and iq_lp is within 10 nA of its limit.
+With 4 nA the step 5 us before a window gave 207.0 mV at fast and the step in mid-gap 198.2 mV, because the boost node creeps up over a gap on its 14 pF, so a late step meets a less primed boost. Each further nA through the boost switch adds to iq_lp, which is within 12 nA of its limit.
 
 **Supply step at 10 uA (row lp_line_step, open at 10 uA).** The step of VIN back to 1.5 V at 10 uA pulls VOUT 237.2, 231.8 and 251.8 mV low at tt, slow and fast (lpline bench), and the same step inside a window, with the amplifier awake, gives 237.1, 231.6 and 251.8 mV. The linestep bench at 10 uA gives 243.3 mV at tt on the amplifier before these changes and 235.6 mV after, so the miss is the awake amplifier's, at a load that line_step does not cover. The attempts, at tt:
 

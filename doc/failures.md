@@ -248,3 +248,38 @@ The goal needs the reference in ldo_core cut or duty-cycled with Vref held, whic
 **Detector output parked low.** Parking det at ground after done, so that a later reset would start from "absent", opened a path from VOUT through the detector's mirror diode, the input device on vboot, the tail node and the input on the tap (at VIN after done) into the parking device: 4.48 uA after done at slow in the uvlo bench, against 0.026 nA. det is parked high, as the flag's own output is. Once done falls with vboot at 0 V it falls within 14 us at slow (uvlo bench), well inside the 8 cycles that the search waits before its first decision.
 
 **Slow decision near 0.2 V.** With both gates near 0.2 V the detector's pair starves its tail. A 4/2 um pair let vin_ok fall only when vboot was down to 99 mV on a 1.2 mV/us ramp at slow (VIN/7 is 0.214 V there). A short, wide pair of the same area (8/1 um) has four times the subthreshold current and fell at 149 mV.
+
+## Low-power mode under supply and load steps
+
+The mode first let the pass gate float on Cc with the amplifier and its bias off, so in a gap the pass device was a source follower from VIN. At tt a step of VIN from 1.5 V to 1.95 V lifted VOUT by about 400 mV until the next window, a step from no load to 100 uA pulled it 374 mV low, and after the step back of VIN the ratioed sleep shifter could not flip with VOUT at 0.75 to 0.81 V. The amplifier now holds its bias on xbiascap between windows with its sinks cut from the tail, and detectors on fb, on the pass current and on the clamp's sense node wake it within nanoseconds. The shifter is awake by default.
+
+**Wake on fb alone.** The first cut woke the amplifier only when fb left a window of about 25 mV around vref. At 1 uA and tt the step of VIN back to 1.5 V still pulled VOUT 244 mV low (a 1.2 ms ldo_analog deck at code 10000), because Vref dips by 40 mV with the same step, so fb left its window only 13 us later. A detector on the clamp's sense node, which falls within a microsecond once the pass device stops conducting, gave 176 mV, and with the clamp's sink kept on in sleep the lpline bench gives 188.4, 190.7 and 186.6 mV at 1 uA at tt, slow and fast.
+
+**Held bias disturbed by the sink switch.** With the switch in the sources of the tail's sinks, the floating source node rose by 0.3 V in sleep and lifted the held bias by 33 mV through the sinks' gate-source capacitance, so the detectors drew twice their current. The switch now sits in the sinks' drain (xtailon), and the held bias moves by under 15 mV at fast.
+
+**Shifter with VOUT at 0.5 V (row lp_wake_drag_shifter, open at tt and slow).** A drag of VOUT to 0.5 V for 20 us in a gap leaves the shifter asleep through the drag at tt and slow, at 1.5 V and 1.95 V, because the wake gate on VOUT barely switches at 0.5 V. It reads awake within 2 us at fast, and at every corner VOUT is back within 1.2% by the end of the next window and within 0.7% after lp_en falls (lpwake bench), since the gates recover as soon as the drag ends. The attempts, from the lpwake and lpline benches:
+
+| Attempt | Shifter during the drag | Cost |
+|---|---|---|
+| xshiftnb lvt 2/0.15 um against xshiftpb 0.42/8 um, driven from the wake gate | asleep at tt and slow, awake at fast | none |
+| The load and starved detectors, whose outputs swing to VIN, also pulling enableb down directly | above 99.8% of VIN at every corner | the step of VIN up at 1 uA in a gap woke the amplifier 1 us later at fast, 272.6 mV against 187.5 mV |
+| The same with xshiftn's stack opened by qheavy and qstarve | not rerun | 335.6 mV for the same step; not kept |
+
+**Full load step from sleep.** A step from no load to 100 uA in 100 ns meets an amplifier whose tail is idle, so the rectified boost and the pass current's detector set the undershoot. The attempts:
+
+| Attempt | Undershoot |
+|---|---|
+| Bias held, sinks switched in their sources, detector of the pass current at 3 uA | 234 mV at tt, because the boost node rose to the tail's idle level in sleep and VOUT had to fall 200 mV before the boost acted |
+| About 8 nA kept through the boost switch (xboostkeep), sinks switched in their drain | 167 mV at tt, but with the detector at 3 uA the amplifier never slept at 20 uA and lp_entry read 0.11 mV; with the detector moved to 25 uA, 192 mV |
+| Detector's sink on tailg, so a fall of VOUT lowers its 40 uA threshold | 190.0, 190.7 and 207.0 mV at tt, slow and fast (lpload bench) |
+| About 8 nA rather than 4 nA through the boost switch in sleep (xboostkeep at 0.42/4 um) | 194.8 mV at fast, with iq_lp 0.789 uA at tt |
+
+With 4 nA the step 5 us before a window gave 207.0 mV at fast and the step in mid-gap 198.2 mV, because the boost node creeps up over a gap on its 14 pF, so a late step meets a less primed boost. Each further nA through the boost switch adds to iq_lp, which is within 12 nA of its limit.
+
+**Supply step at 10 uA (row lp_line_step, open at 10 uA).** The step of VIN back to 1.5 V at 10 uA pulls VOUT 237.2, 231.8 and 251.8 mV low at tt, slow and fast (lpline bench), and the same step inside a window, with the amplifier awake, gives 237.1, 231.6 and 251.8 mV. The linestep bench at 10 uA gives 243.3 mV at tt on the amplifier before these changes and 235.6 mV after, so the miss is the awake amplifier's, at a load that line_step does not cover. The attempts, at tt:
+
+| Attempt | Step back at 10 uA |
+|---|---|
+| Wake on fb and on the clamp's sense node, detector of the pass current at 3 uA | 259 mV in a gap, 240 mV in a window |
+| Detector of the pass current at 40 uA, so the amplifier sleeps at 10 uA | 237.2 mV in a gap, 237.1 mV in a window |
+| 0.2 pF from VOUT to the clamp's sense node, so that a fall of VOUT speeds the clamp | 237.4 mV on the linestep bench, no gain, not kept |

@@ -1,6 +1,8 @@
 reference start-up of ldo_core
 
-* vin ramps from 0 to vdd, over 1 ms in the first run and 10 us in the second
+* vin ramps from 0 to vdd, over 1 ms in the first run and 10 us in the second;
+* both runs start from zero, because an operating point with vin at 0 V can
+* leave res_xhigh_po on a false point far beyond the supply
 .param ramp=1m
 vin vin 0 pwl(0 0 {ramp} {vdd})
 
@@ -29,7 +31,7 @@ set wr_vecnames
 * where the schematic's xref.r1t is named xref_r1t
 save v(vin) v(vref) v(xdut.xref_r1t) v(xdut.xref_r2t) i(vin) i(vvo)
 
-tran 0.5u 1.4m
+tran 0.5u 1.4m uic
 let r1t = v(xdut.xref_r1t)
 let r2t = v(xdut.xref_r2t)
 wrdata startup_slow.txt v(vin) v(vref) r1t r2t
@@ -42,7 +44,7 @@ print core_vout_na
 
 alterparam ramp=10u
 reset
-tran 0.1u 410u
+tran 0.1u 410u uic
 let r1t = v(xdut.xref_r1t)
 let r2t = v(xdut.xref_r2t)
 wrdata startup_fast.txt v(vin) v(vref) r1t r2t

@@ -30,12 +30,19 @@ SETS = {
 CONTROL = """\
 .control
 set num_threads=1
-save v(vref)
+save v(vin) v(vref) v(xdut.xref_r1t) v(xdut.xref_r2t)
 option temp={temp:g}
-tran 0.5u 250u
+tran 0.5u 250u uic
 meas tran vref_code16 find v(vref) at=149u
 meas tran vref_code17 find v(vref) at=249u
-echo "{temp:g} $&vref_code16 $&vref_code17" > vref.txt
+meas tran vin_peak max v(vin)
+meas tran vref_max max v(vref)
+meas tran vref_min min v(vref)
+meas tran r1t_max max v(xdut.xref_r1t)
+meas tran r1t_min min v(xdut.xref_r1t)
+meas tran r2t_max max v(xdut.xref_r2t)
+meas tran r2t_min min v(xdut.xref_r2t)
+echo "{temp:g} $&vref_code16 $&vref_code17 $&vin_peak $&vref_max $&vref_min $&r1t_max $&r1t_min $&r2t_max $&r2t_min" > vref.txt
 .endc
 .end
 """
@@ -56,7 +63,7 @@ def deck(title, circuit, header, netlist, temp):
 
 
 def read_point(path, temp):
-    """Vref at codes 10000 and 10001 from one run."""
+    """Vref at codes 10000 and 10001, VIN's peak and the nodes' extremes from one run."""
     if not path.is_file():
         raise BenchError(f"{path}: missing")
     fields = path.read_text().split()
@@ -64,8 +71,9 @@ def read_point(path, temp):
         values = [float(field) for field in fields]
     except ValueError:
         raise BenchError(f"{path}: garbled: {' '.join(fields)}") from None
-    if len(values) != 3 or values[0] != temp or not np.all(np.isfinite(values)):
-        raise BenchError(f"{path}: not temperature {temp:g} and two values: {' '.join(fields)}")
+    if len(values) != len(post_drift.COLUMNS) or values[0] != temp or not np.all(np.isfinite(values)):
+        raise BenchError(f"{path}: not temperature {temp:g} and {len(post_drift.COLUMNS) - 1} values: "
+                         f"{' '.join(fields)}")
     return values
 
 
@@ -78,6 +86,7 @@ def run_set(folder, title, circuit, header, netlist_text, temps, tc1, tc2):
         (run / "cells.spice").write_text(scaled)
         ngspice(run, deck(title, circuit, header, run / "cells.spice", temp), ["vref.txt"])
         rows.append(read_point(run / "vref.txt", temp))
+    post_drift.check_rows(rows)
     return np.array(rows)
 
 

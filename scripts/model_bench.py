@@ -356,7 +356,7 @@ def run_core(env, folder, vdd, temp_fit):
     def deck(netlist, temps):
         runs = []
         for temp in temps:
-            runs += [f"option temp={temp:g}", "tran 200n 500u",
+            runs += [f"option temp={temp:g}", "tran 200n 500u uic",
                      f"wrdata core_{temp:g}.dat {' '.join(model_fit.CORE_VECTORS)}"]
         return CORE_DECK.format(includes=includes(env, netlist=netlist), supply=model_fit.core_supply(vdd),
                                 vdd=vdd, high=model_fit.HIGH, vref_point=model_fit.VREF_POINT,

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from post_startup import check_supply_range  # noqa: E402
 from waves import WaveError, read_table, run_folder  # noqa: E402
 
 VOUT_TARGET = 1.2
@@ -14,6 +15,7 @@ BAND = 0.03
 WINDOW = 100e-6
 SETTLED = 1e-3
 FLOOR = -0.1
+TRIMS = [f"trim{bit}" for bit in range(4, -1, -1)]
 VECTORS = {
     "vin": "v(vin)", "vout": "v(vout)", "done": "v(done)", "vboot": "v(vb)", "isupply": "i(vsupply)",
     "trim4": "v(trim4)", "trim3": "v(trim3)", "trim2": "v(trim2)",
@@ -44,6 +46,7 @@ def figures(record):
         lowest = record[name].min()
         if lowest < FLOOR:
             raise WaveError(f"{name} goes to {lowest:.3f} V, below {FLOOR} V")
+    check_supply_range(record["vin"], {name: record[name] for name in ("vout", "done", *TRIMS)})
 
     ramp_end = first_time(time, record["vin"] >= 0.999 * record["vin"].max())
     done_high = (record["done"] > vout / 2) & (vout > VOUT_TARGET / 2)

@@ -6,15 +6,26 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from post_startup import check_supply_range  # noqa: E402
 from waves import WaveError, fail, run_folder  # noqa: E402
 
 TEMP_LOW = 0.0
 TEMP_HIGH = 70.0
 REPORTED = (0, 27, 70)
+NODES = ("vref", "r1t", "r2t")
+COLUMNS = ["temp", "code16", "code17", "vin"] + [f"{node}_{end}" for node in NODES for end in ("max", "min")]
+
+
+def check_rows(rows):
+    """Refuse any run whose nodes left the supply range, from each run's extremes."""
+    columns = dict(zip(COLUMNS, np.asarray(rows).T))
+    for node in NODES:
+        check_supply_range(columns["vin"], {f"{node} (highest)": columns[f"{node}_max"],
+                                            f"{node} (lowest)": columns[f"{node}_min"]})
 
 
 def read_drift(path):
-    """Rows of temperature, Vref at code 10000 and Vref at code 10001."""
+    """Rows of temperature, Vref at codes 10000 and 10001, VIN's peak and each node's extremes."""
     if not os.path.isfile(path):
         raise WaveError(f"{path}: missing")
     with open(path) as handle:
@@ -23,8 +34,8 @@ def read_drift(path):
             rows = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise WaveError(f"{path}: garbled ({error})") from error
-    if header != ["temp", "code16", "code17"] or rows.shape[0] < 3 or rows.shape[1] != 3:
-        raise WaveError(f"{path}: not a table of temp, code16 and code17")
+    if header != COLUMNS or rows.shape[0] < 3 or rows.shape[1] != len(COLUMNS):
+        raise WaveError(f"{path}: not a table of {', '.join(COLUMNS)}")
     if not np.all(np.isfinite(rows)):
         raise WaveError(f"{path}: values that are not numbers")
     return rows
@@ -42,7 +53,8 @@ def drift_ppm(temps, vref):
 def main():
     try:
         rows = read_drift(os.path.join(run_folder(), "drift.txt"))
-        temps, code16, code17 = rows.T
+        check_rows(rows)
+        temps, code16, code17 = rows.T[:3]
         drift = drift_ppm(temps, code16)
     except WaveError as error:
         fail(str(error))

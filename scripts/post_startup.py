@@ -12,7 +12,27 @@ from waves import WaveError, fail, read_table, run_folder  # noqa: E402
 # each multiplier's resistor (I1 of 90 nA on 472 kOhm, I2 of 71 nA on 937 kOhm)
 DESIGN = {"v(vref)": 0.603, "r1t": 0.0426, "r2t": 0.0667}
 TOLERANCE = 0.01
+SUPPLY_MARGIN = 0.1
 RUNS = {"startup_slow.txt": 1e-3, "startup_fast.txt": 10e-6}
+
+
+def check_supply_range(vin, nodes, margin=SUPPLY_MARGIN):
+    """Refuse a run in which any node goes above VIN or below ground by more than the margin.
+
+    res_xhigh_po can sit on a false operating point of thousands of volts, and
+    every figure read from such a run is meaningless, whichever way it points.
+    """
+    vin = np.asarray(vin, dtype=float)
+    for name, values in nodes.items():
+        values = np.asarray(values, dtype=float)
+        above = values - vin
+        if above.max() > margin:
+            index = int(np.argmax(above))
+            raise WaveError(f"{name} reaches {values[index]:.4g} V with VIN at {vin[index]:.4g} V, "
+                            f"outside the supply by more than {margin} V")
+        if values.min() < -margin:
+            raise WaveError(f"{name} goes to {values.min():.4g} V, outside the supply (below ground) "
+                            f"by more than {margin} V")
 
 
 def settle_time(time, signal, ramp_end, tolerance=TOLERANCE):
@@ -32,6 +52,7 @@ def run_settle_time(table, ramp_end, design=DESIGN):
     """Worst settling time of the run's signals, refusing any that never reached half its design value."""
     if table["time"][-1] <= ramp_end:
         raise WaveError("the run ends before the ramp does")
+    check_supply_range(table["v(vin)"], {name: table[name] for name in design})
     worst = 0.0
     for name, value in design.items():
         final = table[name][-1]
@@ -44,7 +65,7 @@ def run_settle_time(table, ramp_end, design=DESIGN):
 def main():
     folder = run_folder()
     try:
-        times = [run_settle_time(read_table(os.path.join(folder, name), list(DESIGN)), ramp_end)
+        times = [run_settle_time(read_table(os.path.join(folder, name), ["v(vin)", *DESIGN]), ramp_end)
                  for name, ramp_end in RUNS.items()]
     except WaveError as error:
         fail(str(error))

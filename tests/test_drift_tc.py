@@ -12,6 +12,9 @@ import drift_tc  # noqa: E402
 import res_tc  # noqa: E402
 from model_bench import BenchError  # noqa: E402
 
+# VIN's peak, then the highest and lowest of vref, r1t and r2t
+EXTREMES = "1.8 0.61 0 0.09 0 0.12 0"
+
 NETLIST = """\
 .subckt ldo_core vin vout vss
 X1 a b vss sky130_fd_pr__res_xhigh_po_0p35 l=100
@@ -39,11 +42,12 @@ def test_deck_holds_its_temperature_and_includes():
 
 
 def test_point_read_back(tmp_path):
-    (tmp_path / "vref.txt").write_text("40 0.6012 0.6075\n")
-    assert drift_tc.read_point(tmp_path / "vref.txt", 40) == [40, 0.6012, 0.6075]
+    (tmp_path / "vref.txt").write_text(f"40 0.6012 0.6075 {EXTREMES}\n")
+    assert drift_tc.read_point(tmp_path / "vref.txt", 40)[:4] == [40, 0.6012, 0.6075, 1.8]
 
 
-@pytest.mark.parametrize("text", ["", "40 0.6012\n", "40 0.6012 nan\n", "40 0.6012 garbled\n", "50 0.6 0.61\n"])
+@pytest.mark.parametrize("text", ["", "40 0.6012\n", "40 0.6012 0.6075\n", f"40 0.6012 nan {EXTREMES}\n",
+                                  f"40 0.6012 garbled {EXTREMES}\n", f"50 0.6 0.61 {EXTREMES}\n"])
 def test_bad_point_fails(tmp_path, text):
     (tmp_path / "vref.txt").write_text(text)
     with pytest.raises(BenchError):
@@ -60,7 +64,7 @@ def fake_ngspice(folder, deck, outputs):
     length = float(re.search(r"l=(\S+)", (folder / "cells.spice").read_text())[1])
     temp = float(re.search(r"option temp=(\S+)", deck)[1])
     (output,) = outputs
-    (folder / output).write_text(f"{temp:g} {0.6 * length / 100:.7f} {0.6065 * length / 100:.7f}\n")
+    (folder / output).write_text(f"{temp:g} {0.6 * length / 100:.7f} {0.6065 * length / 100:.7f} {EXTREMES}\n")
 
 
 def run_main(tmp_path, monkeypatch, capsys):
@@ -109,3 +113,27 @@ def test_failed_run_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(drift_tc, "ngspice", silent)
     assert drift_tc.main() == 1
     assert Path(tmp_path / "vref_tc" / "0c" / "cells.spice").is_file()
+
+
+@pytest.mark.parametrize("extremes", ["1.8 0.61 0 1.97e7 0 0.12 0", "1.8 0.61 0 0.09 -0.4 0.12 0",
+                                      "1.8 0.61 0 0.09 0 1.95 0"])
+def test_run_beyond_the_supply_fails(tmp_path, monkeypatch, capsys, extremes):
+    # one multiplier node on a false point at 60 C only
+    def false_point(folder, deck, outputs):
+        fake_ngspice(folder, deck, outputs)
+        if "option temp=60" in deck:
+            path = folder / outputs[0]
+            path.write_text(" ".join(path.read_text().split()[:3]) + f" {extremes}\n")
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(drift_tc, "ngspice", false_point)
+    assert drift_tc.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "outside the supply" in captured.err
+
+
+def test_deck_starts_from_zero():
+    text = drift_tc.deck("title", "xdut vin ldo_core\n", "/h/header.spice", "/n/cells.spice", 60)
+    assert re.search(r"^tran \S+ \S+ uic$", text, re.MULTILINE)

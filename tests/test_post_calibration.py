@@ -22,7 +22,7 @@ def record(vout_final=1.212, done_at=1.1e-3, settle_at=0.4e-3, peak=1.38, code=0
     vboot = np.where(time >= done_at + removal_delay, 0.0, 0.6)
     isupply = np.full_like(time, -current)
     bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
-    trims = [np.full_like(time, 1.2 * bit) for bit in bits]
+    trims = [np.minimum(vin, 1.2) * bit for bit in bits]
     return dict(time=time, vin=vin, vout=vout, done=done, vboot=vboot, isupply=isupply,
                 trim4=trims[0], trim3=trims[1], trim2=trims[2], trim1=trims[3], trim0=trims[4])
 
@@ -129,6 +129,8 @@ def test_small_dip_below_ground_passes():
 def slow_ramp(done_at, ramp=5e-3):
     rec = record(done_at=done_at, end_after_done=max(150e-6, ramp + 150e-6 - done_at))
     rec["vin"] = np.clip(rec["time"] / ramp, 0, 1) * 1.8
+    for name in ("vout", "done", *post.TRIMS):
+        rec[name] = np.minimum(rec[name], rec["vin"])
     return rec
 
 
@@ -142,3 +144,36 @@ def test_done_before_the_ramp_ends_gives_no_done_time():
     assert "t_done_ms" not in result
     assert result["vout_err_pct"] == pytest.approx(1.0, rel=1e-6)
     assert result["code"] == 0b10110
+
+
+def test_vout_above_the_supply_fails():
+    # vout 0.2 V above a VIN that is still ramping
+    rec = record()
+    early = rec["time"] < 20e-6
+    rec["vout"][early] = rec["vin"][early] + 0.2
+    with pytest.raises(post.WaveError, match="vout .*outside the supply"):
+        post.figures(rec)
+
+
+@pytest.mark.parametrize("name", ["done", "trim0", "trim4"])
+def test_logic_output_on_a_false_point_fails(name):
+    rec = record()
+    rec[name][rec["time"] > 500e-6] = 1.97e7
+    with pytest.raises(post.WaveError, match=f"{name} .*outside the supply"):
+        post.figures(rec)
+
+
+def test_trim_below_ground_fails():
+    rec = record()
+    rec["trim2"][rec["time"] < 10e-6] = -0.3
+    with pytest.raises(post.WaveError, match="trim2 .*below ground"):
+        post.figures(rec)
+
+
+def test_cli_refuses_a_false_point(tmp_path):
+    rec = record()
+    rec["vout"][rec["time"] > 300e-6] += 1.97e7
+    write(tmp_path / "calibration.dat", rec)
+    result = subprocess.run([sys.executable, str(SCRIPTS / "post_calibration.py")],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == "" and "outside the supply" in result.stderr

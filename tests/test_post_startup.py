@@ -17,7 +17,7 @@ FINALS = {"v(vref)": 0.6, "r1t": 0.07, "r2t": 0.07}
 def run(ramp_end, taus, finals=FINALS, length=400e-6, step=0.1e-6, rising=True):
     """Each signal starts to settle at the ramp's end with its own time constant."""
     time = np.arange(0, ramp_end + length, step)
-    table = {"time": time}
+    table = {"time": time, "v(vin)": 1.8 * np.clip(time / ramp_end, 0, 1)}
     for name in NAMES:
         shape = np.exp(-np.clip(time - ramp_end, 0, None) / taus[name])
         table[name] = finals[name] * (1 - shape if rising else 1 + shape)
@@ -35,7 +35,9 @@ def test_exponential_known_answer():
 
 
 def test_settling_from_above():
-    settle = post_startup.run_settle_time(run(1e-3, taus(vref=10e-6), rising=False), 1e-3)
+    table = run(1e-3, taus(vref=10e-6), rising=False)
+    table["v(vin)"] = np.full_like(table["time"], 1.8)
+    settle = post_startup.run_settle_time(table, 1e-3)
     assert settle == pytest.approx(10e-6 * np.log(100), abs=0.2e-6)
 
 
@@ -63,7 +65,7 @@ def write(path, table):
     with open(path, "w") as handle:
         handle.write("time v(vin) " + " ".join(NAMES) + "\n")
         for index, t in enumerate(table["time"]):
-            handle.write(f"{t:.9e} 1.8 " + " ".join(f"{table[name][index]:.9e}" for name in NAMES) + "\n")
+            handle.write(f"{t:.9e} {table['v(vin)'][index]:.9e} " + " ".join(f"{table[name][index]:.9e}" for name in NAMES) + "\n")
 
 
 def run_script(folder):
@@ -94,3 +96,43 @@ def test_garbled_file_fails(tmp_path):
             (tmp_path / name).write_text(source.read())
     result = run_script(tmp_path)
     assert result.returncode != 0 and result.stdout == ""
+
+
+def test_false_point_above_the_supply_fails():
+    # a multiplier's resistor top on a false point of 1.97e7 V
+    table = run(10e-6, taus())
+    table["r1t"] = table["r1t"] + np.where(table["time"] > 50e-6, 1.97e7, 0)
+    with pytest.raises(WaveError, match="r1t"):
+        post_startup.run_settle_time(table, 10e-6)
+
+
+def test_node_just_above_the_ramping_supply_fails():
+    # 0.2 V above VIN during the ramp, although far below its final value
+    table = run(10e-6, taus())
+    table["v(vref)"] = np.where(table["time"] < 5e-6, table["v(vin)"] + 0.2, table["v(vref)"])
+    with pytest.raises(WaveError, match="vref"):
+        post_startup.run_settle_time(table, 10e-6)
+
+
+def test_node_below_ground_fails():
+    table = run(10e-6, taus())
+    table["r2t"] = np.where(table["time"] < 2e-6, -0.3, table["r2t"])
+    with pytest.raises(WaveError, match="r2t"):
+        post_startup.run_settle_time(table, 10e-6)
+
+
+def test_small_excursions_pass():
+    table = run(10e-6, taus())
+    table["r2t"] = np.where(table["time"] < 2e-6, -0.05, table["r2t"])
+    table["v(vref)"] = np.where(table["time"] < 1e-6, table["v(vin)"] + 0.05, table["v(vref)"])
+    assert post_startup.run_settle_time(table, 10e-6) > 0
+
+
+def test_script_refuses_a_false_point(tmp_path):
+    for name, ramp_end in post_startup.RUNS.items():
+        table = run(ramp_end, taus(), step=0.5e-6)
+        if name == "startup_slow.txt":
+            table["r1t"] = table["r1t"] + 1.97e7
+        write(tmp_path / name, table)
+    result = run_script(tmp_path)
+    assert result.returncode != 0 and result.stdout == "" and "r1t" in result.stderr

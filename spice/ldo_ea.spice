@@ -50,7 +50,7 @@ xctg tailg vout sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * input pair, wide to hold the tail above 0.15 V at slow
 * the output is on the vref side, so fb above vref raises the gate
-xinr gate vref tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinr gate vrefsoft tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xinf mirror fb tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * mirror load
@@ -104,6 +104,22 @@ xclamp gate pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=40 ad=0.15 as=0.1
 * 1 to 3 mV over a gap.
 xclampoff pull sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* power-up hold
+xlowc vin voutlow sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xlowup voutlow vout lowmid vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlowup2 lowmid vout vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlowdn voutlow vout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbiasup ibias voutlow bias vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xholdc vin unbiased sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xholdbi unbiased bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold vin unbiased gate gate sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* soft start
+xrsoft vin softstart vss sky130_fd_pr__res_xhigh_po_0p35 l=3500
+xcsoft softstart vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+xsoftrst softstart unbiased vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsoft vref softstart vrefsoft vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire loads
 cw_sleep sleep vss 2f
 cw_awake awake vss 2f
@@ -118,4 +134,9 @@ cw_boost boost vss 2f
 cw_mirror mirror vss 3f
 cw_sense sense vss 2f
 cw_pull pull vss 2f
+cw_unbiased unbiased vss 2f
+cw_softstart softstart vss 2f
+cw_vrefsoft vrefsoft vss 2f
+cw_voutlow voutlow vss 2f
+cw_lowmid lowmid vss 1f
 .ends ldo_ea

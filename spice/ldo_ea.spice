@@ -104,6 +104,17 @@ xclamp gate pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=40 ad=0.15 as=0.1
 * 1 to 3 mV over a gap.
 xclampoff pull sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* current limit
+xlimsense lim gate vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimref lim bias vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xlimfold lim vout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlimsleep lim sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlimd lim lim vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimn limb lim vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimup limb limb vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimp gate limb vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimclamp pull lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * power-up hold
 xlowc vin voutlow sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xlowup voutlow vout lowmid vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -111,7 +122,7 @@ xlowup2 lowmid vout vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 
 xlowdn voutlow vout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbiasup ibias voutlow bias vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xholdc vin unbiased sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xholdbi unbiased bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdbi unbiased bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold vin unbiased gate gate sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * soft start
@@ -134,6 +145,8 @@ cw_boost boost vss 2f
 cw_mirror mirror vss 3f
 cw_sense sense vss 2f
 cw_pull pull vss 2f
+cw_lim lim vss 2f
+cw_limb limb vss 2f
 cw_unbiased unbiased vss 2f
 cw_softstart softstart vss 2f
 cw_vrefsoft vrefsoft vss 2f

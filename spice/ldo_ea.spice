@@ -128,6 +128,7 @@ xhold vin unbiased gate gate sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.
 xrsoft vin softstart vss sky130_fd_pr__res_xhigh_po_0p35 l=3500
 xcsoft softstart vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 xsoftrst softstart unbiased vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsoftlim softstart lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsoft vref softstart vrefsoft vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads

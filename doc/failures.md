@@ -35,7 +35,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 The second is kept. The drift is nulled at code 10000 only. Each code adds about 5 mV of PTAT voltage to the ladder and about 1.7 mV of Vref rise over 0 to 70 C, so a part trimmed far from code 16 drifts more. After one calibration at 27 C the vout_temp bench (8 samples) gives a worst VOUT error of 1.30% at tt, 1.82% at slow and 2.00% at fast over 27, 0 and 70 C, where the 14/1 diode gave 2.34%, 2.10% and 2.22% without mismatch. The lvt diode also widens the spread of Vref over the corners (0.611 V at slow and 0.574 V at fast at 27 C, against 0.617 V and 0.600 V), and the untrimmed VOUT at fast is now -3.0% to -6.7% (trim bench, 3 samples), still inside the trim range. The LSB fell from 6.66 to 6.35 mV at 27 C because the new diode has less body effect on top of the ladder.
 
-**Multiplier 1 not started with the other model set's coefficient.** With tc1 = -2.47e-3 /K, the figure that the drift_tc bench prints as vref_tc_combined_ppm, BM1 did not start at tt and 60 C. Vref stayed at 0.21 to 0.24 V for supply ramps of 10 to 50 us and fell to 0.04 V for a 200 us ramp. BM2 started, and the start-up stack released while n1g was still lifted by the kick, after which BM1 decayed. It happened with the 14/1 diode as well (10289 ppm/C) and with the lvt diode (9601 ppm/C), at no other temperature of the drift and with the kit's own coefficient at no corner. It is not fixed, and vref_tc_combined_ppm at tt is therefore no drift figure. The startup bench does not scale the resistors.
+**Multiplier 1 not started with the other model set's coefficient (corrected).** With tc1 = -2.47e-3 /K, the figure that the drift_tc bench prints as vref_tc_combined_ppm, Vref stayed at 0.17 to 0.24 V at tt and 60 C, and this was first put down to the start-up stack releasing BM1 too early. The cause was the bench, not the circuit. The drift and drift_tc benches started from an operating point with VIN at 0 V, where res_xhigh_po settled on a false point (r1t of the multiplier at 1.97e7 V), and the transient then kept the reference off. The voltage-dependent body of the kit's resistor turns negative at very large voltages across it, so such a point can hold itself. The startup, drift and drift_tc benches now start from zero (`tran ... uic`), and their post scripts refuse any run in which a node goes more than 0.1 V above VIN or below ground. From zero, drift_tc gives vref_tc_combined_ppm = 95.65 ppm/C at tt, 79.49 ppm/C at slow and 124.9 ppm/C at fast, so the figure at tt is now a drift figure. A row read from a run on such a point can be wrong in either direction, so the calibration's post script applies the same check to VOUT, done and trim.
 
 ## Comparator and logic
 

@@ -105,9 +105,18 @@ xclamp gate pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=40 ad=0.15 as=0.1
 xclampoff pull sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * current limit
+* One unit of the pass device's hundred feeds lim against xlimref, about
+* 2 uA, so the limit is near 110 uA at tt with VOUT shorted and rises with
+* VOUT through xlimfold, which keeps it well above the 100 uA load and its
+* recovery during a load step. Above the limit the excess flows into xlimd
+* and is mirrored 2 x 5 into a pull-up on the gate. Mirrors keep the loop
+* linear; an inverter in place of xlimd relaxed at about 1.7 MHz during a
+* short. A wider xlimref (40 um) gave 211 mV of overshoot on release at tt,
+* and a stronger fold 285 mV.
 xlimsense lim gate vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlimref lim bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xlimfold lim vout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* in sleep the bias is off, so lim is held low instead
 xlimsleep lim sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlimd lim lim vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlimn limb lim vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -115,21 +124,42 @@ xlimup limb limb vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xlimp gate limb vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * power-up hold
+* At power-up the amplifier's bias switch takes its gate from VOUT through
+* the level shifter, so with VOUT held low the bias would never arrive.
+* voutlow, high while VOUT is below about 0.5 V, passes ibias around the
+* switch. The caps couple both nodes up with VIN, because a pull-up from a
+* pfet conducts only above about 0.9 V of VIN, too late to keep the gate up.
+* The 2 x 20 um pfets hold voutlow statically and draw nA at VOUT = 1.2 V.
 xlowc vin voutlow sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xlowup voutlow vout lowmid vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlowup2 lowmid vout vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlowdn voutlow vout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbiasup ibias voutlow bias vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* unbiased stays at VIN until the bias mirror discharges its 0.2 pF, in about
+* 10 us. Until then xhold, an lvt follower with its p-well on the gate, keeps
+* the gate within about 0.45 V of VIN and the pass device off.
 xholdc vin unbiased sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xholdbi unbiased bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold vin unbiased gate gate sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * soft start
+* While VOUT is near 0 V the ladder's inverters give code 31, and Vref of the
+* starting core overshoots to 0.9 V, so the amplifier's reference is clipped
+* at softstart less one threshold. softstart is released with the bias and
+* rises through 20 MOhm on 3.6 pF (72 us), then xsoft sits in deep triode and
+* passes Vref without offset. The current limit pulls softstart down as well,
+* so that VOUT starts softly again when a short is released; without that
+* VOUT overshot by 192 mV at tt and 263 mV at slow.
 xrsoft vin softstart vss sky130_fd_pr__res_xhigh_po_0p35 l=3500
 xcsoft softstart vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
 xsoftrst softstart unbiased vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsoftlim softstart lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsoft vref softstart vrefsoft vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vrefsoft is cleared while the bias is absent and during a limit, since a
+* short pumped it to VIN at slow, where the follower could not pull it down
+* and VOUT came back at VIN
+xsoftclr vrefsoft unbiased vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsoftclrlim vrefsoft lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire loads
 cw_sleep sleep vss 2f

@@ -236,3 +236,17 @@ The goal needs the reference in ldo_core cut or duty-cycled with Vref held, whic
 **Normal level taken in a slow tail.** In the first order of the run the low-power mode followed the hand-back. VOUT returns from code 31 with a slow tail, 0.57 mV below the calibrated level 52 us after the hand-back at tt, and that tail was read as the normal mode's VOUT and then recovered inside the mode's period. The mode now runs first, straight after the calibration's settled end, and the override follows it.
 
 **Times printed with six digits.** ngspice's echo printed the start of the override as 0.00292782, so at slow the last hold was computed to end 2.5 ns after the last point of the record and the bench stopped. The control section prints its times with numdgt set to 12.
+
+## Power-up hold, soft start and current limit
+
+**Hold from a pfet pull-up.** The first hold pulled the pass gate to VIN through a pfet driven from a node held up by a 2 x 20 um pfet on VOUT and pulled down by a copy of the bias. A pfet_01v8 conducts only above about 0.9 V of Vsg, so the node stayed low while VIN ramped and the hold never engaged (power-up of ldo_top as in the cal bench, tt, 1.70 V peak). The node is now coupled up with VIN by a 0.2 pF capacitor.
+
+**Hold that never released.** With VOUT held low the amplifier's bias never arrived, because the sleep switch on ibias takes its gate from VOUT through the level shifter, which stayed low. VOUT stayed at 0 V and the gate at VIN for the whole run (tt). ibias now bypasses the switch while VOUT is below about 0.5 V.
+
+**Snap at the release.** Released by the bias alone, the gate fell within 2 us as soon as the pass device conducted, since the clamp, the adaptive tail and the tail lift all add pull-down while fb is below the reference. With the ladder at code 31 (VOUT near 0 V) and the core's Vref overshooting to 0.93 V at start-up, VOUT peaked at 1.74 V (tt), and 1.52 V with the release delayed by 70 us. A follower holding the gate within 0.45 V of VIN could not stand against the tail lift (1.73 V). The amplifier's reference is now clipped by a soft start released with the bias, which gives a peak of 1.207 V at power-up at tt, 1.251 V at slow and 1.171 V at fast (ldo_top power-up to 350 us). The cal bench then peaks during the search, at its trial of code 11000.
+
+**Limit through an inverter.** A replica of one pass unit against a bias copy, with an inverter driving a pfet onto the gate, relaxed at about 1.7 MHz during a short, with 600 uA bursts, and the bench took 8.7 minutes. With a fold of the limit on VOUT it gave 0.07 mA but 296 mV of overshoot on release (short bench, tt). Without the fold, one run at tt ended on a false point of the divider's res_xhigh_po at -323 kV, which the post script refuses. The limit now mirrors the replica's excess linearly onto the gate, which settles without ringing.
+
+**Limit against the full load step.** A 20 um bias copy with the gate clamp disabled by the limit gave 0.20 mA and 186 mV of overshoot at tt, but load_step_full at fast went from 196.8 to 205 mV, because the limit's soft knee weakened the clamp during the step. A 40 um copy gave 196.9 mV but 211 mV of overshoot at tt, and a stronger fold 285 mV. The clamp is no longer touched, and the 20 um copy gives 197.0 mV.
+
+**Overshoot after the short.** With the limit alone VOUT overshot by 192 mV at tt and 263 mV at slow on release, because the amplifier is saturated and the gate sits at the limit. The limit now also pulls the soft start down, so VOUT starts softly again (17 to 43 mV). At slow this first left VOUT at VIN after the release, because the short pumped the clipped reference node to 1.5 V and the follower cannot pull it down. That node is now cleared while the bias is absent and during a limit.

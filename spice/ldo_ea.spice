@@ -118,6 +118,10 @@ xlimref lim bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58
 xlimfold lim vout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * in sleep the bias is off, so lim is held low instead
 xlimsleep lim sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* with the bias off and VOUT near 0.6 V the limit and the level shifter can
+* hold each other in an operating point, so a limit also passes ibias around
+* the sleep switch (psrr bench at fast settled at VOUT = 0.589 V without it)
+xbiaslim ibias lim bias vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xlimd lim lim vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlimn limb lim vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlimup limb limb vin vin sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -252,3 +252,5 @@ The goal needs the reference in ldo_core cut or duty-cycled with Vref held, whic
 **Overshoot after the short.** With the limit alone VOUT overshot by 192 mV at tt and 263 mV at slow on release, because the amplifier is saturated and the gate sits at the limit. The limit now also pulls the soft start down, so VOUT starts softly again (17 to 43 mV). At slow this first left VOUT at VIN after the release, because the short pumped the clipped reference node to 1.5 V and the follower cannot pull it down. That node is now cleared while the bias is absent and during a limit.
 
 **Operating point with the limit holding the bias off.** The psrr bench at fast settled at VOUT = 0.589 V. In that operating point the sleep switch's level shifter had enable low, so the bias was off, the limit's reference was zero and the limit held the pass device at the load current, which kept VOUT too low for the level shifter to flip. The stab bench at slow with no load gave a loop gain with no physical phase above 10 kHz on the same kind of point. A limit now also passes ibias around the sleep switch, and the psrr bench at fast then settles at 1.152 V, and the stab bench at slow with no load gives 38.9 deg.
+
+**Limit below the rated load with VOUT shorted.** With a 20 um reference copy the limit fell to about 70 uA at slow with VOUT near 0 V, below the 100 uA that the regulator must start into. The stab bench's operating point with an ideal 100 uA sink then held VOUT at -0.557 V at slow and 0.566 V at fast. The copy is now 60 um, which gives 0.192 mA during the short at slow and the regulating point in both cases.

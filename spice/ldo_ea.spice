@@ -105,17 +105,18 @@ xclamp gate pull vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 m=40 ad=0.15 as=0.1
 xclampoff pull sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * current limit
-* One unit of the pass device's hundred feeds lim against xlimref, 60 to 1
-* in W/L on the bias diode, so the limit is near 200 uA at slow with VOUT
-* shorted and rises with VOUT through xlimfold, well above the
-* 100 uA load and its recovery during a load step. A copy of 20 um set the
-* shorted limit near 70 uA at slow, below the rated load, and a 100 uA sink
-* then held VOUT below ground in an operating point. Above the limit the
-* excess flows into xlimd and is mirrored 2 x 5 into a pull-up on the gate.
-* Mirrors keep the loop linear; an inverter in place of xlimd relaxed at
-* about 1.7 MHz during a short.
-xlimsense lim gate vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlimref lim bias vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* A copy of one pass unit at twice its length feeds lim against xlimref, 20
+* to 1 in W/L on the bias diode, so the limit is near 300 uA at slow with
+* VOUT shorted and rises with VOUT through xlimfold, well above the 100 uA
+* load and its recovery during a load step. At the pass device's own length
+* the limit fell to about 70 uA at slow, below the rated load, and a 100 uA
+* sink then held VOUT below ground in an operating point. A wider xlimref
+* raised it as well but loaded the bias node, and load_step_full at fast went
+* from 197.0 to 200.5 mV. Above the limit the excess flows into xlimd and is
+* mirrored 2 x 5 into a pull-up on the gate. Mirrors keep the loop linear; an
+* inverter in place of xlimd relaxed at about 1.7 MHz during a short.
+xlimsense lim gate vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlimref lim bias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xlimfold lim vout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * in sleep the bias is off, so lim is held low instead
 xlimsleep lim sleep vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -253,4 +253,4 @@ The goal needs the reference in ldo_core cut or duty-cycled with Vref held, whic
 
 **Operating point with the limit holding the bias off.** The psrr bench at fast settled at VOUT = 0.589 V. In that operating point the sleep switch's level shifter had enable low, so the bias was off, the limit's reference was zero and the limit held the pass device at the load current, which kept VOUT too low for the level shifter to flip. The stab bench at slow with no load gave a loop gain with no physical phase above 10 kHz on the same kind of point. A limit now also passes ibias around the sleep switch, and the psrr bench at fast then settles at 1.152 V, and the stab bench at slow with no load gives 38.9 deg.
 
-**Limit below the rated load with VOUT shorted.** With a 20 um reference copy the limit fell to about 70 uA at slow with VOUT near 0 V, below the 100 uA that the regulator must start into. The stab bench's operating point with an ideal 100 uA sink then held VOUT at -0.557 V at slow and 0.566 V at fast. The copy is now 60 um, which gives 0.192 mA during the short at slow and the regulating point in both cases.
+**Limit below the rated load with VOUT shorted.** With the replica at the pass device's length and a 20 um reference copy, the limit fell to about 70 uA at slow with VOUT near 0 V, below the 100 uA that the regulator must start into. The stab bench's operating point with an ideal 100 uA sink then held VOUT at -0.557 V at slow and 0.566 V at fast. A 60 um copy gave the regulating point but load_step_full of 200.5 mV at fast (40 um 200.6 mV, a 15/0.25 um copy 202.1 mV), because the copy loads the bias node. The replica is now at twice the pass device's length with the 20 um copy, which gives 0.32 mA during the short at slow and 199.1 mV for load_step_full at fast (ldo_analog in the loadfull deck).

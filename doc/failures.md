@@ -35,7 +35,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 
 The second is kept. The drift is nulled at code 10000 only. Each code adds about 5 mV of PTAT voltage to the ladder and about 1.7 mV of Vref rise over 0 to 70 C, so a part trimmed far from code 16 drifts more. After one calibration at 27 C the vout_temp bench (8 samples) gives a worst VOUT error of 1.30% at tt, 1.82% at slow and 2.00% at fast over 27, 0 and 70 C, where the 14/1 diode gave 2.34%, 2.10% and 2.22% without mismatch. The lvt diode also widens the spread of Vref over the corners (0.611 V at slow and 0.574 V at fast at 27 C, against 0.617 V and 0.600 V), and the untrimmed VOUT at fast is now -3.0% to -6.7% (trim bench, 3 samples), still inside the trim range. The LSB fell from 6.66 to 6.35 mV at 27 C because the new diode has less body effect on top of the ladder.
 
-**Multiplier 1 not started with the other model set's coefficient.** With tc1 = -2.47e-3 /K, the figure that the drift_tc bench prints as vref_tc_combined_ppm, BM1 did not start at tt and 60 C. Vref stayed at 0.21 to 0.24 V for supply ramps of 10 to 50 us and fell to 0.04 V for a 200 us ramp. BM2 started, and the start-up stack released while n1g was still lifted by the kick, after which BM1 decayed. It happened with the 14/1 diode as well (10289 ppm/C) and with the lvt diode (9601 ppm/C), at no other temperature of the drift and with the kit's own coefficient at no corner. It is not fixed, and vref_tc_combined_ppm at tt is therefore no drift figure. The startup bench does not scale the resistors.
+**Multiplier 1 not started with the other model set's coefficient (corrected).** With tc1 = -2.47e-3 /K, the figure that the drift_tc bench prints as vref_tc_combined_ppm, Vref stayed at 0.17 to 0.24 V at tt and 60 C, and this was first put down to the start-up stack releasing BM1 too early. The cause was the bench, not the circuit. The drift and drift_tc benches started from an operating point with VIN at 0 V, where res_xhigh_po settled on a false point (r1t of the multiplier at 1.97e7 V), and the transient then kept the reference off. The voltage-dependent body of the kit's resistor turns negative at very large voltages across it, so such a point can hold itself. The startup, drift and drift_tc benches now start from zero (`tran ... uic`), and their post scripts refuse any run in which a node goes more than 0.1 V above VIN or below ground. From zero, drift_tc gives vref_tc_combined_ppm = 95.65 ppm/C at tt, 79.49 ppm/C at slow and 124.9 ppm/C at fast, so the figure at tt is now a drift figure. A row read from a run on such a point can be wrong in either direction, so the calibration's post script applies the same check to VOUT, done and trim.
 
 ## Comparator and logic
 
@@ -237,6 +237,7 @@ The goal needs the reference in ldo_core cut or duty-cycled with Vref held, whic
 
 **Times printed with six digits.** ngspice's echo printed the start of the override as 0.00292782, so at slow the last hold was computed to end 2.5 ns after the last point of the record and the bench stopped. The control section prints its times with numdgt set to 12.
 
+<<<<<<< HEAD
 ## Bootstrap reference detector
 
 **Search run against an absent vboot.** With vboot at 0 V in the cal bench at tt, 3/7 of VIN beat 0 V, so the dropout flag rose, the search ran down to code 00000 and VOUT ended at 0.980 V (-18.3%) with done high. An open vboot read the same through the flag's input. ldo_uvlo now holds vboot against the divider's lowest tap (VIN/7) in a second small comparator, and vin_ok is the AND of the two decisions, so the logic holds and restarts the search as it does in dropout. A weak pull-down makes an open pin read as absent. The planted fault with the pair's gates swapped gives 18.84% and one rise of done in the vboot bench at tt.
@@ -283,3 +284,22 @@ With 4 nA the step 5 us before a window gave 207.0 mV at fast and the step in mi
 | Wake on fb and on the clamp's sense node, detector of the pass current at 3 uA | 259 mV in a gap, 240 mV in a window |
 | Detector of the pass current at 40 uA, so the amplifier sleeps at 10 uA | 237.2 mV in a gap, 237.1 mV in a window |
 | 0.2 pF from VOUT to the clamp's sense node, so that a fall of VOUT speeds the clamp | 237.4 mV on the linestep bench, no gain, not kept |
+=======
+## Power-up hold, soft start and current limit
+
+**Hold from a pfet pull-up.** The first hold pulled the pass gate to VIN through a pfet driven from a node held up by a 2 x 20 um pfet on VOUT and pulled down by a copy of the bias. A pfet_01v8 conducts only above about 0.9 V of Vsg, so the node stayed low while VIN ramped and the hold never engaged (power-up of ldo_top as in the cal bench, tt, 1.70 V peak). The node is now coupled up with VIN by a 0.2 pF capacitor.
+
+**Hold that never released.** With VOUT held low the amplifier's bias never arrived, because the sleep switch on ibias takes its gate from VOUT through the level shifter, which stayed low. VOUT stayed at 0 V and the gate at VIN for the whole run (tt). ibias now bypasses the switch while VOUT is below about 0.5 V.
+
+**Snap at the release.** Released by the bias alone, the gate fell within 2 us as soon as the pass device conducted, since the clamp, the adaptive tail and the tail lift all add pull-down while fb is below the reference. With the ladder at code 31 (VOUT near 0 V) and the core's Vref overshooting to 0.93 V at start-up, VOUT peaked at 1.74 V (tt), and 1.52 V with the release delayed by 70 us. A follower holding the gate within 0.45 V of VIN could not stand against the tail lift (1.73 V). The amplifier's reference is now clipped by a soft start released with the bias, which gives a peak of 1.207 V at power-up at tt, 1.251 V at slow and 1.171 V at fast (ldo_top power-up to 350 us). The cal bench then peaks during the search, at its trial of code 11000.
+
+**Limit through an inverter.** A replica of one pass unit against a bias copy, with an inverter driving a pfet onto the gate, relaxed at about 1.7 MHz during a short, with 600 uA bursts, and the bench took 8.7 minutes. With a fold of the limit on VOUT it gave 0.07 mA but 296 mV of overshoot on release (short bench, tt). Without the fold, one run at tt ended on a false point of the divider's res_xhigh_po at -323 kV, which the post script refuses. The limit now mirrors the replica's excess linearly onto the gate, which settles without ringing.
+
+**Limit against the full load step.** A 20 um bias copy with the gate clamp disabled by the limit gave 0.20 mA and 186 mV of overshoot at tt, but load_step_full at fast went from 196.8 to 205 mV, because the limit's soft knee weakened the clamp during the step. A 40 um copy gave 196.9 mV but 211 mV of overshoot at tt, and a stronger fold 285 mV. The clamp is no longer touched, and the 20 um copy gives 197.0 mV.
+
+**Overshoot after the short.** With the limit alone VOUT overshot by 192 mV at tt and 263 mV at slow on release, because the amplifier is saturated and the gate sits at the limit. The limit now also pulls the soft start down, so VOUT starts softly again (17 to 43 mV). At slow this first left VOUT at VIN after the release, because the short pumped the clipped reference node to 1.5 V and the follower cannot pull it down. That node is now cleared while the bias is absent and during a limit.
+
+**Operating point with the limit holding the bias off.** The psrr bench at fast settled at VOUT = 0.589 V. In that operating point the sleep switch's level shifter had enable low, so the bias was off, the limit's reference was zero and the limit held the pass device at the load current, which kept VOUT too low for the level shifter to flip. The stab bench at slow with no load gave a loop gain with no physical phase above 10 kHz on the same kind of point. A limit now also passes ibias around the sleep switch, and the psrr bench at fast then settles at 1.152 V, and the stab bench at slow with no load gives 38.9 deg.
+
+**Limit below the rated load with VOUT shorted.** With the replica at the pass device's length and a 20 um reference copy, the limit fell to about 70 uA at slow with VOUT near 0 V, below the 100 uA that the regulator must start into. The stab bench's operating point with an ideal 100 uA sink then held VOUT at -0.557 V at slow and 0.566 V at fast. A 60 um copy gave the regulating point but load_step_full of 200.5 mV at fast (40 um 200.6 mV, a 15/0.25 um copy 202.1 mV), because the copy loads the bias node. The replica is now at twice the pass device's length with the 20 um copy, which gives 0.32 mA during the short at slow and 199.1 mV for load_step_full at fast (ldo_analog in the loadfull deck).
+>>>>>>> power

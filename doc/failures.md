@@ -237,7 +237,6 @@ The goal needs the reference in ldo_core cut or duty-cycled with Vref held, whic
 
 **Times printed with six digits.** ngspice's echo printed the start of the override as 0.00292782, so at slow the last hold was computed to end 2.5 ns after the last point of the record and the bench stopped. The control section prints its times with numdgt set to 12.
 
-<<<<<<< HEAD
 ## Bootstrap reference detector
 
 **Search run against an absent vboot.** With vboot at 0 V in the cal bench at tt, 3/7 of VIN beat 0 V, so the dropout flag rose, the search ran down to code 00000 and VOUT ended at 0.980 V (-18.3%) with done high. An open vboot read the same through the flag's input. ldo_uvlo now holds vboot against the divider's lowest tap (VIN/7) in a second small comparator, and vin_ok is the AND of the two decisions, so the logic holds and restarts the search as it does in dropout. A weak pull-down makes an open pin read as absent. The planted fault with the pair's gates swapped gives 18.84% and one rise of done in the vboot bench at tt.
@@ -284,7 +283,7 @@ With 4 nA the step 5 us before a window gave 207.0 mV at fast and the step in mi
 | Wake on fb and on the clamp's sense node, detector of the pass current at 3 uA | 259 mV in a gap, 240 mV in a window |
 | Detector of the pass current at 40 uA, so the amplifier sleeps at 10 uA | 237.2 mV in a gap, 237.1 mV in a window |
 | 0.2 pF from VOUT to the clamp's sense node, so that a fall of VOUT speeds the clamp | 237.4 mV on the linestep bench, no gain, not kept |
-=======
+
 ## Power-up hold, soft start and current limit
 
 **Hold from a pfet pull-up.** The first hold pulled the pass gate to VIN through a pfet driven from a node held up by a 2 x 20 um pfet on VOUT and pulled down by a copy of the bias. A pfet_01v8 conducts only above about 0.9 V of Vsg, so the node stayed low while VIN ramped and the hold never engaged (power-up of ldo_top as in the cal bench, tt, 1.70 V peak). The node is now coupled up with VIN by a 0.2 pF capacitor.
@@ -302,4 +301,3 @@ With 4 nA the step 5 us before a window gave 207.0 mV at fast and the step in mi
 **Operating point with the limit holding the bias off.** The psrr bench at fast settled at VOUT = 0.589 V. In that operating point the sleep switch's level shifter had enable low, so the bias was off, the limit's reference was zero and the limit held the pass device at the load current, which kept VOUT too low for the level shifter to flip. The stab bench at slow with no load gave a loop gain with no physical phase above 10 kHz on the same kind of point. A limit now also passes ibias around the sleep switch, and the psrr bench at fast then settles at 1.152 V, and the stab bench at slow with no load gives 38.9 deg.
 
 **Limit below the rated load with VOUT shorted.** With the replica at the pass device's length and a 20 um reference copy, the limit fell to about 70 uA at slow with VOUT near 0 V, below the 100 uA that the regulator must start into. The stab bench's operating point with an ideal 100 uA sink then held VOUT at -0.557 V at slow and 0.566 V at fast. A 60 um copy gave the regulating point but load_step_full of 200.5 mV at fast (40 um 200.6 mV, a 15/0.25 um copy 202.1 mV), because the copy loads the bias node. The replica is now at twice the pass device's length with the 20 um copy, which gives 0.32 mA during the short at slow and 199.1 mV for load_step_full at fast (ldo_analog in the loadfull deck).
->>>>>>> power

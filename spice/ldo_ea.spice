@@ -226,12 +226,12 @@ xhold vin unbiased gate gate sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.
 * While VOUT is near 0 V the ladder's inverters give code 31, and Vref of the
 * starting core overshoots to 0.9 V, so the amplifier's reference is clipped
 * at softstart less one threshold. softstart is released with the bias and
-* rises through 20 MOhm on 3.6 pF (72 us), then xsoft sits in deep triode and
+* rises through 20 MOhm on 1.8 pF (36 us), then xsoft sits in deep triode and
 * passes Vref without offset. The current limit pulls softstart down as well,
 * so that VOUT starts softly again when a short is released; without that
 * VOUT overshot by 192 mV at tt and 263 mV at slow.
 xrsoft vin softstart vss sky130_fd_pr__res_xhigh_po_0p35 l=3500
-xcsoft softstart vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2
+xcsoft softstart vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsoftrst softstart unbiased vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsoftlim softstart lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsoft vref softstart vrefsoft vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

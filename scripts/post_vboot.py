@@ -17,6 +17,7 @@ CASES = {0: "zero", 1: "open", 2: "late"}
 HELD = 5e-3
 LATE = 1e-3
 VOUT_UP = VOUT_TARGET / 2
+RESET_HIGH = 0.6
 VBOOT_PRESENT = 0.3
 
 
@@ -44,8 +45,7 @@ def rising_edges(high):
 
 
 def release(record):
-    up = record["vout"] > VOUT_UP
-    hits = np.flatnonzero(up & (record["rst_n"] > record["vout"] / 2))
+    hits = np.flatnonzero(record["rst_n"] > RESET_HIGH)
     if hits.size == 0:
         raise WaveError("rst_n never rises")
     return record["time"][hits[0]]

@@ -68,6 +68,9 @@ xqstarven qstarve starve vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as
 * into xwakecap (0.2 pF), so every wake lasts at least 3 us. heavy clears as
 * soon as the pass current falls after a release, about 1 us before the
 * window comparators, whose tails are only 8 nA, have caught the overshoot.
+* xwakecap returns to vout, so awake rises with VOUT at power-up. Returned to
+* ground it lagged a fast rise of VOUT, and dozing flipped the shifter asleep
+* for 0.4 us at VOUT = 0.81 V at slow.
 xwakep1 awake sleep vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwakep2 awake qlow vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwakep3 awake qhigh vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -79,7 +82,7 @@ xwaken3 wake2 qhigh wake3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xwaken4 wake3 qheavy wake4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwaken5 wake4 qstarve wake5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwakeslow wake5 bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwakecap awake vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xwakecap awake vout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdozep dozing awake vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdozen dozing awake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -216,25 +219,36 @@ xlowup2 lowmid vout vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 
 xlowdn voutlow vout vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbiasup ibias voutlow bias vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * unbiased stays at VIN until the bias mirror discharges its 0.2 pF, in about
-* 10 us. Until then xhold, an lvt follower with its p-well on the gate, keeps
-* the gate within about 0.45 V of VIN and the pass device off.
+* 10 us at slow. Until then xhold, an lvt follower with its p-well on the
+* gate, keeps the gate within about 0.45 V of VIN and the pass device off.
+* xholdbi is three units wide because at 0.42 um it took 20 us at slow.
 xholdc vin unbiased sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xholdbi unbiased bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xholdbi unbiased bias vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=1 ad=0.37 as=0.37 pd=2.84 ps=2.84
 xhold vin unbiased gate gate sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * soft start
 * While VOUT is near 0 V the ladder's inverters give code 31, and Vref of the
-* starting core overshoots to 0.9 V, so the amplifier's reference is clipped
+* starting core overshoots to 0.95 V, so the amplifier's reference is clipped
 * at softstart less one threshold. softstart is released with the bias and
-* rises through 20 MOhm on 1.8 pF (36 us), then xsoft sits in deep triode and
-* passes Vref without offset. The current limit pulls softstart down as well,
-* so that VOUT starts softly again when a short is released; without that
-* VOUT overshot by 192 mV at tt and 263 mV at slow.
-xrsoft vin softstart vss sky130_fd_pr__res_xhigh_po_0p35 l=3500
+* rises through 6.9 MOhm on 1.8 pF (12 us), then xsoft sits in deep triode and
+* passes Vref without offset. VOUT is then within 2% of its level 140 us into
+* a 100 us ramp at slow, before a reset released 50 us after the ramp.
+* xcsoftref holds vrefsoft against the input pair, whose gate capacitance
+* otherwise lifted it with the tail as VOUT rose and gave a peak of 1.30 V at
+* slow. While VOUT is below about 0.5 V, xstarttail adds 800 nA to the tail,
+* so that the amplifier slews the gate from the hold level to the pass
+* device's threshold in a few microseconds rather than 30 us.
+* The current limit pulls softstart down as well, so that VOUT starts softly
+* again when a short is released; without that VOUT overshot by 192 mV at tt
+* and 263 mV at slow.
+xrsoft vin softstart vss sky130_fd_pr__res_xhigh_po_0p35 l=1200
 xcsoft softstart vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xsoftrst softstart unbiased vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsoftlim softstart lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsoft vref softstart vrefsoft vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcsoftref vrefsoft vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xstartsw tailsw voutlow starttail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstarttail starttail bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * vrefsoft is cleared while the bias is absent and during a limit, since a
 * short pumped it to VIN at slow, where the follower could not pull it down
 * and VOUT came back at VIN
@@ -274,6 +288,7 @@ cw_limb limb vss 2f
 cw_unbiased unbiased vss 2f
 cw_softstart softstart vss 2f
 cw_vrefsoft vrefsoft vss 2f
+cw_starttail starttail vss 2f
 cw_voutlow voutlow vss 2f
 cw_lowmid lowmid vss 1f
 .ends ldo_ea

@@ -63,6 +63,15 @@ def test_power_up_peak_before_release_is_left_out():
     assert post.figures(rec, "zero")["untrimmed_err_pct"] == pytest.approx(2.5, rel=1e-6)
 
 
+def test_vout_still_rising_at_release_counts():
+    rec = held()
+    time = rec["time"]
+    rising = np.clip((time - 130e-6) / 40e-6, 0, 1) * 1.17
+    rec["vout"] = rising
+    rec["rst_n"] = np.where(time >= RELEASE, 1.2, 0.0)
+    assert post.figures(rec, "zero")["untrimmed_err_pct"] == pytest.approx(100 * (1.2 - 1.17 * 0.5) / 1.2, rel=1e-6)
+
+
 def test_worst_error_after_release_counts_either_way():
     for first, second in ((1.14, 1.26), (1.26, 1.14)):
         rec = held()

@@ -68,9 +68,6 @@ xqstarven qstarve starve vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as
 * into xwakecap (0.2 pF), so every wake lasts at least 3 us. heavy clears as
 * soon as the pass current falls after a release, about 1 us before the
 * window comparators, whose tails are only 8 nA, have caught the overshoot.
-* xwakecap returns to vout, so awake rises with VOUT at power-up. Returned to
-* ground it lagged a fast rise of VOUT, and dozing flipped the shifter asleep
-* for 0.4 us at VOUT = 0.81 V at slow.
 xwakep1 awake sleep vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwakep2 awake qlow vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwakep3 awake qhigh vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -82,9 +79,13 @@ xwaken3 wake2 qhigh wake3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 xwaken4 wake3 qheavy wake4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwaken5 wake4 qstarve wake5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xwakeslow wake5 bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwakecap awake vout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xwakecap awake vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xdozep dozing awake vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdozen dozing awake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* dozing carries as much capacitance as awake, so that on a fast rise of VOUT
+* at power-up its one pull-up lags the five on awake. Without it dozing rose
+* with VOUT and flipped the shifter asleep for 0.4 us at VOUT = 0.81 V at slow.
+xdozecap dozing vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * level shifter to vin, awake by default
 * xshiftnb flips the latch from the wake gate against the long, weak
@@ -235,9 +236,11 @@ xhold vin unbiased gate gate sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.
 * a 100 us ramp at slow, before a reset released 50 us after the ramp.
 * xcsoftref holds vrefsoft against the input pair, whose gate capacitance
 * otherwise lifted it with the tail as VOUT rose and gave a peak of 1.30 V at
-* slow. While VOUT is below about 0.5 V, xstarttail adds 800 nA to the tail,
-* so that the amplifier slews the gate from the hold level to the pass
-* device's threshold in a few microseconds rather than 30 us.
+* slow. While VOUT is below about 0.5 V, xstarttail adds about 800 nA to the
+* tail, so that the amplifier slews the gate from the hold level to the pass
+* device's threshold in a few microseconds rather than 30 us. It is short to
+* keep its gate off the held bias; at 10/4 um x 4 the bias moved with a step
+* of VIN in the low-power mode and the wake on the step came too late.
 * The current limit pulls softstart down as well, so that VOUT starts softly
 * again when a short is released; without that VOUT overshot by 192 mV at tt
 * and 263 mV at slow.
@@ -248,7 +251,7 @@ xsoftlim softstart lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.1
 xsoft vref softstart vrefsoft vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcsoftref vrefsoft vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xstartsw tailsw voutlow starttail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstarttail starttail bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xstarttail starttail bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * vrefsoft is cleared while the bias is absent and during a limit, since a
 * short pumped it to VIN at slow, where the follower could not pull it down
 * and VOUT came back at VIN

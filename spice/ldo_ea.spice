@@ -232,7 +232,7 @@ xhold vin unbiased gate gate sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.
 * starting core overshoots to 0.95 V, so the amplifier's reference is clipped
 * at softstart less one threshold. softstart is released with the bias and
 * rises through 6.9 MOhm on 1.8 pF (12 us), then xsoft sits in deep triode and
-* passes Vref without offset. VOUT is then within 3% of its level 141 us into
+* passes Vref without offset. VOUT is then within 3% of its level 139 us into
 * a 100 us ramp at slow, before a reset released 50 us after the ramp.
 * xcsoftref holds vrefsoft against the input pair, whose gate capacitance
 * otherwise lifted it with the tail as VOUT rose and gave a peak of 1.30 V at

@@ -133,6 +133,10 @@ evout vhalf 0 vref 0 2
 vshift vheld vhalf 0
 vam vout vheld 0
 
+* the soft start and the wake latch are guided to their running state, since
+* a gmin homotopy from nowhere overflowed a resistor body on the way there
+.nodeset v(xea.softstart)={vdd} v(xea.unbiased)=0 v(xea.vrefsoft)={vref_point} v(xea.enable)={vdd}
+
 {control}
 {runs}
 .endc
@@ -151,6 +155,10 @@ vrefsrc vref 0 {vref_point}
 vfb fbin 0 dc {fb:.9g} ac 1
 iib vin ibias {ibias:.6g}
 rload vout 0 {rload:g}
+
+* the soft start and the wake latch are guided to their running state, since
+* a gmin homotopy from nowhere overflowed a resistor body on the way there
+.nodeset v(xea.softstart)={vdd} v(xea.unbiased)=0 v(xea.vrefsoft)={vref_point} v(xea.enable)={vdd}
 
 {control}
 op

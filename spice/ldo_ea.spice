@@ -232,15 +232,11 @@ xhold vin unbiased gate gate sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.
 * starting core overshoots to 0.95 V, so the amplifier's reference is clipped
 * at softstart less one threshold. softstart is released with the bias and
 * rises through 6.9 MOhm on 1.8 pF (12 us), then xsoft sits in deep triode and
-* passes Vref without offset. VOUT is then within 3% of its level 139 us into
-* a 100 us ramp at slow, before a reset released 50 us after the ramp.
-* xcsoftref holds vrefsoft against the input pair, whose gate capacitance
-* otherwise lifted it with the tail as VOUT rose and gave a peak of 1.30 V at
-* slow. While VOUT is below about 0.5 V, xstarttail adds about 800 nA to the
-* tail, so that the amplifier slews the gate from the hold level to the pass
-* device's threshold in a few microseconds rather than 30 us. It is short to
-* keep its gate off the held bias; at 10/4 um x 4 the bias moved with a step
-* of VIN in the low-power mode and the wake on the step came too late.
+* passes Vref without offset. VOUT then peaks at 1.27 V and is within 7% of
+* its level 46 us after a 100 us ramp at slow, before a reset released 50 us
+* after the ramp. xcsoftref holds vrefsoft against the input pair, whose gate
+* capacitance otherwise lifted it with the tail as VOUT rose and gave a peak
+* of 1.30 V at slow.
 * The current limit pulls softstart down as well, so that VOUT starts softly
 * again when a short is released; without that VOUT overshot by 192 mV at tt
 * and 263 mV at slow.
@@ -250,8 +246,6 @@ xsoftrst softstart unbiased vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 a
 xsoftlim softstart lim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsoft vref softstart vrefsoft vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcsoftref vrefsoft vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xstartsw tailsw voutlow starttail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xstarttail starttail bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * vrefsoft is cleared while the bias is absent and during a limit, since a
 * short pumped it to VIN at slow, where the follower could not pull it down
 * and VOUT came back at VIN
@@ -291,7 +285,6 @@ cw_limb limb vss 2f
 cw_unbiased unbiased vss 2f
 cw_softstart softstart vss 2f
 cw_vrefsoft vrefsoft vss 2f
-cw_starttail starttail vss 2f
 cw_voutlow voutlow vss 2f
 cw_lowmid lowmid vss 1f
 .ends ldo_ea

@@ -302,8 +302,8 @@ With 4 nA the step 5 us before a window gave 207.0 mV at fast and the step in mi
 
 **Limit below the rated load with VOUT shorted.** With the replica at the pass device's length and a 20 um reference copy, the limit fell to about 70 uA at slow with VOUT near 0 V, below the 100 uA that the regulator must start into. The stab bench's operating point with an ideal 100 uA sink then held VOUT at -0.557 V at slow and 0.566 V at fast. A 60 um copy gave the regulating point but load_step_full of 200.5 mV at fast (40 um 200.6 mV, a 15/0.25 um copy 202.1 mV), because the copy loads the bias node. The replica is now at twice the pass device's length with the 20 um copy, which gives 0.32 mA during the short at slow and 199.1 mV for load_step_full at fast (ldo_analog in the loadfull deck).
 
-**VOUT still rising when rst_n rose.** With the soft start at 20 MOhm on 3.6 pF (72 us), VOUT was at 1.0 V when rst_n rose 50 us after the 100 us ramp at tt, and vboot_absent read 16.1% at tt (vboot bench, boot = 0 and 1). Halving the capacitor (36 us) gave 1.3% at tt, but at slow, where the reference's bias arrives only at the end of the ramp, VOUT stayed near 0 V until 176 us and then peaked at 1.30 V (cal bench set-up with internal nodes written, 300 us). Two causes were found. The amplifier slewed the gate from the hold level to the pass device's threshold for 30 us on its 200 nA tail, so the soft start had run ahead by the time VOUT moved. The input pair's gate capacitance then lifted the clipped reference with the tail as VOUT jumped. A 0.8 pF capacitor on the clipped reference gave peaks of 1.253, 1.202 and 1.179 V at slow, tt and fast, but VOUT came up only at 182 us at slow, and with a 12 us soft start the peak returned to 1.29 V at slow. The clipped reference now has 1.8 pF, the tail takes 800 nA more while VOUT is below about 0.5 V, the hold node discharges three times faster and the soft start is 12 us. VOUT is then within 3% of its level at 139 us at slow, with peaks at power-up of 1.248, 1.229 and 1.242 V at slow, tt and fast (cal bench set-up to 300 us, with the start-up tail and dozing as in the notes below). The post script of the vboot bench had opened its window only once VOUT passed 0.6 V, so at slow it would have started on the rise itself; it now opens the window when rst_n rises, whatever VOUT does.
+**VOUT still rising when rst_n rose.** With the soft start at 20 MOhm on 3.6 pF (72 us), VOUT was at 1.0 V when rst_n rose 50 us after the 100 us ramp at tt, and vboot_absent read 16.1% at tt (vboot bench, boot = 0 and 1). Halving the capacitor (36 us) gave 1.3% at tt, but at slow, where the reference's bias arrives only at the end of the ramp, VOUT stayed near 0 V until 176 us and then peaked at 1.30 V (cal bench set-up with internal nodes written, 300 us). Two causes were found. The amplifier slewed the gate from the hold level to the pass device's threshold for 30 us on its 200 nA tail, so the soft start had run ahead by the time VOUT moved. The input pair's gate capacitance then lifted the clipped reference with the tail as VOUT jumped. A 0.8 pF capacitor on the clipped reference gave peaks of 1.253, 1.202 and 1.179 V at slow, tt and fast, but VOUT came up only at 182 us at slow, and with a 12 us soft start the peak returned to 1.29 V at slow. The clipped reference now has 1.8 pF, the hold node discharges three times faster and the soft start is 12 us. VOUT then comes up at 146 us at slow and peaks at 1.273 V, 1.222 V at tt and 1.235 V at fast (cal bench set-up to 300 us). An extra 800 nA of tail while VOUT was below 0.5 V brought VOUT within 3% at 139 us at slow with a peak of 1.248 V, but it was removed again (see the start-up tail below). The post script of the vboot bench had opened its window only once VOUT passed 0.6 V, so at slow it would have started on the rise itself; it now opens the window when rst_n rises, whatever VOUT does.
 
 **Shifter flipped asleep by a fast VOUT.** With the faster start, VOUT rose from 0.39 to 0.81 V in 0.2 us at slow and 1.5 V. The wake gate's output, held by 0.2 pF to ground, lagged, so dozing rose with VOUT and flipped the sleep level shifter for 0.4 us (lp_powerup_shifter 0.811 V, lppowerup bench at slow). Returning that capacitor to VOUT, so that the output rose with VOUT, gave 0.044 V, but in the low-power mode the output then sat at mid-level as it decayed, and the whole run on that circuit (`signoff run`, all corners) gave lp_step 511.7 mV at tt, a jump of VOUT to 1.71 V within 14 ns as the shifter fell asleep, and lp_line_step 334.7 mV at fast and 1 uA, where the wake on the step of VIN up came 1.2 us late. The capacitor is back on ground, and dozing now carries 0.2 pF of its own, so that its one pull-up lags the five on awake (lp_powerup_shifter 0.043 V at slow, lp_step 75.0 mV at tt).
 
-**Start-up tail on the held bias.** The 800 nA start-up tail was first drawn as 10/4 um x 4 like the tail's own sink. Its 160 um2 of gate sat on the held bias, the bias moved by 7 mV during a step of VIN in the low-power mode, and the load detector, the wake that catches that step at fast, no longer tripped (lp_line_step 336.3 mV at fast and 1 uA with this device alone added to the earlier amplifier, against 188.0 mV without it; lpline bench). A single 10/1 um device gives the same current with a sixteenth of the gate, and 181.6 mV.
+**Start-up tail on the held bias.** An 800 nA start-up tail, switched in while VOUT was below about 0.5 V, was first drawn as 10/4 um x 4 like the tail's own sink. Its 160 um2 of gate sat on the held bias, and lp_line_step at fast and 1 uA went from 188.0 to 336.3 mV (this device alone added to the earlier amplifier, lpline bench), because the wake on the step of VIN up in a gap came 1.2 us late. A single 10/1 um device gave 181.6 mV at fast, but the whole run at every corner then gave 308.2 mV at tt. There the load detector woke the amplifier, but the wake gate's output collapsed as soon as the detector cleared, and the amplifier slept again 0.15 us later while VOUT went on rising. Removing the start-up tail, the dozing capacitor or the hold node's wider device each gave 171 mV at tt, and a longer dozing pull-up in place of the capacitor 253.8 mV, so the minimum wake that the wake gate should give is not robust. The start-up tail is left out, which gives 174.6, 186.0 and 181.7 mV at tt, slow and fast at 1 uA (lpline bench), at the cost of a later and higher power-up at slow.

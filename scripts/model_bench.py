@@ -279,6 +279,25 @@ def with_includes(deck, lines):
     return f"{title}\n{lines}\n{body}"
 
 
+def log_errors(text):
+    """Error lines of an ngspice log. An overflow that dynamic gmin stepping meets on
+    its way to an operating point is left out when ngspice reports that stepping
+    failed and another stepping then completed, since the point is then solved."""
+    lines = text.splitlines()
+    errors = []
+    for number, line in enumerate(lines):
+        if not re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE):
+            continue
+        if re.search(r"out of range for \^", line):
+            after = lines[number + 1:number + 8]
+            failed = any("Dynamic gmin stepping failed" in later for later in after)
+            solved = any(re.search(r"(gmin|source) stepping completed", later) for later in after)
+            if failed and solved:
+                continue
+        errors.append(line)
+    return errors
+
+
 def ngspice(folder, deck, outputs, name="run"):
     if isinstance(outputs, str):
         raise BenchError(f"outputs of {name} must be a list of file names, not '{outputs}'")
@@ -287,7 +306,7 @@ def ngspice(folder, deck, outputs, name="run"):
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / f"{name}.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)]
+    errors = log_errors(text)
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed in {folder}: {errors[0] if errors else 'exit ' + str(result.returncode)}")
     for output in outputs:

@@ -415,3 +415,33 @@ def test_printed_tester_values():
         bench.printed("found = 1.75e+01\n", ("found",))
     with pytest.raises(bench.BenchError, match="unreadable"):
         bench.printed("lp_start = late\n", ("lp_start",))
+
+
+RECOVERED = """Note: Starting dynamic gmin stepping
+
+Error: 1.98423e+219, 2 out of range for ^
+    in line b.xea.xrz.x0.brbody
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+"""
+
+
+def test_overflow_in_a_recovered_gmin_stepping_is_not_an_error():
+    assert bench.log_errors(RECOVERED) == []
+
+
+def test_overflow_without_recovery_is_an_error():
+    text = RECOVERED.replace("Note: True gmin stepping completed\n", "Warning: True gmin stepping failed\n")
+    assert len(bench.log_errors(text)) == 1
+
+
+def test_overflow_without_a_failed_stepping_is_an_error():
+    text = RECOVERED.replace("Warning: Dynamic gmin stepping failed\n", "")
+    assert len(bench.log_errors(text)) == 1
+
+
+def test_other_errors_stand():
+    text = RECOVERED + "Error: no such vector v(fb)\n"
+    assert bench.log_errors(text) == ["Error: no such vector v(fb)"]

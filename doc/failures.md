@@ -307,3 +307,5 @@ With 4 nA the step 5 us before a window gave 207.0 mV at fast and the step in mi
 **Shifter flipped asleep by a fast VOUT.** With the faster start, VOUT rose from 0.39 to 0.81 V in 0.2 us at slow and 1.5 V. The wake gate's output, held by 0.2 pF to ground, lagged, so dozing rose with VOUT and flipped the sleep level shifter for 0.4 us (lp_powerup_shifter 0.811 V, lppowerup bench at slow). Returning that capacitor to VOUT, so that the output rose with VOUT, gave 0.044 V, but in the low-power mode the output then sat at mid-level as it decayed, and the whole run on that circuit (`signoff run`, all corners) gave lp_step 511.7 mV at tt, a jump of VOUT to 1.71 V within 14 ns as the shifter fell asleep, and lp_line_step 334.7 mV at fast and 1 uA, where the wake on the step of VIN up came 1.2 us late. The capacitor is back on ground, and dozing now carries 0.2 pF of its own, so that its one pull-up lags the five on awake (lp_powerup_shifter 0.043 V at slow, lp_step 75.0 mV at tt).
 
 **Start-up tail on the held bias.** An 800 nA start-up tail, switched in while VOUT was below about 0.5 V, was first drawn as 10/4 um x 4 like the tail's own sink. Its 160 um2 of gate sat on the held bias, and lp_line_step at fast and 1 uA went from 188.0 to 336.3 mV (this device alone added to the earlier amplifier, lpline bench), because the wake on the step of VIN up in a gap came 1.2 us late. A single 10/1 um device gave 181.6 mV at fast, but the whole run at every corner then gave 308.2 mV at tt. There the load detector woke the amplifier, but the wake gate's output collapsed as soon as the detector cleared, and the amplifier slept again 0.15 us later while VOUT went on rising. Removing the start-up tail, the dozing capacitor or the hold node's wider device each gave 171 mV at tt, and a longer dozing pull-up in place of the capacitor 253.8 mV, so the minimum wake that the wake gate should give is not robust. The start-up tail is left out, which gives 174.6, 186.0 and 181.7 mV at tt, slow and fast at 1 uA (lpline bench), at the cost of a later and higher power-up at slow.
+
+**Model bench stopped by a recovered homotopy.** After the soft start and the hold node changed, the model bench's open-loop amplifier decks failed at every corner (`signoff run`, rows model_vout, model_fit_error, model_temp_error and override_vout not measured). ngspice's dynamic gmin stepping met an overflow in the body of Rz's res_xhigh_po on its way to some points of the DC sweeps, reported it as an error, and then solved the same points by true gmin stepping. Whether it happened at all depended on single device sizes off the DC path (the soft start's resistor, the hold node's sink), and the sweeps that met it gave the same currents as a clean run to within 0.1 nA (fine amplifier sweep at tt, 7 tables). A shunt of 1 TOhm on every node avoided the message but moved the currents by up to 12 mA at 70 C, so it was not kept. The bench now skips exactly that overflow when the log shows the stepping failing and another stepping completing, and still fails on any other error. The amplifier decks also set the soft start and the wake latch to their running levels as a nodeset.

@@ -160,6 +160,25 @@ xboostsw tail bias boost vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.
 * tail's idle level, so VOUT had to fall 200 mV before the boost acted.
 xboostkeep boost bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* supply boost
+* A fall of VIN pulls lineboost down through 18 pF and xlinesw draws about
+* 8 uA from the tail during a 1 us step, which the kick on fb steers to the
+* gate side. Without it the gate could not follow a fall of VIN, the pass
+* device turned off for about 5 us and VOUT fell 254 to 263 mV at 5 uA.
+* 14.4 pF gave 172 mV at 5 uA at slow, 18 pF 167 mV and 21.6 pF 161 mV.
+xlinecap vin lineboost sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10
+xlinesw tail bias lineboost vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The keeper is a diode rather than a copy of xboostkeep, which added 7 nA to
+* iq_lp. The diode draws under 1 nA at rest and clamps a rise of VIN near
+* 0.6 V, from which it returns within tens of microseconds.
+xlinekeep lineboost lineboost vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* A rise of VIN in a gap wakes the amplifier through qhigh once lineboost
+* passes a threshold. The kick alone lifts the pass gate a little in sleep,
+* the load detector then missed the step at fast and VOUT rose 302 mV at
+* 1 uA. A standard device, since an lvt one leaked enough at fast to hold
+* the amplifier awake (1.52 uA in the mode).
+xlinewake qhigh lineboost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * gate clamp
 * A tenth of the pass device senses its current against a sink of about
 * ibias/9. Below 70 to 120 nA in the pass device, well under the divider's
@@ -277,6 +296,7 @@ cw_tail tail vss 3f
 cw_adapt adapt vss 2f
 cw_tailg tailg vss 2f
 cw_boost boost vss 2f
+cw_lineboost lineboost vss 2f
 cw_mirror mirror vss 3f
 cw_sense sense vss 2f
 cw_pull pull vss 2f

@@ -29,7 +29,14 @@ xrb10 b9 vss vss sky130_fd_pr__res_xhigh_po_1p41 l=203
 * equal RC on both halves keeps fb at VOUT/2 at every frequency, which
 * holds the comparator's kickback on fb to about 1 mV
 xct vout fb sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=3
-xcb fb vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=3
+xcb fb vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=2
+* supply kick
+* One unit of the lower half goes to VIN rather than ground, so a 0.45 V step
+* of VIN moves fb by about 75 mV at once and the amplifier acts before VOUT
+* has moved. The halves and the total on fb are unchanged. The kick decays
+* with the divider in about 15 us, and with two units VOUT rose 191 mV above
+* its level after a fall of VIN at 50 uA at slow.
+xkick fb vin sky130_fd_pr__cap_mim_m3_1 w=29 l=29 m=1
 
 * output capacitor, 55 units of the largest MIM cell
 xcout vout vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55

@@ -179,7 +179,7 @@ Figures that need more than one ngspice measure are computed by the post scripts
 
 ## Notes
 
-Under signoff's model set res_xhigh_po has no temperature coefficient. The drift_tc, vout_temp and model benches put it back by scaling each resistor body's length by 1 + tc1(T - 25) + tc2(T - 25)^2, with the kit's device model's tc1 = -1.47e-3 /K and tc2 = 2.7e-6 /K2 (scripts/res_tc.py). Vref does move with absolute resistance, because Iref rises as the resistors fall and the diode's Vgs follows Iref. The locked stretch row vref_drift leaves the coefficient out, and the project's row vref_drift_tc stands in for it. drift_tc also prints the drift with the other model set's tc1 (-2.47e-3 /K) as a sensitivity. With that coefficient multiplier 1 does not start at tt and 60 C, so its figure at tt is no drift figure (doc/failures.md). The calibration logic runs as an event-driven model in d_cosim, so its own leakage is not in iq_ua. ngspice's devices make no noise in a transient, so no figure here includes noise.
+Under signoff's model set res_xhigh_po has no temperature coefficient. The drift_tc, vout_temp and model benches put it back by scaling each resistor body's length by 1 + tc1(T - 25) + tc2(T - 25)^2, with the kit's device model's tc1 = -1.47e-3 /K and tc2 = 2.7e-6 /K2 (scripts/res_tc.py). Vref does move with absolute resistance, because Iref rises as the resistors fall and the diode's Vgs follows Iref. The locked stretch row vref_drift leaves the coefficient out, and the project's row vref_drift_tc stands in for it. drift_tc also prints the drift with the other model set's tc1 (-2.47e-3 /K) as a sensitivity, 95.7 ppm/C at tt, 79.5 ppm/C at slow and 124.9 ppm/C at fast. The startup, drift and drift_tc benches start from zero, because from an operating point with VIN at 0 V the kit's resistor can settle on a false point that holds the reference off. The calibration logic runs as an event-driven model in d_cosim, so its own leakage is not in iq_ua. ngspice's devices make no noise in a transient, so no figure here includes noise.
 
 At power-up VOUT peaks at about 1.70 V at tt (vout_peak_v of the cal bench on the extracted core) before the loop takes the gate. That is above the 1.55 V that icefloe-ldo architecture, section Ports, expects at code 31, and inside the 1.95 V rating of the always-on domain that the same section names. The specification sets no limit on it, and the always-on domain sees it before rst_n is released.
 

@@ -263,7 +263,7 @@ The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An Open
 
 **Vref drift.** With the resistor's temperature coefficient put back (drift_tc bench), Vref drifts by 22 to 38 ppm/C at code 10000 over the corners, and by 104 to 130 ppm/C in the locked drift bench without the coefficient. The drift is nulled at code 10000 only. Each code away from it adds about 1.7 mV of rise over 0 C to 70 C, so a part trimmed far from code 16 drifts more, and the vout_temp bench gives the worst VOUT after a calibration at 27 C (see the characteristics).
 
-**Resistor temperature coefficient.** res_xhigh_po has no temperature coefficient under the model set that signoff uses. The drift_tc, vout_temp and model benches put it back by scaling each resistor body's length with the kit's device model coefficients (tc1 = -1.47e-3 /K, tc2 = 2.7e-6 /K2). The kit's combined model set writes tc1 = -2.47e-3 /K at 2000 Ohm/sq. With that coefficient the drift is 79.5 ppm/C at slow and 124.9 ppm/C at fast, and at tt multiplier 1 does not start at 60 C (Vref stays near 0.22 V), which is open. Every other temperature figure here, the cal, trim and loop benches, runs without the coefficient.
+**Resistor temperature coefficient.** res_xhigh_po has no temperature coefficient under the model set that signoff uses. The drift_tc, vout_temp and model benches put it back by scaling each resistor body's length with the kit's device model coefficients (tc1 = -1.47e-3 /K, tc2 = 2.7e-6 /K2). The kit's combined model set writes tc1 = -2.47e-3 /K at 2000 Ohm/sq. With that coefficient the drift is 95.7 ppm/C at tt, 79.5 ppm/C at slow and 124.9 ppm/C at fast (drift_tc bench from zero, vref_tc_combined_ppm). An earlier bench that started from an operating point with VIN at 0 V let the resistor settle on a false point, where multiplier 1 seemed not to start at tt and 60 C. Every other temperature figure here, the cal, trim and loop benches, runs without the coefficient.
 
 **Missing clock.** Without clk the search never starts. The code stays 10000 with the half-LSB segment shorted, done stays low and the bleed keeps drawing about 4 uA, so VOUT holds its untrimmed value (-2.89% to +6.03% over 30 samples) and the bleed adds about 3.9 uA (tt) to the quiescent current.
 

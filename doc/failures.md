@@ -309,3 +309,27 @@ With 4 nA the step 5 us before a window gave 207.0 mV at fast and the step in mi
 **Start-up tail on the held bias.** An 800 nA start-up tail, switched in while VOUT was below about 0.5 V, was first drawn as 10/4 um x 4 like the tail's own sink. Its 160 um2 of gate sat on the held bias, and lp_line_step at fast and 1 uA went from 188.0 to 336.3 mV (this device alone added to the earlier amplifier, lpline bench), because the wake on the step of VIN up in a gap came 1.2 us late. A single 10/1 um device gave 181.6 mV at fast, but the whole run at every corner then gave 308.2 mV at tt. There the load detector woke the amplifier, but the wake gate's output collapsed as soon as the detector cleared, and the amplifier slept again 0.15 us later while VOUT went on rising. Removing the start-up tail, the dozing capacitor or the hold node's wider device each gave 171 mV at tt, and a longer dozing pull-up in place of the capacitor 253.8 mV, so the minimum wake that the wake gate should give is not robust. The start-up tail is left out, which gives 174.6, 186.0 and 181.7 mV at tt, slow and fast at 1 uA (lpline bench), at the cost of a later and higher power-up at slow.
 
 **Model bench stopped by a recovered homotopy.** After the soft start and the hold node changed, the model bench's open-loop amplifier decks failed at every corner (`signoff run`, rows model_vout, model_fit_error, model_temp_error and override_vout not measured). ngspice's dynamic gmin stepping met an overflow in the body of Rz's res_xhigh_po on its way to some points of the DC sweeps, reported it as an error, and then solved the same points by true gmin stepping. Whether it happened at all depended on single device sizes off the DC path (the soft start's resistor, the hold node's sink), and the sweeps that met it gave the same currents as a clean run to within 0.1 nA (fine amplifier sweep at tt, 7 tables). A shunt of 1 TOhm on every node avoided the message but moved the currents by up to 12 mA at 70 C, so it was not kept. The bench now skips exactly that overflow when the log shows the stepping failing and another stepping completing, and still fails on any other error. The amplifier decks also set the soft start and the wake latch to their running levels as a nodeset.
+
+## Line step over the load range
+
+The line_step row first ran at 1, 50 and 100 uA only. Between those loads the 1 us step of VIN from 1.95 V back to 1.5 V pulled VOUT 254.3 mV low at 5 uA and 203.9 mV at 20 uA at tt, 263.0 and 198.5 mV at slow and 247.5 and 213.2 mV at fast (linestep bench at iload = 5e-6 and 2e-5 on the circuit before the changes below). The row now runs at 1, 5, 20, 50 and 100 uA.
+
+During the fall the pass gate stays on Cc with VOUT, so the pass device's Vsg drops by the whole step and it turns off. At tt and 5 uA the gate sits at 1.271 V before the step and must reach 0.801 V, about 9 pC through Cc, but it had moved 64 mV by the end of the edge. The rectified boost on VOUT gives only about 0.7 uA while VOUT falls at 50 mV/us, the clamp acts about 2 us after the edge, and the pass device stays off for about 5 us while the load discharges VOUT (0.939 V at 306 us). Vref dips by 40 mV with the same step (ldo_core alone with VOUT held at 1.2 V), but the deck with an ideal 0.592 V source at the amplifier's reference input still gave 234 mV, so the amplifier's slow gate is the main part. At 50 and 100 uA the faster fall of VOUT drives the boost harder, which is why the original loads hid the miss.
+
+**Supply boost into the tail.** 5.4 pF from VIN to a second boost node, switched into the tail through a copy of xboostsw with its own 8 nA keeper, gave 250.6, 253.2 and 239.6 mV at 5 uA at tt, slow and fast. The pair is balanced when VIN starts to fall, so the burst splits between its sides, and the mirror node fell from 0.95 V to 0.42 V during the edge and pulled the gate back up. After a rise of VIN the node also needed most of the 150 us between the bench's steps to return through the keeper.
+
+**Supply kick on fb.** A capacitor from VIN to the amplifier's fb input unbalances the pair at the start of the edge, so the boost's burst reaches the gate. At tt and 5 uA, 0.75 pF alone gave 242.8 mV, with the 5.4 pF boost 225.0 mV, 1.5 pF with 5.4 pF 204.4 mV, and 3 pF with 14.4 pF 160.3 mV. The kick was then moved into ldo_pass as part of the divider's lower capacitor, so that the stab bench, which breaks the loop at the amplifier's input, sees it on the divider. With two of the three units to VIN (3.4 pF), 14.4 pF of boost and a diode keeper every load was met, but the worst was 194.0 mV at slow and 50 uA. There VOUT rose 191 mV above its level after the fall, because the kick decays with the divider in about 15 us and holds VOUT high while the loop is fast. With an 8 nA sink as keeper the boost node added 7 nA to iq_lp (0.796 against 0.789 uA at tt, lp bench), and a diode-connected lvt keeper added 0.6 nA.
+
+**One unit of kick, wake on a rise of VIN.** With one unit of 1.68 pF to VIN, the worst step was 172.1 mV with 14.4 pF of boost, 166.7 mV with 18 pF and 160.9 mV with 21.6 pF, each at slow and 5 uA. 18 pF is kept. In the low-power mode the step of VIN up in a gap at fast and 1 uA then rose 301.8 mV (lpline bench). The kick lifts fb, so the sleeping amplifier raises the gate slightly and the load detector no longer trips during the edge, and qhigh woke the amplifier about 0.6 us later than before. A device from qhigh to ground driven by the boost node wakes it on the edge: 150.0 mV as a standard nfet, and 137.6 mV as an lvt nfet, which however leaked enough at fast to keep the amplifier awake (1.52 uA against 1.09 uA in the mode, lp bench). The standard device is kept. A standard nfet as the boost switch gave 194.0 mV at slow and 5 uA and was not kept.
+
+The kept circuit gives, from the linestep bench:
+
+| iload | tt | slow | fast |
+|---|---|---|---|
+| 1 uA | 143.8 mV | 152.8 mV | 150.8 mV |
+| 5 uA | 149.5 mV | 166.7 mV | 139.3 mV |
+| 20 uA | 105.8 mV | 103.6 mV | 114.4 mV |
+| 50 uA | 75.2 mV | 70.9 mV | 81.4 mV |
+| 100 uA | 54.8 mV | 67.8 mV | 56.3 mV |
+
+Between the row's loads, 3 uA gives 176.2 mV at slow, the worst found, and 2 and 10 uA give 174.9 and 136.8 mV there. At heavy load the step up is now the larger one, since the kick also pulls the gate up on a rise.

@@ -8,6 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from post_startup import check_supply_range  # noqa: E402
+
+EDGE_KICK = 20e-9
 from waves import WaveError, read_table, run_folder  # noqa: E402
 
 VOUT_TARGET = 1.2
@@ -46,7 +48,9 @@ def figures(record):
         lowest = record[name].min()
         if lowest < FLOOR:
             raise WaveError(f"{name} goes to {lowest:.3f} V, below {FLOOR} V")
-    check_supply_range(record["vin"], {name: record[name] for name in ("vout", "done", *TRIMS)})
+    # a trim output is a buf_2 on 5 fF, which a logic edge kicks by tenths of a volt for under 1 ns
+    check_supply_range(record["vin"], {name: record[name] for name in ("vout", "done", *TRIMS)},
+                       time=record["time"], hold=EDGE_KICK)
 
     ramp_end = first_time(time, record["vin"] >= 0.999 * record["vin"].max())
     done_high = (record["done"] > vout / 2) & (vout > VOUT_TARGET / 2)

@@ -16,22 +16,43 @@ SUPPLY_MARGIN = 0.1
 RUNS = {"startup_slow.txt": 1e-3, "startup_fast.txt": 10e-6}
 
 
-def check_supply_range(vin, nodes, margin=SUPPLY_MARGIN):
+def longest_run(time, outside):
+    """Longest time over which outside holds without a break, counted from sample to sample."""
+    longest, start = 0.0, None
+    for index, flag in enumerate(outside):
+        if flag and start is None:
+            start = index
+        if start is not None and (not flag or index == len(outside) - 1):
+            end = index if flag else index - 1
+            longest = max(longest, time[end] - time[start] if end > start else 0.0)
+            start = None
+    return longest
+
+
+def check_supply_range(vin, nodes, margin=SUPPLY_MARGIN, time=None, hold=0.0):
     """Refuse a run in which any node goes above VIN or below ground by more than the margin.
 
     res_xhigh_po can sit on a false operating point of thousands of volts, and
     every figure read from such a run is meaningless, whichever way it points.
+    Given the time and a hold, an excursion counts only once it lasts longer
+    than the hold, so that the kick of a logic edge on a lightly loaded buffer
+    output passes while a false point, which lasts, does not.
     """
     vin = np.asarray(vin, dtype=float)
     for name, values in nodes.items():
         values = np.asarray(values, dtype=float)
         above = values - vin
-        if above.max() > margin:
-            index = int(np.argmax(above))
+        high, low = above > margin, values < -margin
+        if time is not None:
+            time = np.asarray(time, dtype=float)
+            high = high if longest_run(time, high) > hold else np.zeros_like(high)
+            low = low if longest_run(time, low) > hold else np.zeros_like(low)
+        if high.any():
+            index = int(np.argmax(np.where(high, above, -np.inf)))
             raise WaveError(f"{name} reaches {values[index]:.4g} V with VIN at {vin[index]:.4g} V, "
                             f"outside the supply by more than {margin} V")
-        if values.min() < -margin:
-            raise WaveError(f"{name} goes to {values.min():.4g} V, outside the supply (below ground) "
+        if low.any():
+            raise WaveError(f"{name} goes to {values[low].min():.4g} V, outside the supply (below ground) "
                             f"by more than {margin} V")
 
 

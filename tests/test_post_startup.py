@@ -136,3 +136,39 @@ def test_script_refuses_a_false_point(tmp_path):
         write(tmp_path / name, table)
     result = run_script(tmp_path)
     assert result.returncode != 0 and result.stdout == "" and "r1t" in result.stderr
+
+
+def kicked(width, depth=-0.3, step=0.5e-9):
+    time = np.arange(0, 2e-6, step)
+    node = np.full_like(time, 1.2)
+    node[(time >= 1e-6) & (time < 1e-6 + width)] = depth
+    return time, node
+
+
+def test_longest_run_known_answer():
+    time = np.arange(10) * 1e-9
+    outside = np.array([0, 1, 1, 1, 0, 1, 1, 0, 0, 1], dtype=bool)
+    assert post_startup.longest_run(time, outside) == pytest.approx(2e-9)
+
+
+def test_edge_kick_shorter_than_the_hold_passes():
+    time, node = kicked(2e-9)
+    post_startup.check_supply_range(np.full_like(time, 1.8), {"trim2": node}, time=time, hold=20e-9)
+
+
+def test_excursion_longer_than_the_hold_fails():
+    time, node = kicked(1e-6 - 1e-9)
+    with pytest.raises(WaveError, match="below ground"):
+        post_startup.check_supply_range(np.full_like(time, 1.8), {"trim2": node}, time=time, hold=20e-9)
+
+
+def test_excursion_above_longer_than_the_hold_fails():
+    time, node = kicked(100e-9, depth=2.5)
+    with pytest.raises(WaveError, match="reaches 2.5"):
+        post_startup.check_supply_range(np.full_like(time, 1.8), {"trim2": node}, time=time, hold=20e-9)
+
+
+def test_without_time_every_sample_counts():
+    time, node = kicked(2e-9)
+    with pytest.raises(WaveError):
+        post_startup.check_supply_range(np.full_like(time, 1.8), {"trim2": node})

@@ -333,3 +333,5 @@ The kept circuit gives, from the linestep bench:
 | 100 uA | 54.8 mV | 67.8 mV | 56.3 mV |
 
 Between the row's loads, 3 uA gives 176.2 mV at slow, the worst found, and 2 and 10 uA give 174.9 and 136.8 mV there. At heavy load the step up is now the larger one, since the kick also pulls the gate up on a rise.
+
+**Logic edge read as a false point.** With mismatch, 3 of 30 cal runs in one whole run and 4 of 30 in the next gave no value for vout_cal_mismatch, because the post script refused trim2 at -0.17 V to -0.29 V. The dip lasted about 1.5 ns, just before trim2 rose during the search (tt sample 5 at 671.41 us), and is the kick of the buf_2's first stage on its lightly loaded output. The check against the supply exists to refuse a run on a false operating point, which lasts, so on the calibration's outputs it now counts only an excursion longer than 20 ns, and the run above gives its figures.

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
 A second reading of the plan added cases 7 to 9, and runs of the benches on the first cut's netlists found cases 10 to 14.
 An independent reading of the signed-off circuit, with runs of cases outside the benches, found cases 15 to 19.
 A reading of the plan for the tester override and the low-power mode added cases 20 and 21, and runs of the mode's first cut found case 22.
+An independent reading of the circuit with its two modes found cases 23 to 28, a run of a shorted output case 29, and runs of the line step between the row's loads case 30.
 Each finding below holds its failing case, its severity, the fix taken into the design, and the bench or row that covers it.
-The state column gives the outcome of the ``signoff run`` recorded in the README.
+The state column of cases 1 to 22 gives the clean-clone run of 9e8b76f, or the run named in it, and that of cases 23 to 30 the clean-clone run recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -119,11 +120,11 @@ The state column gives the outcome of the ``signoff run`` recorded in the README
      - medium
      - The drift_tc and vout_temp benches scale every res_xhigh_po length for its temperature. The Vref diode is four nfet_01v8_lvt units of 1.2/1 um in moderate inversion, whose Vgs falls slowly enough for the ladder's PTAT part to null it near 0.6 V, and r0 is 19 stripes.
      - rows vref_drift_tc (150 ppm/C) and vout_temp (3%, 2 samples a corner); the locked stretch row vref_drift without the coefficient
-     - met, vref_drift_tc 37.55 ppm/C and vout_temp 1.02% at worst (clean-clone run of 9e8b76f); vref_drift 130.3 ppm/C. Open: with the other model set's tc1, multiplier 1 does not start at tt and 60 C
+     - met, vref_drift_tc 37.55 ppm/C and vout_temp 1.02% at worst (clean-clone run of 9e8b76f); vref_drift 130.3 ppm/C. with the other model set's tc1, 95.7 ppm/C at tt from zero (case 27)
    * - 18
      - Line step at light load. The row was judged at 50 uA only, and at 1 uA the step of VIN back to 1.5 V pulled VOUT 216.8 mV low at slow, because the pass device turns off and the gate clamp's mirrors took about 10 us to act.
      - medium
-     - The row runs at 1, 50 and 100 uA. The clamp's mirrors are 0.5/0.5 um units and its pull-down is 40 units.
+     - The row runs at 1, 50 and 100 uA, and from case 30 also at 5 and 20 uA. The clamp's mirrors are 0.5/0.5 um units and its pull-down is 40 units.
      - linestep bench, row line_step at every corner and load
      - met, 185.7 mV at worst (slow, 1 uA)
    * - 19
@@ -138,7 +139,7 @@ Tester override and low-power mode
 
 The tester override and the duty-cycled amplifier were worked through against ldo_cal and ldo_analog case by case before the mode's circuit was built.
 Each case below is the failure that the mode would show without its fix.
-The state column gives the model bench's runs named in it, and no whole ``signoff run`` has judged these cases yet.
+The state column gives the runs named in it.
 
 .. list-table::
    :header-rows: 1
@@ -168,3 +169,68 @@ The state column gives the model bench's runs named in it, and no whole ``signof
      - The clamp's gate is grounded in sleep, which leaves 50 pA out of the gate at tt and 120 pA at fast (1 mV to 3 mV over a gap). The bias switch's gate comes from a level shifter to VIN. The window is 2 clock cycles in 16, because at no load the loop crosses near 9 kHz and 2 in 32 left 31 mV of ripple at slow.
      - lp bench at every corner (rows iq_lp, vout_lp, lp_step, lp_entry), and every normal-mode row on the same benches with ea_sleep low
      - met in the clean-clone run of 9e8b76f: iq_lp 0.734 uA, vout_lp 0.912%, lp_step 134.1 mV, lp_entry 15.9 mV; the stretch goal iq_lp_goal (0.5 uA) is missed, since ldo_core alone draws 0.49 uA
+
+Low-power mode under steps, missing bandgap, power-up and short
+---------------------------------------------------------------
+
+The cases below were found on the circuit with its two modes, each with its failing run.
+The state column gives the clean-clone run recorded in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 16 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 23
+     - Supply step in the low-power mode. At tt and code 10000, VIN stepping from 1.5 V to 1.95 V in 1 us during a gap lifted VOUT by 411 mV at 1 uA and 395 mV at 10 uA until the next window, and the step back pulled it 432 mV and 441 mV low. In sleep the pass gate floats on Cc and follows VOUT, so the pass device is a source follower from VIN, and a battery rail that sags while a radio transmits is the mode's normal supply.
+     - high
+     - The amplifier keeps its bias on a capacitor between windows, with its sinks cut from the tail, and four detectors wake it within nanoseconds: two window comparators on fb against vref, a replica of the pass current and a copy of the gate clamp's sense node, which sees the pass device starve when VIN falls.
+     - lpline bench, row lp_line_step: steps up and back at 1 uA and 10 uA, in a gap and inside a window, at every corner
+     - S23
+   * - 24
+     - Full load step in the mode. At tt a step from 0 to 100 uA in 100 ns during a gap dropped VOUT by 374 mV to 0.816 V, where it stayed near 0.84 V.
+     - high
+     - The rectified boost acts in sleep, with a few nA through its switch so that its node stays primed, and the pass current's detector, whose threshold falls with VOUT, wakes the amplifier.
+     - lpload bench, rows lp_load_full (200 mV) and lp_load_recovery (3% within one period), in a gap and just before a window
+     - S24
+   * - 25
+     - Sleep level shifter. The shifter was a ratioed latch with a 0.42/0.15 um nfet from VOUT against a 0.42/1 um pfet with VIN across it. After the down-step of case 23, with VOUT at 0.75 V to 0.81 V, it could not flip, and three windows passed with the gate unmoved. At power-up it started asleep at tt and slow. ea_sleep was a combinational decode that could glitch.
+     - high
+     - The shifter is awake by default and is driven from the wake gate, and ea_sleep is registered. At power-up dozing carries its own 0.2 pF, so it cannot flip the shifter while VOUT rises fast.
+     - lpwake bench, rows lp_wake_window and lp_wake_exit (VOUT within 3% in the next window and after lp_en falls, after a drag to 0.5 V), lp_wake_drag_shifter (the shifter during the drag), lppowerup bench, row lp_powerup_shifter; logic_bench case on the registered ea_sleep
+     - S25
+   * - 26
+     - Missing bootstrap reference. With vboot at 0 V in the cal bench at tt, 3/7 of VIN beat 0 V, vin_ok rose at 200 us, the search ran, and the code ended at 00000 with VOUT at 0.980 V (-18.3%). An open vboot read the same through the comparator's ballast, and a later reset reran the search after the bandgap was gone.
+     - high
+     - ldo_uvlo also compares vboot with VIN/7, and a pull-down of about 10 nA holds an open pin low while done is low, so the search is held at code 10000 and done stays low until vboot is present. A planted fault swaps the detector's inputs.
+     - vboot bench, rows vboot_absent, vboot_absent_done and vboot_late at every corner; fault vboot_detector_swapped
+     - S26
+   * - 27
+     - Start-up benches from an operating point. At tt and 60 C, with tc1 at -2.47e-3 /K and VIN at 0 V, res_xhigh_po settled on a false point (r1t at 1.97e7 V) and Vref stayed at 0.17 V. From zero the same netlist starts, so the failure note that blamed the start-up stack was wrong, and a row read from such a point can be wrong either way.
+     - medium (bench)
+     - startup, drift and drift_tc start from zero, and their post scripts refuse a node beyond the supply. The failure note is corrected.
+     - startup, drift and drift_tc benches; rows ref_startup_time, vref_drift, vref_drift_tc
+     - S27
+   * - 28
+     - VOUT at power-up. VOUT followed VIN until the reference and the amplifier took the pass gate, to 1.69 V to 1.72 V at tt, 1.61 V at fast and 1.50 V at slow, at about 95 us of the 100 us ramp.
+     - medium
+     - The gate is held within 0.45 V of VIN until the bias is up, the amplifier's reference is clipped by a 12 us soft start on a 1.8 pF node that the input pair cannot lift, and the tail takes 800 nA more while VOUT is below about 0.5 V, so that VOUT is in regulation before a reset released 50 us after the ramp at slow.
+     - cal and calramp benches, rows vout_powerup_peak and vout_powerup_peak_ramp (1.32 V) at every corner, with iq_typ, done_time and ref_startup_time
+     - S28
+   * - 29
+     - VOUT shorted. A 10 Ohm short to ground for 200 us at code 10000 and 20 uA drew 9.5 mA at tt (18 mA peak) and 13.9 mA at fast, and on release VOUT overshot by 500 mV at tt and 634 mV at fast, to 1.79 V.
+     - medium
+     - A replica of one pass unit at twice its length limits the drive near 300 uA at slow with VOUT shorted, rising with VOUT, and the limit pulls the soft start down, so VOUT comes back softly.
+     - short bench, rows short_current (1 mA) and short_recovery (200 mV) at every corner; the load steps up to 100 uA
+     - S29
+   * - 30
+     - Line step at mid load. line_step was judged at 1, 50 and 100 uA. At tt the step of VIN back to 1.5 V pulled VOUT 241 mV low at 3 uA, 260 mV at 5 uA, 243 mV at 10 uA and 212 mV at 20 uA.
+     - high
+     - 18 pF from VIN to a second boost node, switched into the tail like the rectified boost, draws about 8 uA from the tail during the fall, and one of the three units of the divider's lower capacitor returns to VIN, so that fb moves with the step and the burst reaches the gate side. The boost node also wakes the amplifier on a rise of VIN in the low-power mode.
+     - linestep bench at 1, 5, 20, 50 and 100 uA, row line_step at every corner
+     - S30

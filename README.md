@@ -2,7 +2,7 @@
 
 icefloe-ldo is a capacitor-less 1.2 V low-dropout regulator for the always-on domain of a wearable chip, in SKY130. It runs from a 1.5 V to 1.95 V rail, supplies up to 100 uA between 0 C and 70 C, and draws under 2 uA of its own at typical. At power-up it trims itself against the chip's bootstrap bandgap, which is powered only while the chip boots, and then holds a 5-bit code, so the always-on domain needs no fuses and no tester trim.
 
-The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po give I1 (cascoded) and I2 (plain and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147 chosen to null the first-order supply slope of Iref. Iref flows through a diode of four nfet_01v8_lvt units in moderate inversion on top of a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V, filtered by 1.8 pF. The diode is the low-threshold variant of the nfet_01v8 that the specification names, because a standard diode's Vgs falls too fast with temperature for the ladder's PTAT part to null it at 0.6 V (doc/failures.md, Vref drift with the resistor's coefficient). A five-transistor error amplifier with Miller compensation drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. The amplifier's tail is 200 nA plus a share of the pass current (capped near 5 uA), a lift when VOUT rises and a rectified boost when it falls, so that line and load steps stay within 200 mV at no more than 1.2 uA of quiescent current. A StrongARM comparator compares the divider tap with the bandgap during the trim search, and its latch settles out low at power-up. A dropout flag holds the search until VIN is high enough for the loop to regulate. A tester can force any code through test_en and test_code[4:0] and hand back to the found one, and once the code is final a low-power mode runs the error amplifier in short windows only. The reference, the ladder and the bleed (ldo_core) are drawn and extracted, and every bench simulates the extracted core.
+The reference is a supply-cancelling current source. Two self-biased beta multipliers with res_xhigh_po give I1 (cascoded) and I2 (plain and more supply-sensitive), and a subtracting mirror forms Iref = I1 - a*I2 with a = 0.147 chosen to null the first-order supply slope of Iref. Iref flows through a diode of four nfet_01v8_lvt units in moderate inversion on top of a 5-bit binary-weighted res_xhigh_po ladder to give Vref near 0.6 V, filtered by 1.8 pF. The diode is the low-threshold variant of the nfet_01v8 that the specification names, because a standard diode's Vgs falls too fast with temperature for the ladder's PTAT part to null it at 0.6 V (doc/failures.md, Vref drift with the resistor's coefficient). A five-transistor error amplifier with Miller compensation drives a pfet_01v8 pass device, and a compensated divider feeds VOUT/2 back. The amplifier's tail is 200 nA plus a share of the pass current (capped near 5 uA), a lift when VOUT rises, a rectified boost when it falls and a second boost driven by a fall of VIN, and a unit of the divider's capacitor kicks fb with VIN, so that line and load steps stay within 200 mV at no more than 1.2 uA of quiescent current. At power-up the pass gate is held off until the amplifier's bias arrives and the amplifier's reference comes up through a soft start, and a replica of the pass device limits its current into a short. A StrongARM comparator compares the divider tap with the bandgap during the trim search, and its latch settles out low at power-up. A dropout flag holds the search until VIN is high enough for the loop to regulate. A tester can force any code through test_en and test_code[4:0] and hand back to the found one, and once the code is final a low-power mode runs the error amplifier in short windows only. The reference, the ladder and the bleed (ldo_core) are drawn and extracted, and every bench simulates the extracted core.
 
 ## Block diagram
 
@@ -152,8 +152,8 @@ The project needs these tools on the path: `signoff`, ngspice 45 with the XSPICE
 
 | Bench | Holds | Prints | Rows |
 |---|---|---|---|
-| cal | ldo_top, 100 us ramp, clock, vboot, rst_n, 60 kOhm load (20 uA at 1.2 V) | t_done_ms, vout_err_pct, code, vout_peak_v | vout_cal_typ, vout_cal, vout_cal_mismatch, done_time |
-| calramp | ldo_top as cal, with VIN ramping to the corner's supply in 5 ms and rst_n released at VIN = 1.08 V | vout_err_pct, code | vout_cal_ramp |
+| cal | ldo_top from zero, 100 us ramp, clock, vboot, rst_n, 60 kOhm load (20 uA at 1.2 V) | t_done_ms, vout_err_pct, code, vout_peak_v | vout_cal_typ, vout_cal, vout_cal_mismatch, done_time, vout_powerup_peak |
+| calramp | ldo_top as cal, with VIN ramping to the corner's supply in 5 ms and rst_n released at VIN = 1.08 V | vout_err_pct, code, vout_peak_v | vout_cal_ramp, vout_powerup_peak_ramp |
 | uvlo | ldo_uvlo with VOUT at 1.2 V, VIN swept through the threshold and back, then done | threshold_rise_v, threshold_fall_v, currents during the search and after done | vin_ok_threshold |
 | iq | ldo_top as cal, no load | iq_ua after done, vout_err_pct | iq_typ, vout_cal_noload |
 | trim | ldo_analog, comparator clocked through a buffer, trim through buf_2 cells on VOUT, search in .control, 60 kOhm load | vout_err_pct, vout_untrimmed_pct, code, fb minus vboot at each decision | vout_untrimmed |
@@ -165,13 +165,19 @@ The project needs these tools on the path: `signoff`, ngspice 45 with the XSPICE
 | loadreg | ldo_analog at 1.5 V | dvout_mv, 20 uA to 100 uA | load_reg |
 | loadstep | ldo_analog, 1 to 50 uA with 100 ns edges, and 50 to 0 to 50 uA with a 100 us gap | undershoot_mv, overshoot_mv | undershoot, undershoot_after_release |
 | loadfull | ldo_analog from no load settled, 0 to 100 uA, back to 0 after 200 us and 100 uA again 100 us later, 100 ns edges | peak_mv | load_step_full |
-| linestep | ldo_analog at 1, 50 and 100 uA, VIN 1.5 V to 1.95 V and back with 1 us edges | deviation_mv | line_step |
+| linestep | ldo_analog at 1, 5, 20, 50 and 100 uA, VIN 1.5 V to 1.95 V and back with 1 us edges | deviation_mv | line_step |
 | stab | ldo_analog, loop broken at the amplifier's fb input, at 0, 1 and 100 uA | pm_deg, ugf_khz, gm_db | phase_margin, phase_margin_noload (stretch) |
 | psrr | ldo_analog at 20 uA | psrr_dc_db | psrr_dc (stretch) |
 | cmpos | ldo_cmp, inp through 1.5 MOhm and 10 pF, inn through 10 kOhm | offset_mv, kick_mv | none |
 | cmpidle | ldo_cmp with its clock low, from an operating point without hints and from a supply ramp | supply_op_na, supply_ramp_na | cmp_idle_current |
 | model | command: the fit of ldo_model from its blocks (Iref from ldo_core with vref held, the diode and ladder from ldo_vref fed by an ideal current, the divider from ldo_pass, the amplifier with ldo_pass in open loop, the comparator from the cmpos bench), the closed loop of ldo_analog at every code and at 0 C and 70 C as checks, the calibration on the model in Icarus and on ldo_top in ngspice. The same ldo_top run then goes on with one period of the low-power mode, whose sleep gives the model's iq_sleep and sleep_shift, and with the tester's override: a code beside the found one, then 0, 16 and 31, each held for 25 of the fitted loop time constants, and the hand-back | vout_error_mv, fit_error_mv, temp_error_mv, both final codes, the smallest decision margin, the fitted parameters, override_error_mv with VOUT at each forced code and after the hand-back, the mode's quiescent current and mean VOUT shift on the transistors and on the model | model_vout, model_fit_error, model_temp_error, override_vout |
 | lp | ldo_top after a calibration with no load, lp_en high: two periods at no load, steady 1 uA and 10 uA, seven steps between 1 uA and 10 uA with 100 ns edges at phases spread over the window and the gap, an exit, an entry and an exit at 20 uA | iq_lp_ua, vout_lp_pct, lp_step_mv, lp_entry_mv, the window and period, each step's phase | iq_lp, iq_lp_goal (stretch), vout_lp, lp_step, lp_entry |
+| lpline | ldo_analog at code 10000 with ea_sleep from the mode's window, VIN 1.5 V to 1.95 V and back with 1 us edges in a gap and inside a window, at 1 uA and 10 uA | lp_line_mv, and each step's deviation | lp_line_step |
+| lpload | ldo_analog as lpline, 0 to 100 uA and back with 100 ns edges in a gap and just before a window | lp_load_mv, lp_load_recovery_pct | lp_load_full, lp_load_recovery |
+| lpwake | ldo_analog as lpline, VOUT dragged to 0.5 V for 20 us in a gap through a switch, then lp_en falling, at 1.5 V and 1.95 V | lp_wake_window_pct, lp_wake_exit_pct, lp_wake_drag_enable_pct | lp_wake_window, lp_wake_exit, lp_wake_drag_shifter |
+| lppowerup | ldo_analog from zero with the logic's buffers in reset, at 1.5 V and 1.95 V | lp_powerup_asleep_v | lp_powerup_shifter |
+| vboot | ldo_top as cal, vboot held at 0 V, left open (1 TOhm, 10 pF, 1 GOhm from VIN), or arriving 1 ms after rst_n and removed 20 us after done | untrimmed_err_pct, done_rises, held_code, late_vout_err_pct | vboot_absent, vboot_absent_done, vboot_late |
+| short | ldo_analog at code 10000 with done high, 20 uA, VOUT shorted through 10 Ohm for 200 us | short_current_ma, short_peak_ma, overshoot_mv | short_current, short_recovery |
 | logic | command: the calibration bench around ldo_model and the reset test, in Icarus | failures, unknown_outputs | logic_bench, logic_reset |
 | flow | command: ldo_cal through the stock OpenROAD flow on sky130_fd_sc_hd | setup_slack_ns, hold_slack_ns, route_violations | flow_setup_slack, flow_hold_slack, flow_violations |
 
@@ -181,7 +187,7 @@ Figures that need more than one ngspice measure are computed by the post scripts
 
 Under signoff's model set res_xhigh_po has no temperature coefficient. The drift_tc, vout_temp and model benches put it back by scaling each resistor body's length by 1 + tc1(T - 25) + tc2(T - 25)^2, with the kit's device model's tc1 = -1.47e-3 /K and tc2 = 2.7e-6 /K2 (scripts/res_tc.py). Vref does move with absolute resistance, because Iref rises as the resistors fall and the diode's Vgs follows Iref. The locked stretch row vref_drift leaves the coefficient out, and the project's row vref_drift_tc stands in for it. drift_tc also prints the drift with the other model set's tc1 (-2.47e-3 /K) as a sensitivity, 95.7 ppm/C at tt, 79.5 ppm/C at slow and 124.9 ppm/C at fast. The startup, drift and drift_tc benches start from zero, because from an operating point with VIN at 0 V the kit's resistor can settle on a false point that holds the reference off. The calibration logic runs as an event-driven model in d_cosim, so its own leakage is not in iq_ua. ngspice's devices make no noise in a transient, so no figure here includes noise.
 
-At power-up VOUT peaks at about 1.70 V at tt (vout_peak_v of the cal bench on the extracted core) before the loop takes the gate. That is above the 1.55 V that icefloe-ldo architecture, section Ports, expects at code 31, and inside the 1.95 V rating of the always-on domain that the same section names. The specification sets no limit on it, and the always-on domain sees it before rst_n is released.
+At power-up the pass gate is held off until the amplifier's bias arrives, so VOUT no longer follows VIN, and from power-up through the calibration VOUT stays at or below PUPEAK (rows vout_powerup_peak and vout_powerup_peak_ramp, at most 1.32 V). At slow the bias arrives only at the end of a 100 us ramp to 1.5 V, and VOUT is still settling from its peak when rst_n rises 50 us later, which is where vboot_absent has its worst value.
 
 With mismatch the comparator's latch can still settle at mid-supply from an operating point without hints (2 of 30 samples in the cmpidle bench), which signoff/pending lists. From a supply ramp it always ends on a rail.
 

@@ -54,7 +54,7 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | vss | ground | |
 | vout | output | 1.2 V, 0 to 100 uA, up to 150 pF of extra load capacitance |
 | clk | input, VOUT domain | 32.768 kHz, needed until done and while lp_en is high |
-| rst_n | input, VOUT domain | Active low, asserted asynchronously. It may rise as soon as VOUT is up (a power-on reset on VOUT releases near VIN = 1.08 V), before VIN is high enough to regulate. It must not pulse once vboot has been powered down. |
+| rst_n | input, VOUT domain | Active low, asserted asynchronously. It may rise as soon as VOUT is up. VOUT stays near 0 V until the reference's bias arrives, near VIN = 1.2 V at tt and at the end of a 100 us ramp to 1.5 V at slow, and is in regulation within 50 us of that. It must not pulse once vboot has been powered down. |
 | vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done; the dropout flag and the comparator both read it, and the search waits for it |
 | test_en | input, VOUT domain | Tester override, low in the application. While high the ladder takes test_code[4:0], the half-LSB segment is in, the bleed is off, the dropout flag is parked high, the comparator is not clocked and the search is held at code 10000 |
 | test_code[4:0] | input, VOUT domain | Code put on the ladder while test_en is high |
@@ -64,7 +64,11 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 
 ## Operation
 
-The reference starts by itself as VIN ramps, and the loop regulates at the reset code 10000 from then on. While rst_n is low the half-LSB segment of the ladder is shorted, the comparator clock is low and the bleed in ldo_core sinks about 4 uA from VOUT (3.2 uA at slow, 4.8 uA at fast), so that VOUT can follow a falling code within a slot even with no load.
+The reference starts by itself as VIN ramps. Until its bias arrives, the pass gate is held within about 0.45 V of VIN, so the pass device is off and VOUT stays near 0 V rather than following VIN. The bias then releases the hold and a soft start, which clips the amplifier's reference at a node rising through 6.9 MOhm on 1.8 pF (12 us). The clip is needed because the starting core's Vref overshoots to about 0.95 V while the ladder's inverters, on a VOUT near 0 V, give code 31. VOUT rises in a few microseconds once the amplifier has slewed the gate to the pass device's threshold, and the loop regulates at the reset code 10000 from then on. The peaks at power-up are given below (POWERUP_RUN).
+
+POWERUP_TABLE
+
+A current limit holds the pass device near 300 uA at slow with VOUT shorted, from a replica of one pass unit at twice its length, and rises with VOUT so that it stays clear of the load steps up to 100 uA. The limit also pulls the soft start down, so that VOUT comes back softly when a short is released. The short bench's figures are given in the characteristics. While rst_n is low the half-LSB segment of the ladder is shorted, the comparator clock is low and the bleed in ldo_core sinks about 4 uA from VOUT (3.2 uA at slow, 4.8 uA at fast), so that VOUT can follow a falling code within a slot even with no load.
 
 The search runs only while VIN leaves the pass device room to regulate. ldo_uvlo compares 3/7 of VIN with vboot and raises vin_ok above 1.38 V of VIN at tt (1.35 V to 1.41 V over the corners with 10 mismatch samples each, uvlo bench). ldo_cal synchronises vin_ok over two clock edges and holds the code at 10000 while it is low. If it falls at any point before done, the logic returns to code 10000 on the third clock edge and starts again with a fresh settling period once it is back. After done the flag is switched off and ignored, and the code holds. At slow and 1.4 V the loop still regulates 20 uA to 100 uA within 1 mV, so decisions taken just above the threshold are valid.
 
@@ -118,11 +122,26 @@ VOUT after the hand-back is read over the last 10 us of its hold, 55 us to 76 us
 
 In the low-power mode the error amplifier and its bias are off between short windows, which leaves the reference, the divider and the pass device drawing current. ldo_cal drives ea_sleep from a counter of clk, with the amplifier on for the first 2 cycles (61 us) of every 16 (488 us). lp_en acts only once done is high. Raising it restarts the logic's clock in the clock gate, lp_en passes a two-stage synchroniser, the first window follows, and the first sleep begins on the fourth clock edge after the later of lp_en rising and done rising. The amplifier wakes at once when lp_en falls, without waiting for the clock, and the counter starts again from the first window the next time the mode is entered. clk must keep running while lp_en is high, because without it ea_sleep stays as it was.
 
-In a sleep, ea_sleep blocks the 80 nA bias from ldo_core in series, so that the reference's copy stops drawing it as well, and grounds the amplifier's internal bias, which turns off the tail, the tail lift, the adaptive tail's limiter, the boost switch and the gate clamp's sink. The clamp's own gate is grounded too, because its 1 to 40 mirror would otherwise turn a fraction of a nanoampere of leakage into a pull on the pass gate. The bias switch is driven from VIN through a small level shifter, so that a dip of VOUT in the normal mode never reaches the bias through its gate. The pass gate then floats on the 20 pF compensation capacitor and follows VOUT, and the held pass device regulates by itself: a fall of VOUT raises its Vsg by about as much, and in weak inversion a tenfold load needs about n*Ut*ln(10) more. What leaks out of the gate (about 50 pA at tt and 120 pA at fast) moves VOUT by 1 mV to 3 mV over a gap. No early wake is used, because a 1 to 10 uA step settles 120 mV to 135 mV low on the held gate alone, inside the 200 mV allowed.
+In a sleep, ea_sleep blocks the 80 nA bias from ldo_core in series, so that the reference's copy stops drawing it as well. The amplifier's internal bias is cut from its diode and held on 1.8 pF, and the tail's sinks are cut from the pair in their drain, so the amplifier draws nothing while its bias and its fast paths stay in place. The gate clamp's own gate is grounded, because its 1 to 40 mirror would otherwise turn a fraction of a nanoampere of leakage into a pull on the pass gate. The pass gate then floats on the 20 pF compensation capacitor and follows VOUT, and what leaks out of it (about 50 pA at tt and 120 pA at fast) moves VOUT by 1 mV to 3 mV over a gap. The rectified boost needs no current, so a fast fall of VOUT still pulls the gate down in a sleep.
 
-Between windows the loop does not regulate, so a change of load during a sleep is corrected only in the next window, up to 427 us later. At no load the loop crosses near 9 kHz, so one window of 61 us corrects most but not all of an error, and the period of 16 cycles keeps the ripple near 10 mV, where 32 cycles gave 31 mV at slow. The mode is for the light and steady load of the always-on domain while the chip sleeps, from 0 to 10 uA, where the amplifier's own current is a large part of the quiescent current. The reference and the divider stay on, and draw about 0.70 uA of the 0.73 uA of the mode at tt. A step of VIN during a sleep is not corrected until the next window and was not simulated in the mode, so the supply must be steady while lp_en is high.
+Because the floating gate makes the pass device a source follower from VIN, a step of the supply or of the load would move VOUT until the next window. Detectors drawing a few nanoamperes from the held bias therefore wake the amplifier within nanoseconds:
 
-The lp bench runs the mode on ldo_top after a calibration with no load: two whole periods at no load and steady levels at 1 uA and 10 uA (vout_lp), seven load steps between 1 uA and 10 uA, up and down, at phases spread over the window and the gap (lp_step), and an exit, an entry and an exit at 20 uA (lp_entry). The model bench takes the mode's quiescent current and its mean VOUT against the normal mode from one whole period of the mode on ldo_top at 20 uA, after the calibration (lp_iq_ua and lp_shift_mv).
+| Detector | Wakes on |
+|---|---|
+| Two comparators on fb against vref | fb about 25 mV outside vref, either way |
+| Replica of the pass device against about 160 nA | a load above about 40 uA, with a threshold that falls with VOUT on a fast step |
+| Copy of the gate clamp's sense node | the pass device starving, as after a fall of VIN at light load |
+| The supply boost's node, 18 pF from VIN | a fast rise of VIN |
+
+The amplifier stays on while any detector holds and for about 3 us after the last one clears, while 40 nA discharges 0.2 pF on the wake gate's output. The wake gate on VOUT drives the bias switch through a level shifter to VIN, which is awake by default and at power-up.
+
+Between windows the loop does not regulate a slow change, so a small drift of load is corrected only in the next window, up to 427 us later. At no load the loop crosses near 9 kHz, so one window of 61 us corrects most but not all of an error, and the period of 16 cycles keeps the ripple near 10 mV, where 32 cycles gave 31 mV at slow. The mode is meant for the light load of the always-on domain while the chip sleeps, from 0 to 10 uA, where the amplifier's own current is a large part of the quiescent current. The reference and the divider stay on, and draw about 0.70 uA of the mode's current at tt.
+
+The response of the mode to steps is given below, from the benches named, each at tt, slow and fast (LP_RUN).
+
+LP_TABLE
+
+The lp bench runs the mode on ldo_top after a calibration with no load: two whole periods at no load and steady levels at 1 uA and 10 uA (vout_lp), seven load steps between 1 uA and 10 uA, up and down, at phases spread over the window and the gap (lp_step), and an exit, an entry and an exit at 20 uA (lp_entry). The lpline bench steps VIN between 1.5 V and 1.95 V in 1 us, up and back, in a gap and inside a window, at 1 uA and 10 uA (lp_line_step). The lpload bench steps the load from 0 to 100 uA and back with 100 ns edges in a gap and just before a window (lp_load_full, lp_load_recovery). The lpwake bench drags VOUT to 0.5 V for 20 us in a gap and reads VOUT at the end of the next window and after lp_en falls (lp_wake_window, lp_wake_exit), and the shifter's state through the drag (lp_wake_drag_shifter). The lppowerup bench reads the shifter while VIN ramps from zero with the logic in reset (lp_powerup_shifter). The model bench takes the mode's quiescent current and its mean VOUT against the normal mode from one whole period of the mode on ldo_top at 20 uA, after the calibration (lp_iq_ua and lp_shift_mv).
 
 ## Electrical characteristics
 
@@ -193,13 +212,13 @@ The curves are made by `make plots` at commit b8c1562, which runs the benches th
 
 ![Power-up and calibration at the three corners, 20 uA load](plots/powerup.png)
 
-VOUT overshoots to 1.70 V at tt (1.61 V at fast, and 1.50 V at slow, where it follows VIN) before the loop takes the pass gate at power-up, and then regulates at the reset code. rst_n is released at 0.15 ms, and the steps from about 0.5 ms to 0.85 ms are the search's trials.
+These curves predate the power-up hold, the soft start, the current limit and the supply boost, and were not redrawn. In this plot VOUT still follows VIN to 1.70 V at tt before the loop takes the gate, which the circuit no longer does (see Operation for its power-up peaks). rst_n is released at 0.15 ms, and the steps from about 0.5 ms to 0.85 ms are the search's trials.
 
 ![Load steps: 1 to 50 uA at slow, and 0 to 100 uA at the three corners](plots/loadsteps.png)
 
 ![Line step of VIN from 1.5 V to 1.95 V and back in 1 us at 1 uA](plots/linestep.png)
 
-The line step is drawn at 1 uA, where the line_step row has its worst case. The code is held at 10000 in this bench, so each corner settles at its own untrimmed level.
+The line step is drawn at 1 uA on the circuit of that commit, before the supply boost, and the row's worst case is now elsewhere (see the characteristics). The code is held at 10000 in this bench, so each corner settles at its own untrimmed level.
 
 ![Loop gain and phase at 1 uA and 100 uA](plots/loopgain.png)
 
@@ -273,12 +292,14 @@ The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An Open
 
 **Supply rejection.** The DC rejection meets the stretch goal of 55 dB at every corner through a cancellation: with the amplifier's 2/1 um mirror load its systematic offset moves against the reference's own line slope. The margin at fast is about 1 dB, and the figure is taken without mismatch.
 
-**Low-power mode.** The mode draws 0.73 uA at tt, above its goal of 0.5 uA (stretch row iq_lp_goal, missed), because the reference in ldo_core (0.49 uA) and the divider (0.20 uA) stay on. Reaching the goal needs the reference cut or duty-cycled with Vref held, which is a change to the drawn core. A load change during a gap is met by the held pass device alone, about 130 mV low for a 1 to 10 uA step, until the next window. A step of VIN in the mode was not simulated, and the supply must be steady while lp_en is high. The adaptive tail's replica still draws about 1% of the load between windows.
+**Low-power mode.** The mode draws IQLP uA at tt, above its goal of 0.5 uA (stretch row iq_lp_goal, missed), because the reference in ldo_core (0.49 uA) and the divider (0.20 uA) stay on. Reaching the goal needs the reference cut or duty-cycled with Vref held, which is a change to the drawn core. The step of VIN back to 1.5 V at 10 uA pulls VOUT LPLINE10 below its level, in a gap and inside a window alike, against 200 mV (row lp_line_step, in signoff/pending with its attempts in doc/failures.md), while 1 uA meets the row. A drag of VOUT to 0.5 V leaves the sleep level shifter asleep through the drag at tt and slow (row lp_wake_drag_shifter, in signoff/pending), although VOUT is back within 3% by the end of the next window and after lp_en falls. The wake that catches a step of VIN up in a gap depends on the wake gate holding its output after the detector clears, and single changes of device size away from it moved that step between 171 mV and 308 mV at tt during the design, so its margin is smaller than the figure shows. The adaptive tail's replica still draws about 1% of the load between windows.
 
-**Full-range load step at fast.** load_step_full is 196.8 mV at fast against its limit of 200 mV. The same deck gave 194.0 mV with ldo_ea before the low-power mode's switches, and single changes away from the signal path (removing one of the new devices, or 0.2 pF on the amplifier's bias) moved it by up to 0.4 mV either way, so the margin is about 3 mV.
+**Full-range load step at fast.** load_step_full is LSF at fast against its limit of 200 mV. The low-power mode's full load step reaches LPLOAD at fast against the same limit.
 
 **Comparator latch under mismatch.** From an operating point without hints, 2 of 30 mismatch samples leave the comparator's set-reset latch at mid-supply, drawing 45 nA (slow) to 3.1 uA (fast) until the first comparator clock. From a supply ramp the latch always ends on a rail.
 
-**Power-up overshoot.** Before the loop takes the gate VOUT peaks at about 1.70 V at tt, inside the 1.95 V rating of the always-on domain, before rst_n is released.
+**Power-up.** From power-up through the calibration VOUT stays at or below PUPEAK. At slow the highest value comes from the power-up itself, and at tt and fast from the search's trial of code 11000. At slow the reference's bias arrives only at the end of a 100 us ramp to 1.5 V, so VOUT comes up about 46 us later and is still settling from its peak when a reset released 50 us after the ramp rises. The vboot bench then reads VBOOTSLOW of error at slow against the 7% of vboot_absent. A reset released earlier, or a faster ramp to a lower supply, would see VOUT still rising.
+
+**Supply rejection above DC.** One of the three units of the divider's lower capacitor returns to VIN, so that a fast step of VIN moves fb at once and the amplifier acts before VOUT has moved. Between the divider's own corner near 10 kHz and the loop's crossover, a ripple on VIN reaches fb through that unit, so the rejection there is lower than at DC. It was not simulated.
 
 **What the figures leave out.** The calibration logic runs as an event-driven model in the whole-circuit simulations, so its leakage is not in the quiescent current. ngspice's devices make no noise in a transient, so no figure includes noise.

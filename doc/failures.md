@@ -322,7 +322,7 @@ During the fall the pass gate stays on Cc with VOUT, so the pass device's Vsg dr
 
 **One unit of kick, wake on a rise of VIN.** With one unit of 1.68 pF to VIN, the worst step was 172.1 mV with 14.4 pF of boost, 166.7 mV with 18 pF and 160.9 mV with 21.6 pF, each at slow and 5 uA. 18 pF is kept. In the low-power mode the step of VIN up in a gap at fast and 1 uA then rose 301.8 mV (lpline bench). The kick lifts fb, so the sleeping amplifier raises the gate slightly and the load detector no longer trips during the edge, and qhigh woke the amplifier about 0.6 us later than before. A device from qhigh to ground driven by the boost node wakes it on the edge: 150.0 mV as a standard nfet, and 137.6 mV as an lvt nfet, which however leaked enough at fast to keep the amplifier awake (1.52 uA against 1.09 uA in the mode, lp bench). The standard device is kept. A standard nfet as the boost switch gave 194.0 mV at slow and 5 uA and was not kept.
 
-The kept circuit gives, from the linestep bench:
+The kept circuit gives, from the linestep bench on the amplifier before the power-up changes of the previous section were merged with it:
 
 | iload | tt | slow | fast |
 |---|---|---|---|

@@ -82,48 +82,62 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vout_cal_typ, VOUT error after calibration at 20 uA, typical | at most 3% | 0.192% | tt | met |
-| vout_cal, the same at every corner | at most 3% | 0.419% | fast | met |
-| vout_cal_mismatch, the whole circuit with 10 mismatch samples a corner | at most 3% | 0.731% | fast, sample 10 | met |
-| vout_untrimmed, error at the reset code (stretch) | none | -6.54% to +3.97% | 30 samples | measured |
-| done_time, done with VOUT in band after the ramp | at most 1.5 ms | 0.968 ms | tt | met |
-| iq_typ, quiescent current after done | at most 2 uA | 1.128 uA | tt | met |
-| vref_line, Vref line sensitivity | at most 1.0 %/V | 0.1436 %/V | fast, sample 5 | met |
-| load_reg, 20 to 100 uA at 1.5 V | at most 25 mV | 1.742 mV | fast | met |
-| undershoot, 1 to 50 uA in 100 ns | at most 200 mV | 135.7 mV | slow | met |
-| phase_margin, 1 to 100 uA | at least 45 deg | 69.63 deg | fast, 1 uA | met |
-| ref_startup_time, both multipliers and Vref settled | at most 100 us | 67.25 us | slow | met |
-| vout_cal_noload, calibration with no load | at most 3% | 0.541% | tt | met |
-| undershoot_after_release, 50 uA back 100 us after a release | at most 200 mV | 135.7 mV | slow | met |
-| line_step, VIN 1.5 V to 1.95 V and back in 1 us at 1, 50 and 100 uA | at most 200 mV | 185.7 mV | slow, 1 uA | met |
-| load_step_full, 0 to 100 uA and back in 100 ns from no load | at most 200 mV | 196.8 mV | fast | met |
-| cmp_idle_current, comparator with its clock low, from an operating point | at most 10 nA | 3.66 nA | fast | met |
-| vout_cal_ramp, calibration on a 5 ms ramp with rst_n released at VIN = 1.08 V | at most 3% | 0.419% | fast | met |
-| vin_ok_threshold, VIN at which the dropout flag rises, 10 samples a corner | at most 1.45 V | 1.4095 V | slow, sample 3 | met |
-| vref_drift_tc, Vref drift with the resistor's coefficient | at most 150 ppm/C | 37.55 ppm/C | fast | met |
-| vout_temp, VOUT at 27, 0 and 70 C after a calibration at 27 C, 2 samples a corner | at most 3% | 1.02% | tt, sample 1 | met |
-| model_vout, model against transistors, calibrated VOUT | at most 10 mV | 0.271 mV | slow, both on code 13 | met |
-| model_fit_error, the model's VOUT at each of the 32 codes | at most 2 mV | 0.501 mV | tt | met |
-| model_fit_error_goal (stretch) | at most 1 mV | 0.501 mV | tt | met |
-| model_temp_error, the model at 0 C and 70 C on the code held from 27 C | at most 5 mV | 0.821 mV | tt | met |
-| override_vout, the model against ldo_top at codes forced through the tester's override and after the hand-back | at most 5 mV | 0.804 mV | slow, code 16 | met |
-| iq_lp, supply current in the low-power mode, no load | at most 0.8 uA | 0.734 uA | tt | met |
-| iq_lp_goal (stretch) | at most 0.5 uA | 0.734 uA | tt | missed |
-| vout_lp, VOUT in the low-power mode at 0, 1 and 10 uA, ripple included | at most 3% | 0.912% | tt | met |
-| lp_step, 1 to 10 uA and back in 100 ns at phases over the window and the gap | at most 200 mV | 134.1 mV | fast | met |
-| lp_entry, entering and leaving the low-power mode at 20 uA | at most 50 mV | 15.9 mV | fast | met |
-| logic_bench, failures of the calibration bench around the model, override and low-power cases included | 0 | 0 | Icarus | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | Icarus | met |
-| flow_setup_slack, ss_n40C_1v28 and ff_n40C_1v56, 5% derate | at least 0 | 9139 ns | slow, test_en to trim | met |
-| flow_hold_slack | at least 0 | 0.300 ns | fast | met |
-| flow_violations, routed ldo_cal | 0 | 0 | | met |
-| phase_margin_noload (stretch) | at least 45 deg | 30.12 deg | slow | missed |
-| vref_drift, without the resistor's coefficient (stretch) | at most 150 ppm/C | 130.3 ppm/C | slow | met |
-| psrr_dc (stretch) | at least 55 dB | 56.12 dB | fast | met |
+| vout_cal_typ, vout error after calibration, 20 uA load, typical | at most 3 % | 0.19156 % | tt | met on the schematic |
+| vout_cal, vout error after calibration, 20 uA load | at most 3 % | 0.42006 % | fast | met on the schematic |
+| vout_cal_mismatch, vout error after calibration, 20 uA load, with mismatch, whole circuit with its logic | at most 3 % | 1.0601 % | fast sample 9 | met on the schematic |
+| vout_untrimmed, vout error before calibration (reset code), with mismatch | no limit | -0.39925 % | tt sample 1 | measured on the schematic (stretch) |
+| done_time, DONE with Vout in band, after the supply ramp's end | at most 1.5 ms | 0.96819 ms | slow | met on the schematic |
+| iq_typ, quiescent current, no load, calibration finished | at most 2 uA | 1.1466 uA | tt | met on the schematic |
+| vref_line, vref line sensitivity, 1.5 to 1.95 V, drawn core | at most 1 %/V | 0.1436 %/V | fast sample 5 | met |
+| load_reg, vout change from 20 uA to 100 uA at 1.5 V input | at most 25 mV | 1.747 mV | fast vdd=1.5 | met on the schematic |
+| undershoot, undershoot for a 1 to 50 uA step with 100 ns edges | at most 200 mV | 125.2 mV | slow | met on the schematic |
+| phase_margin, loop phase margin, 1 to 100 uA load | at least 45 deg | 70.16 deg | slow iload=0.0001 | met on the schematic |
+| ref_startup_time, both beta multipliers and Vref settled after the supply ramp's end | at most 100 us | 67.25 us | slow | met |
+| model_vout, model against transistors, calibrated Vout | at most 10 mV |  |  | not measured |
+| logic_bench, self-checking calibration bench around the model, Icarus | at most 0 | 0 | tt | met |
+| logic_reset, reset test, outputs unknown after reset, Icarus | at most 0 | 0 | tt | met |
+| flow_setup_slack, worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 9139.1 ns | tt | met |
+| flow_hold_slack, worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.3 ns | tt | met |
+| flow_violations, routing and DRC violations of the routed logic | at most 0 | 0 | tt | met |
+| vref_drift, vref drift after trim, 0 to 70 C | at most 150 ppm/C | 130.3 ppm/C | slow | met (stretch) |
+| psrr_dc, supply rejection at DC | at least 55 dB | 56.291 dB | fast | met on the schematic (stretch) |
+| vout_cal_noload, vout error after calibration with no load on VOUT | at most 3 % | 0.53923 % | tt | met on the schematic |
+| undershoot_after_release, undershoot when 50 uA returns 100 us after a release to no load | at most 200 mV | 125.2 mV | slow | met on the schematic |
+| line_step, vout deviation from its settled value for 1 us steps of VIN between 1.5 V and 1.95 V, 1 to 100 uA | at most 200 mV | 159.4 mV | slow iload=5e-06 | met on the schematic |
+| load_step_full, worst undershoot or overshoot for 0 to 100 uA and back with 100 ns edges, from no load settled | at most 200 mV | 183.9 mV | fast | met on the schematic |
+| phase_margin_noload, loop phase margin with no load | at least 45 deg | 31.21 deg | slow iload=0 | missed on the schematic (stretch) |
+| cmp_idle_current, comparator supply current with the clock low, from its operating point without hints | at most 10 nA | 3.66 nA | fast | met on the schematic |
+| vout_cal_ramp, vout error after calibration, 20 uA load, VIN ramping to the corner's supply in 5 ms with rst_n released at VIN = 1.08 V | at most 3 % | 0.42006 % | fast | met on the schematic |
+| vin_ok_threshold, VIN at which the dropout flag rises, done low, VOUT at 1.2 V; the search must be able to start inside the input range | at most 1.45 V | 1.4112 V | slow sample 3 | met on the schematic |
+| model_fit_error, model against the closed-loop transistors at 20 uA, VOUT at each of the 32 codes with done high | at most 2 mV |  |  | not measured |
+| model_fit_error_goal, goal for the model's VOUT at each code, tighter than model_fit_error | at most 1 mV |  |  | not measured (stretch) |
+| model_temp_error, model against transistors at 0 C and 70 C, code held from a calibration at 27 C, resistor coefficient in | at most 5 mV |  |  | not measured |
+| override_vout, model against transistors under the tester's override after a calibration, 20 uA: VOUT at forced codes 0, 16, 31 and one beside the found code, and after the hand-back | at most 5 mV |  |  | not measured |
+| vref_drift_tc, vref drift at code 10000, 0 to 70 C, res_xhigh_po scaled by the kit's tc1 and tc2 | at most 150 ppm/C | 37.548 ppm/C | fast | met |
+| vout_temp, worst Vout error at 27, 0 and 70 C with the code of one calibration at 27 C, 20 uA load, res_xhigh_po scaled by the kit's tc1 and tc2 | at most 3 % | 0.87333 % | fast sample 2 | met on the schematic |
+| iq_lp, supply current in the low-power mode with no load, over whole periods of the amplifier's window | at most 0.8 uA | 0.78492 uA | tt | met on the schematic |
+| iq_lp_goal, goal for the supply current in the low-power mode with no load | at most 0.5 uA | 0.78492 uA | tt | missed on the schematic (stretch) |
+| vout_lp, vout error in the low-power mode, ripple included, settled at 0, 1 and 10 uA | at most 3 % | 1.3636 % | tt | met on the schematic |
+| lp_step, vout deviation from its level before a 1 to 10 uA step or its return, 100 ns edges, in the low-power mode in a gap, just before a window, inside one and just before its end | at most 200 mV | 89.21 mV | fast | met on the schematic |
+| lp_entry, vout deviation from its normal-mode level at 20 uA on entering and leaving the low-power mode | at most 50 mV | 0.17295 mV | fast | met on the schematic |
+| vboot_absent, worst Vout error from rst_n rising to 5 ms after it, vboot at 0 V or left open, 20 uA: the reset code held, within its untrimmed spread | at most 7 % |  |  | not measured |
+| vboot_absent_done, rising edges of done up to 5 ms after rst_n, vboot at 0 V or left open | at most 0 |  |  | not measured |
+| vboot_late, vout error after calibration, 20 uA, vboot arriving 1 ms after rst_n rises and removed 20 us after done | at most 3 % |  |  | not measured |
+| lp_line_step, vout deviation from its level before a 1 us step of VIN between 1.5 V and 1.95 V and back, in the low-power mode in a gap and inside a window | at most 200 mV | 147.9 mV | fast iload=1e-06 | met on the schematic |
+| lp_load_full, vout deviation from its level before a 0 to 100 uA step or its return, 100 ns edges, in the low-power mode in a gap and just before a window | at most 200 mV | 207.2 mV | fast | missed on the schematic |
+| lp_load_recovery, vout error against its level before each 0 to 100 uA step or return in the low-power mode, over the last 30 us of the period that follows it | at most 3 % | 1.712 % | slow | met on the schematic |
+| lp_wake_window, vout error at the end of the next window after vout is dragged to 0.5 V for 20 us in a gap of the low-power mode | at most 3 % | 1.324 % | fast vdd=1.95 | met on the schematic |
+| lp_wake_exit, vout error 50 to 80 us after lp_en falls, following a drag of vout to 0.5 V in a gap of the low-power mode | at most 3 % | 0.9582 % | slow vdd=1.5 | met on the schematic |
+| lp_wake_drag_shifter, lowest output of the amplifier's sleep level shifter, in % of VIN, from 2 us into each drag of vout to 0.5 V in a gap of the low-power mode; above half of VIN it reads awake | at least 50 % | -0.5177 % | tt vdd=1.95 | missed on the schematic |
+| lp_powerup_shifter, highest vout at which the amplifier's sleep level shifter reads asleep while VIN ramps from zero in 100 us with the logic in reset | at most 0.5 V | 0.0482 V | slow vdd=1.5 | met on the schematic |
+| vout_powerup_peak, highest VOUT from power-up through the calibration, 100 us ramp, 20 uA | at most 1.32 V | 1.2948 V | tt | met on the schematic |
+| vout_powerup_peak_ramp, highest VOUT from power-up through the calibration, 5 ms ramp with rst_n released at VIN = 1.08 V, 20 uA | at most 1.32 V | 1.295 V | tt | met on the schematic |
+| short_current, supply current averaged over a 200 us short of VOUT to ground through 10 Ohm, code 10000 with done high, 20 uA | at most 1 mA | 0.78447 mA | fast | met on the schematic |
+| short_recovery, VOUT's overshoot over its settled level after the 10 Ohm short is released | at most 200 mV | 5.2319 mV | slow | met on the schematic |
 
 The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS.
 
-The run was `.ci/run` on a clean clone of commit 9e8b76f with ../shared beside it and an empty HOME, which ended SIGNOFF PASS for signoff/core.toml and for signoff/ldo.toml (spec 32 of 32, faults 4 of 4) in 24 minutes 19 seconds on 8 cores, with every planted fault caught: the Miller capacitor (phase_margin), a dropped digit in the length of one divider unit (vout_cal), two ladder taps swapped in the layout (LVS), an off-by-one in the search's slot count (logic_bench) and test_code[1] routed to trim[0] in the override's multiplexer (logic_bench). The commits after it change the README and the datasheet only. The stretch rows phase_margin_noload and iq_lp_goal are missed and printed, and signoff/pending keeps the comparator latch under mismatch and the reset test's listed miss. signoff marks a row "met on the schematic" when any cell of its bench is a schematic. The trim search ended between codes 11 and 21 over its 30 samples. The low-power mode's switches added devices to ldo_ea, which draws every mismatch sample afresh, so the rows with samples moved from the previous run (vout_cal_mismatch 1.022% to 0.731%, vout_temp 1.747% to 1.02%). load_step_full moved from 194.0 mV to 196.8 mV at fast; removing single devices of the mode or adding 0.2 pF on the amplifier's bias moved it by up to 0.4 mV either way, and the previous ldo_ea in the same deck gave 194.0 mV, so the figure has about 3 mV of margin at fast. drift_tc also gives 79.5 ppm/C at slow and 124.9 ppm/C at fast with the other model set's tc1, and no drift figure at tt, where multiplier 1 does not start at 60 C with that coefficient.
+The run was `.ci/run` on a clean clone of commit 51c6261 with ../shared beside it and an empty HOME, on 8 cores shared with another simulation run. signoff/core.toml ended SIGNOFF PASS. signoff/ldo.toml did not sign off (spec 37 of 46 items), and the run took longer than the 30 minutes that CI aims at. Its misses are open and not yet resolved: the model bench did not finish within its 15 minutes at any corner, so model_vout, model_fit_error, model_temp_error and override_vout have no figure; the vboot run at slow with vboot at 0 V, and the late case at slow, stopped on a time step too small in ldo_uvlo, so vboot_absent, vboot_absent_done and vboot_late have no figure at slow; lp_load_full reached 207.2 mV at fast against 200 mV after the supply boost came in; and lp_wake_drag_shifter stays in signoff/pending. The earlier figures of the last signed-off run, of commit 9e8b76f, are in the history of this file. signoff marks a row "met on the schematic" when any cell of its bench is a schematic.
 
 The comparator's offset is 1.98 mV at 1 sigma with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the netlists of commit 98a7b81; ldo_cmp has not changed since. The extraction holds capacitance only, so the DC figures of calibration do not move with it; a comparison of the extracted core against its schematic was not rerun on the new diode.
 
@@ -187,7 +201,7 @@ Figures that need more than one ngspice measure are computed by the post scripts
 
 Under signoff's model set res_xhigh_po has no temperature coefficient. The drift_tc, vout_temp and model benches put it back by scaling each resistor body's length by 1 + tc1(T - 25) + tc2(T - 25)^2, with the kit's device model's tc1 = -1.47e-3 /K and tc2 = 2.7e-6 /K2 (scripts/res_tc.py). Vref does move with absolute resistance, because Iref rises as the resistors fall and the diode's Vgs follows Iref. The locked stretch row vref_drift leaves the coefficient out, and the project's row vref_drift_tc stands in for it. drift_tc also prints the drift with the other model set's tc1 (-2.47e-3 /K) as a sensitivity, 95.7 ppm/C at tt, 79.5 ppm/C at slow and 124.9 ppm/C at fast. The startup, drift and drift_tc benches start from zero, because from an operating point with VIN at 0 V the kit's resistor can settle on a false point that holds the reference off. The calibration logic runs as an event-driven model in d_cosim, so its own leakage is not in iq_ua. ngspice's devices make no noise in a transient, so no figure here includes noise.
 
-At power-up the pass gate is held off until the amplifier's bias arrives, so VOUT no longer follows VIN, and from power-up through the calibration VOUT stays at or below PUPEAK (rows vout_powerup_peak and vout_powerup_peak_ramp, at most 1.32 V). At slow the bias arrives only at the end of a 100 us ramp to 1.5 V, and VOUT is still settling from its peak when rst_n rises 50 us later, which is where vboot_absent has its worst value.
+At power-up the pass gate is held off until the amplifier's bias arrives, so VOUT no longer follows VIN, and from power-up through the calibration VOUT stays at or below 1.295 V at tt (rows vout_powerup_peak and vout_powerup_peak_ramp, at most 1.32 V). At slow the bias arrives only at the end of a 100 us ramp to 1.5 V, and VOUT is still settling from its peak when rst_n rises 50 us later, which is where vboot_absent has its worst value.
 
 With mismatch the comparator's latch can still settle at mid-supply from an operating point without hints (2 of 30 samples in the cmpidle bench), which signoff/pending lists. From a supply ramp it always ends on a rail.
 

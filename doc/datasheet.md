@@ -64,9 +64,14 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 
 ## Operation
 
-The reference starts by itself as VIN ramps. Until its bias arrives, the pass gate is held within about 0.45 V of VIN, so the pass device is off and VOUT stays near 0 V rather than following VIN. The bias then releases the hold and a soft start, which clips the amplifier's reference at a node rising through 6.9 MOhm on 1.8 pF (12 us). The clip is needed because the starting core's Vref overshoots to about 0.95 V while the ladder's inverters, on a VOUT near 0 V, give code 31. VOUT rises in a few microseconds once the amplifier has slewed the gate to the pass device's threshold, and the loop regulates at the reset code 10000 from then on. The peaks at power-up are given below (POWERUP_RUN).
+The reference starts by itself as VIN ramps. Until its bias arrives, the pass gate is held within about 0.45 V of VIN, so the pass device is off and VOUT stays near 0 V rather than following VIN. The bias then releases the hold and a soft start, which clips the amplifier's reference at a node rising through 6.9 MOhm on 1.8 pF (12 us). The clip is needed because the starting core's Vref overshoots to about 0.95 V while the ladder's inverters, on a VOUT near 0 V, give code 31. VOUT rises in a few microseconds once the amplifier has slewed the gate to the pass device's threshold, and the loop regulates at the reset code 10000 from then on. The peaks at power-up are given below (the clean-clone run of 51c6261, which did not sign off).
 
-POWERUP_TABLE
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| cal, 100 us ramp (V) | 1.2948 | 1.2836 | 1.2747 |
+| calramp, 5 ms ramp (V) | 1.2950 | 1.2769 | 1.2756 |
+| short, 10 Ohm for 200 us: mean current (mA) | 0.533 | 0.348 | 0.784 |
+| short: overshoot on release (mV) | 3.6 | 5.2 | 3.3 |
 
 A current limit holds the pass device near 300 uA at slow with VOUT shorted, from a replica of one pass unit at twice its length, and rises with VOUT so that it stays clear of the load steps up to 100 uA. The limit also pulls the soft start down, so that VOUT comes back softly when a short is released. The short bench's figures are given in the characteristics. While rst_n is low the half-LSB segment of the ladder is shorted, the comparator clock is low and the bleed in ldo_core sinks about 4 uA from VOUT (3.2 uA at slow, 4.8 uA at fast), so that VOUT can follow a falling code within a slot even with no load.
 
@@ -137,15 +142,25 @@ The amplifier stays on while any detector holds and for about 3 us after the las
 
 Between windows the loop does not regulate a slow change, so a small drift of load is corrected only in the next window, up to 427 us later. At no load the loop crosses near 9 kHz, so one window of 61 us corrects most but not all of an error, and the period of 16 cycles keeps the ripple near 10 mV, where 32 cycles gave 31 mV at slow. The mode is meant for the light load of the always-on domain while the chip sleeps, from 0 to 10 uA, where the amplifier's own current is a large part of the quiescent current. The reference and the divider stay on, and draw about 0.70 uA of the mode's current at tt.
 
-The response of the mode to steps is given below, from the benches named, each at tt, slow and fast (LP_RUN).
+The response of the mode to steps is given below, from the benches named, each at tt, slow and fast (the clean-clone run of 51c6261, which did not sign off).
 
-LP_TABLE
+| Case | Row | tt | slow | fast | Limit |
+|---|---|---|---|---|---|
+| VIN 1.5 V to 1.95 V and back in 1 us, 1 uA | lp_line_step | 140.6 mV | 134.3 mV | 147.9 mV | 200 mV |
+| The same at 10 uA | lp_line_step | 119.3 mV | 117.5 mV | 127.5 mV | 200 mV |
+| 0 to 100 uA and back in 100 ns | lp_load_full | 197.5 mV | 186.0 mV | 207.2 mV | 200 mV |
+| Recovery within one period after it | lp_load_recovery | 0.49 % | 1.71 % | 0.12 % | 3% |
+| 1 to 10 uA and back in 100 ns, seven phases | lp_step | 75.4 mV | 68.3 mV | 89.2 mV | 200 mV |
+| VOUT after a drag to 0.5 V, end of the next window, 1.95 V | lp_wake_window | 1.24 % | 1.24 % | 1.32 % | 3% |
+| The same after lp_en falls, 1.95 V | lp_wake_exit | 0.80 % | 0.80 % | 0.76 % | 3% |
+| Shifter's lowest output during the drag, 1.95 V | lp_wake_drag_shifter | -0.5 % of VIN | -0.1 % of VIN | 99.9 % of VIN | at least 50% |
+| Shifter read asleep at power-up, highest VOUT, 1.5 V | lp_powerup_shifter | 0.043 V | 0.048 V | 0.026 V | 0.5 V |
 
 The lp bench runs the mode on ldo_top after a calibration with no load: two whole periods at no load and steady levels at 1 uA and 10 uA (vout_lp), seven load steps between 1 uA and 10 uA, up and down, at phases spread over the window and the gap (lp_step), and an exit, an entry and an exit at 20 uA (lp_entry). The lpline bench steps VIN between 1.5 V and 1.95 V in 1 us, up and back, in a gap and inside a window, at 1 uA and 10 uA (lp_line_step). The lpload bench steps the load from 0 to 100 uA and back with 100 ns edges in a gap and just before a window (lp_load_full, lp_load_recovery). The lpwake bench drags VOUT to 0.5 V for 20 us in a gap and reads VOUT at the end of the next window and after lp_en falls (lp_wake_window, lp_wake_exit), and the shifter's state through the drag (lp_wake_drag_shifter). The lppowerup bench reads the shifter while VIN ramps from zero with the logic in reset (lp_powerup_shifter). The model bench takes the mode's quiescent current and its mean VOUT against the normal mode from one whole period of the mode on ldo_top at 20 uA, after the calibration (lp_iq_ua and lp_shift_mv).
 
 ## Electrical characteristics
 
-VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap), and over the mismatch samples where the row has them. Typ is the tt corner without mismatch. Every figure comes from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 9e8b76f, except the comparator's offset and kick. The transistor figures are from ngspice with ldo_core extracted from its layout (capacitance only) and ldo_ea, ldo_pass, ldo_cmp and ldo_uvlo as schematics. The model rows compare the real-number model, fitted from its blocks at each corner, with the transistors.
+VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap), and over the mismatch samples where the row has them. Typ is the tt corner without mismatch. Every figure comes from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 9e8b76f, except the comparator's offset and kick. The table was not redrawn for the power-up hold, the soft start, the current limit and the supply boost; their figures, and those of the low-power mode's steps, are in the Operation section and in the README, from the clean-clone run of 51c6261, which did not sign off. The transistor figures are from ngspice with ldo_core extracted from its layout (capacitance only) and ldo_ea, ldo_pass, ldo_cmp and ldo_uvlo as schematics. The model rows compare the real-number model, fitted from its blocks at each corner, with the transistors.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Source |
 |---|---|---|---|---|---|---|---|
@@ -292,13 +307,13 @@ The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An Open
 
 **Supply rejection.** The DC rejection meets the stretch goal of 55 dB at every corner through a cancellation: with the amplifier's 2/1 um mirror load its systematic offset moves against the reference's own line slope. The margin at fast is about 1 dB, and the figure is taken without mismatch.
 
-**Low-power mode.** The mode draws IQLP uA at tt, above its goal of 0.5 uA (stretch row iq_lp_goal, missed), because the reference in ldo_core (0.49 uA) and the divider (0.20 uA) stay on. Reaching the goal needs the reference cut or duty-cycled with Vref held, which is a change to the drawn core. The step of VIN back to 1.5 V at 10 uA pulls VOUT LPLINE10 below its level, in a gap and inside a window alike, against 200 mV (row lp_line_step, in signoff/pending with its attempts in doc/failures.md), while 1 uA meets the row. A drag of VOUT to 0.5 V leaves the sleep level shifter asleep through the drag at tt and slow (row lp_wake_drag_shifter, in signoff/pending), although VOUT is back within 3% by the end of the next window and after lp_en falls. The wake that catches a step of VIN up in a gap depends on the wake gate holding its output after the detector clears, and single changes of device size away from it moved that step between 171 mV and 308 mV at tt during the design, so its margin is smaller than the figure shows. The adaptive tail's replica still draws about 1% of the load between windows.
+**Low-power mode.** The mode draws 0.785 uA at tt, above its goal of 0.5 uA (stretch row iq_lp_goal, missed), because the reference in ldo_core (0.49 uA) and the divider (0.20 uA) stay on. Reaching the goal needs the reference cut or duty-cycled with Vref held, which is a change to the drawn core. Steps of VIN in the mode meet lp_line_step at 1 uA and 10 uA since the supply boost came in (up to 147.9 mV at fast). A drag of VOUT to 0.5 V leaves the sleep level shifter asleep through the drag at tt and slow (row lp_wake_drag_shifter, in signoff/pending), although VOUT is back within 3% by the end of the next window and after lp_en falls. The wake that catches a step of VIN up in a gap depends on the wake gate holding its output after the detector clears, and single changes of device size away from it moved that step between 171 mV and 308 mV at tt during the design, so its margin is smaller than the figure shows. The adaptive tail's replica still draws about 1% of the load between windows.
 
-**Full-range load step at fast.** load_step_full is LSF at fast against its limit of 200 mV. The low-power mode's full load step reaches LPLOAD at fast against the same limit.
+**Full-range load step at fast.** load_step_full is 183.9 mV at fast against its limit of 200 mV. The low-power mode's full load step reached 207.2 mV at fast in that run, a miss of lp_load_full that came with the supply boost and is not yet resolved.
 
 **Comparator latch under mismatch.** From an operating point without hints, 2 of 30 mismatch samples leave the comparator's set-reset latch at mid-supply, drawing 45 nA (slow) to 3.1 uA (fast) until the first comparator clock. From a supply ramp the latch always ends on a rail.
 
-**Power-up.** From power-up through the calibration VOUT stays at or below PUPEAK. At slow the highest value comes from the power-up itself, and at tt and fast from the search's trial of code 11000. At slow the reference's bias arrives only at the end of a 100 us ramp to 1.5 V, so VOUT comes up about 46 us later and is still settling from its peak when a reset released 50 us after the ramp rises. The vboot bench then reads VBOOTSLOW of error at slow against the 7% of vboot_absent. A reset released earlier, or a faster ramp to a lower supply, would see VOUT still rising.
+**Power-up.** From power-up through the calibration VOUT stays at or below 1.295 V at tt. At slow the highest value comes from the power-up itself, and at tt and fast from the search's trial of code 11000. At slow the reference's bias arrives only at the end of a 100 us ramp to 1.5 V, so VOUT comes up about 46 us later and is still settling from its peak when a reset released 50 us after the ramp rises. The vboot bench then reads no figure (the run at slow stopped on a time step too small) of error at slow against the 7% of vboot_absent. A reset released earlier, or a faster ramp to a lower supply, would see VOUT still rising.
 
 **Supply rejection above DC.** One of the three units of the divider's lower capacitor returns to VIN, so that a fast step of VIN moves fb at once and the amplifier acts before VOUT has moved. Between the divider's own corner near 10 kHz and the loop's crossover, a ripple on VIN reaches fb through that unit, so the rejection there is lower than at DC. It was not simulated.
 

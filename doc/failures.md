@@ -335,3 +335,12 @@ The kept circuit gives, from the linestep bench on the amplifier before the powe
 Between the row's loads, 3 uA gives 176.2 mV at slow, the worst found, and 2 and 10 uA give 174.9 and 136.8 mV there. At heavy load the step up is now the larger one, since the kick also pulls the gate up on a rise.
 
 **Logic edge read as a false point.** With mismatch, 3 of 30 cal runs in one whole run and 4 of 30 in the next gave no value for vout_cal_mismatch, because the post script refused trim2 at -0.17 V to -0.29 V. The dip lasted about 1.5 ns, just before trim2 rose during the search (tt sample 5 at 671.41 us), and is the kick of the buf_2's first stage on its lightly loaded output. The check against the supply exists to refuse a run on a false operating point, which lasts, so on the calibration's outputs it now counts only an excursion longer than 20 ns, and the run above gives its figures.
+
+## Clean-clone run of 51c6261 (open)
+
+`.ci/run` on a clean clone of 51c6261, on 8 cores shared with another simulation run, did not sign off signoff/ldo.toml and ran past 30 minutes. These misses are open:
+
+- The model bench did not finish within its 15 minutes at any corner, so model_vout, model_fit_error, model_temp_error and override_vout have no figure. The same bench finished on the earlier amplifier; the supply boost and the kick on fb were not yet tried in it alone.
+- The vboot runs at slow with vboot at 0 V and with vboot late stopped at 0.519 ms on a time step too small at the body of an input device of ldo_uvlo's vboot comparator, so vboot_absent, vboot_absent_done and vboot_late have no figure at slow. The same runs passed before the supply boost and the kick (vboot bench at slow, 6.2%, 0 rises and 0.18%).
+- lp_load_full reached 207.2 mV at fast against 200 mV (196.8 mV before the supply boost and the kick).
+- lp_line_step is met at every corner and load in that run (147.9 mV at worst, fast and 1 uA), so it left signoff/pending.

@@ -43,7 +43,11 @@ save v(vin) v(vout) v(done) v(vb) v(vbsrc) v(rst_n) i(vsupply) v(trim4) v(trim3)
 * a done that rises removes vboot 20 us later, as the chip would, and the
 * run goes on 700 us; otherwise it ends 5 ms after rst_n
 stop when v(done) > 0.6
-tran 500n 5.15m uic
+* at a 500 ns step the power-up at slow landed on a false state, VOUT at 2.35 V
+* above a 1.5 V supply with 6.3 mA flowing back into it, and the run stopped on
+* a time step too small; 200, 100 and 50 ns gave 6.955, 6.955 and 6.961% for
+* vboot_absent there
+tran 200n 5.15m uic
 delete all
 let tlast = time[length(time) - 1]
 if tlast lt 5.15m

@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from post_calibration import EDGE_KICK, TRIMS  # noqa: E402
 from post_calibration import VECTORS as CALIBRATION_VECTORS  # noqa: E402
 from post_calibration import VOUT_TARGET  # noqa: E402
 from post_calibration import figures as calibration_figures  # noqa: E402
+from post_startup import check_supply_range  # noqa: E402
 from waves import WaveError, read_table, run_folder  # noqa: E402
 
 VECTORS = {**CALIBRATION_VECTORS, "rst_n": "v(rst_n)"}
@@ -53,6 +55,9 @@ def release(record):
 
 def held_figures(record):
     time, vout = record["time"], record["vout"]
+    # a run that lands on a false point (VOUT above VIN, current back into the supply) is refused
+    check_supply_range(record["vin"], {name: record[name] for name in ("vout", "done", *TRIMS)},
+                       time=time, hold=EDGE_KICK)
     start = release(record)
     done_high = (record["done"] > vout / 2) & (vout > VOUT_UP)
     rises = rising_edges(done_high)

@@ -59,7 +59,8 @@ def test_held_error_is_a_magnitude():
 
 def test_power_up_peak_before_release_is_left_out():
     rec = held()
-    rec["vout"][(rec["time"] > 80e-6) & (rec["time"] < 100e-6)] = 1.7
+    # within the supply, which is at 1.71 V from 95 us
+    rec["vout"][(rec["time"] > 95e-6) & (rec["time"] < 100e-6)] = 1.7
     assert post.figures(rec, "zero")["untrimmed_err_pct"] == pytest.approx(2.5, rel=1e-6)
 
 
@@ -102,6 +103,23 @@ def test_held_code_bit_order():
 def test_short_held_record_fails():
     with pytest.raises(post.WaveError, match="short of 5 ms"):
         post.figures(held(end=RELEASE + 3e-3), "open")
+
+
+def test_vout_above_supply_fails():
+    rec = held()
+    rec["vout"][rec["time"] > 1e-3] = 2.35
+    with pytest.raises(post.WaveError, match="vout reaches 2.35 V"):
+        post.figures(rec, "zero")
+
+
+def test_buffer_edge_kick_passes():
+    rec = held()
+    kick = np.flatnonzero(rec["time"] > 1e-3)[0]
+    rec["time"] = np.insert(rec["time"], kick, 1e-3 + 1e-9)
+    for name in post.VECTORS:
+        rec[name] = np.insert(rec[name], kick, rec[name][kick])
+    rec["trim4"][kick] = rec["vin"][kick] + 0.3
+    assert post.figures(rec, "zero")["held_code"] == 16
 
 
 def test_missing_release_fails():

@@ -34,9 +34,13 @@ LP_PERIODIC = 1e-3
 
 # then the tester forces a code beside the found one, 0, 16 and 31, and hands back with test_code
 # left at 31. Each code is held for OVERRIDE_TAUS of the fitted loop time constant, because a step
-# of 200 mV slews and rings for several times longer than a small step settles.
+# of 200 mV slews and rings for several times longer than a small step settles. The fitted time
+# constant is the loop's alone: vref also settles through the core's filter and the soft start's
+# capacitor, a tail of about 13 us at tt that the model leaves out, and with holds of 25 loop time
+# constants (64 us) VOUT still moved by 1.2 mV at the end of a hold, so no hold is under 120 us.
 OVERRIDE_CODES = (0, 16, 31)
 OVERRIDE_TAUS = 25
+OVERRIDE_HOLD_MIN = 120e-6
 OVERRIDE_SETTLED = 0.5e-3
 
 # ngspice puts a time into a stop command with six digits, which can end a run a few ns short,
@@ -654,7 +658,7 @@ def calibration_deck(hold):
 def run_calibration(env, folder, tau):
     """The cal bench's calibration of ldo_top, with the low-power mode and the override after it."""
     upper_levels(folder)
-    hold = OVERRIDE_TAUS * tau
+    hold = max(OVERRIDE_TAUS * tau, OVERRIDE_HOLD_MIN)
     text = ngspice(folder, with_includes(calibration_deck(hold), includes(env)),
                    ["calibration.dat", "tester.dat"])
     points = printed(text, ("found", "beside", "lp_start", "override_start"))

@@ -346,12 +346,14 @@ def fit_divider(vout, fb, current):
 
 # ---------------------------------------------------------------- amplifier and pass device
 
-# each point of these sweeps costs about 20 ms under signoff's ngspice settings, so the
-# fine sweeps are short and the crossing is read from a cubic through four points
+# the window detectors of the low-power mode send nearly every point of these sweeps
+# into gmin stepping, about 0.14 s a point at tt, so the fine sweeps are short and the
+# crossing is read from a cubic through four points; in a trial at tt the crossings
+# from points 40 uV apart were within 1.2 nV of those from points 10 uV apart
 COARSE_SPAN = 20e-3
 COARSE_STEP = 0.2e-3
 FINE_SPAN = 0.4e-3
-FINE_STEP = 10e-6
+FINE_STEP = 40e-6
 VREF_LOWEST = 0.48
 VREF_HIGHEST = 0.72
 VREF_COUNT = 5
@@ -492,7 +494,7 @@ def kick_recovery(time, signal, edge, length):
 POWER_UP = 200e-6
 STEP_HOLD = 100e-6
 FIRST_HOLD = 100e-6
-CODE_HOLD = 60e-6
+CODE_HOLD = 80e-6
 KICK_HOLD = 100e-6
 LOAD_HOLD = 60e-6
 
@@ -501,8 +503,9 @@ KICK_DELAY = 20e-6
 CLOCK_HIGH = 30.5e-6
 
 # each level is the mean over the last 10 us of its hold, and may move by no more than
-# 0.2 mV from the 10 us before; with the loop's slow tail of about 8 us that leaves it
-# within 0.1 mV of its final value
+# 0.2 mV from the 10 us before. vref settles with a tail of about 13 us on the core's
+# filter and the soft start's capacitor, 3.6 pF in all, and after a step of one code
+# VOUT still moved by 0.23 mV at the end of a 60 us hold at tt, so a hold is 80 us
 WINDOW = 10e-6
 SETTLED = 0.2e-3
 

@@ -26,6 +26,11 @@ ccmp cmp 0 2f
 xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_ok 0 ldo_analog
 iload vout 0 {iload}
 
+* step control at trtol 1: at the default of 7 the time step passed over the
+* fastest part of an undershoot, and load_step_full at fast read 183.9 mV against
+* 192.4 mV with the step held under 10 ns (192.2 mV at trtol 1)
+.option trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -29,6 +29,11 @@ xdut vin 0 vout fb fb vboot cmp_clk cmp trim4 trim3 trim2 trim1 trim0 done vin_o
 vsense vout load 0
 iload load 0 pwl(0 0 900u 0 900.1u 100u 1100u 100u 1100.1u 0 1200u 0 1200.1u 100u)
 
+* step control at trtol 1: at the default of 7 the time step passed over the
+* fastest part of an undershoot, and load_step_full at fast read 183.9 mV against
+* 192.4 mV with the step held under 10 ns (192.2 mV at trtol 1)
+.option trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -33,6 +33,11 @@ iload load 0 pwl(0 0 200u 0 200.1u 1u 205u 1u 205.1u 0
 + 500u 0 500.1u 1u 650u 1u 650.1u 50u
 + 900u 50u 900.1u 0 1000u 0 1000.1u 50u)
 
+* step control at trtol 1: at the default of 7 the time step passed over the
+* fastest part of an undershoot, and load_step_full at fast read 183.9 mV against
+* 192.4 mV with the step held under 10 ns (192.2 mV at trtol 1)
+.option trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale

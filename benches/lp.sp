@@ -45,6 +45,11 @@ iload load 0 pwl(0 0 {ws0+3*per+10u} 0 {ws0+3*per+10u+edge} 1u
 + {ws0+12*per+58u} 1u {ws0+12*per+58u+edge} 10u
 + {ws0+13*per+10u} 10u {ws0+13*per+10u+edge} 20u)
 
+* step control at trtol 1: at the default of 7 the time step passed over the
+* fastest part of an undershoot, and load_step_full at fast read 183.9 mV against
+* 192.4 mV with the step held under 10 ns (192.2 mV at trtol 1)
+.option trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -41,6 +41,11 @@ vsense vout load 0
 iload load 0 pwl(0 0 {up1} 0 {up1+100n} 100u {down1} 100u {down1+100n} 0
 + {up2} 0 {up2+100n} 100u {down2} 100u {down2+100n} 0)
 
+* step control at trtol 1: at the default of 7 the time step passed over the
+* fastest part of an undershoot, and load_step_full at fast read 183.9 mV against
+* 192.4 mV with the step held under 10 ns (192.2 mV at trtol 1)
+.option trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale

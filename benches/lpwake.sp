@@ -46,6 +46,11 @@ sdrag vout dragnode dragsrc 0 dragswitch
 rdrag dragnode dragto 1
 .model dragswitch sw vt=0.5 vh=0 ron=0.1 roff=1e13
 
+* step control at trtol 1: at the default of 7 the time step passed over the
+* fastest part of an undershoot, and load_step_full at fast read 183.9 mV against
+* 192.4 mV with the step held under 10 ns (192.2 mV at trtol 1)
+.option trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale

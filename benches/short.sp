@@ -35,6 +35,11 @@ rshortgate shortsrc shortgate 100
 rshort vout shortdrain 10
 xshort shortdrain shortgate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* step control at trtol 1: at the default of 7 the time step passed over the
+* fastest part of an undershoot, and load_step_full at fast read 183.9 mV against
+* 192.4 mV with the step held under 10 ns (192.2 mV at trtol 1)
+.option trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -56,11 +56,19 @@ def part_of_period(found, moment):
 
 
 def level_before(time, vout, moment):
-    """Mean of vout over BEFORE ahead of a moment; refused outside regulation."""
+    """Time-weighted mean of vout over BEFORE ahead of a moment; refused outside regulation.
+
+    The simulator crowds its points where vout moves, so a plain mean of the points
+    before a drag's edge was pulled towards the edge (1.118 V against 1.178 V at tt).
+    """
     span = (time >= moment - BEFORE) & (time < moment)
     if span.sum() < 3:
         raise WaveError(f"too few points before {moment * 1e6:.1f} us")
-    level = float(np.mean(vout[span]))
+    # up to the last point before the moment, which a step may already have moved
+    inside = time[span]
+    grid = np.concatenate(([moment - BEFORE], inside[inside > moment - BEFORE]))
+    values = np.interp(grid, time, vout)
+    level = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (grid[-1] - grid[0]))
     if not REGULATED[0] < level < REGULATED[1]:
         raise WaveError(f"vout is {level:.4f} V before {moment * 1e6:.1f} us, out of regulation")
     return level

@@ -54,7 +54,9 @@ stop when time = 322u
 stop when time = 382u
 stop when time = 442u
 stop when time = 502u
-tran 50n 720u uic
+* a step of 200 ns gave the same decisions and fb to 0.1 uV as 50 ns at tt, in a
+* third of the time; 500 ns missed the clock pulse at bit 4
+tran 200n 720u uic
 
 * search from the msb, keeping a bit while fb reads below vboot
 let code = 16

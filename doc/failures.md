@@ -336,11 +336,38 @@ Between the row's loads, 3 uA gives 176.2 mV at slow, the worst found, and 2 and
 
 **Logic edge read as a false point.** With mismatch, 3 of 30 cal runs in one whole run and 4 of 30 in the next gave no value for vout_cal_mismatch, because the post script refused trim2 at -0.17 V to -0.29 V. The dip lasted about 1.5 ns, just before trim2 rose during the search (tt sample 5 at 671.41 us), and is the kick of the buf_2's first stage on its lightly loaded output. The check against the supply exists to refuse a run on a false operating point, which lasts, so on the calibration's outputs it now counts only an excursion longer than 20 ns, and the run above gives its figures.
 
-## Clean-clone run of 51c6261 (open)
+## Clean-clone run of 51c6261
 
-`.ci/run` on a clean clone of 51c6261, on 8 cores shared with another simulation run, did not sign off signoff/ldo.toml and ran past 30 minutes. These misses are open:
+`.ci/run` on a clean clone of 51c6261, on 8 cores shared with another simulation run, did not sign off signoff/ldo.toml and ran past 30 minutes. The causes found after it, and what was changed:
 
-- The model bench did not finish within its 15 minutes at any corner, so model_vout, model_fit_error, model_temp_error and override_vout have no figure. The same bench finished on the earlier amplifier; the supply boost and the kick on fb were not yet tried in it alone.
-- The vboot runs at slow with vboot at 0 V and with vboot late stopped at 0.519 ms on a time step too small at the body of an input device of ldo_uvlo's vboot comparator, so vboot_absent, vboot_absent_done and vboot_late have no figure at slow. The same runs passed before the supply boost and the kick (vboot bench at slow, 6.2%, 0 rises and 0.18%).
-- lp_load_full reached 207.2 mV at fast against 200 mV (196.8 mV before the supply boost and the kick).
-- lp_line_step is met at every corner and load in that run (147.9 mV at worst, fast and 1 uA), so it left signoff/pending.
+**vboot runs at slow stopped on a time step too small.** The runs with vboot at 0 V and with vboot late stopped at 0.519 ms, at the body of an input device of ldo_uvlo's vboot comparator. The record showed the cause 370 us earlier: as VOUT came up at 146 us, the run at a 500 ns step landed on a state with VOUT at 2.35 V above a 1.5 V supply and 6.3 mA flowing back into the supply, which no circuit without a source of its own can reach, and stayed there. The same deck run to 0.2 ms with the gear method or at a 200 ns step came up to a peak of 1.283 V. The bench now steps at 200 ns, and vboot_absent at slow (boot = 0) reads 6.955%, 6.955% at 100 ns and 6.961% at 50 ns. The post script of the vboot bench now refuses any node beyond the supply, as the calibration's does. The 6.2% of the earlier run was taken at 500 ns on the amplifier before the supply boost, not on this one, and the margin at slow is small: VOUT there peaks at 1.283 V 5 us after rst_n and settles to 1.227 V over about 40 us, on the tail of Vref.
+
+**Model bench.** Three faults, each found by running the bench alone at tt (`signoff sim signoff/ldo.toml model --corner tt`):
+
+- The open-loop sweeps of the amplifier took 362 s, because nearly every point fell back to dynamic gmin stepping (76 of 81 points in one sweep), about 0.14 s a point. Raising ngspice's DC iteration limit to 1000, a shunt on every node or other tolerances did not change that. Removing groups of devices from a copy of the netlist showed that the low-power mode's window detectors cause it: with every detector, load and starved detector, wake gate, shifter, keeper and the limit taken out, 1 point of 81 stepped, and with the window detectors alone put back, 71 did. Replacing the detectors' 0.42/16 um tail sinks by ideal 4 nA sources fixed it in that reduced copy but not in the whole amplifier (67 points), so the cause is shared and was not found further. The sweeps now step 40 uV rather than 10 uV: the crossings read from a cubic through four points came within 1.2 nV of those from the 10 uV sweeps (the 7 tables of one run at tt, resampled), and the step takes 134 to 140 s.
+- The check run refused code 20 of the search at tt, where VOUT still moved by 0.229 mV between the last two 10 us windows of a 60 us hold, against 0.2 mV. Vref now settles through the core's 1.8 pF filter and the soft start's 1.8 pF, a tail of about 13 us, where the earlier circuit had about 8 us. Each hold is 80 us.
+- The override's holds, 25 of the model's loop time constants (64 us), left VOUT moving by 1.2 mV after the step from code 17 to 0, against 0.5 mV. The model's time constant is the loop's alone (2.57 us at tt), while the closed-loop transistors settle with 15.3 us to 63% (tau_check_us), because the model leaves out Vref's filter. No hold is now shorter than 120 us. That the model settles six times faster than the transistors is open; no row judges settling, and the model bench prints both figures.
+
+With these the bench ran to its figures at tt in 12.5 minutes beside seven other runs (model_vout 0.28 mV, model_fit_error 0.60 mV, model_temp_error 0.84 mV, override_vout 0.61 mV), and its time-out is 25 minutes.
+
+**Step benches under-resolved their undershoots.** The loadfull, loadstep, linestep, lpload, lpline, lpwake, lp, lppowerup and short decks ran at ngspice's default trtol of 7. load_step_full at fast read 183.9 mV there, but 192.4 mV with the time step held under 10 ns and 192.2 mV at trtol = 1, and lp_load_full at fast read 193.3 mV for several small changes of the circuit and 207 mV for others, which was the time step and not the circuit: 206.7 mV at 10 ns and 207.9 mV at 2 ns for the same netlist. Every one of those decks now runs at trtol = 1, which costs about 2% more points. The decks with the co-simulated logic run at trtol = 1 already, since ngspice sets it for XSPICE devices.
+
+**Level before a drag from a plain mean.** The lpwake post script took VOUT's level before each drag as the plain mean of the points in the 5 us ahead of the drag's edge. At trtol = 1 the simulator crowds points at the edge, where VOUT has begun to fall, and lp_wake_window read 6.7% at tt instead of 0.23%; at trtol = 7 the same bias had given 1.26% against 0.23%. The level is now a time-weighted mean up to the last point before the edge, with tests. The lpload and lpline post scripts use the same function, and their figures did not move, since their moments are the steps' own start.
+
+**Full load step from sleep, with the step resolved (row lp_load_full, open at fast).** On the amplifier of 51c6261, at trtol = 1, the step from no load to 100 uA in a gap gives 199.6, 189.7 and 207.7 mV at tt, slow and fast (lpload bench). In sleep the tail rests on the 8 nA of the boost's keeper, so the rectified boost must pull the tail down by about 0.3 V before the pair sinks microamps from the gate, and the load detector wakes the amplifier only about 230 ns into the step at fast, with VOUT already 190 mV low. The attempts, each on the lpload deck at fast run to the first step with trtol = 1:
+
+| Attempt | Step in a gap at fast |
+|---|---|
+| As built | 207.9 mV |
+| Load detector's pfet doubled (0.84/0.25 um), threshold near 20 uA | 205.7 mV |
+| Load detector's sink at 0.5/0.25 um, 0.42/0.42 um or 1/2 um, for less capacitance on its output | 204.1, 203.5 and 206.0 mV |
+| Boost capacitor of 12 or 16 units rather than 8 | 205.6 and 204.4 mV |
+| Without the wake on a rise of VIN (xlinewake), at a 10 ns step | 206.9 mV |
+| Boost switch 20 or 40 um wide rather than 10 um | 205.6 and 205.8 mV |
+| 0.5, 1 or 1.8 pF from VOUT straight to the pass gate | 224.5, 234.6 and 246.0 mV |
+
+A faster wake from sleep needs either more current at rest in the detectors, where iq_lp is within 15 nA of its limit, or a detector that acts on the first tens of millivolts of a fall, which was not found.
+
+**Boost switch widened, not kept.** With the steps resolved, load_step_full at fast is 192.2 mV. A boost switch of 20 um gave 183.0, 170.5 and 162.9 mV at fast, tt and slow, and of 40 um 173.0, 160.8 and 152.9 mV (loadfull bench), with line_step at 144.9 mV at worst, the phase margin with load above 68 deg (stab bench) and iq_lp within 1 nA, since the switch carries only the keeper's 8 nA at rest. But vboot_absent at slow rose from 6.970% to 7.018% at 20 um and 7.50% at 40 um (vboot bench, boot = 0, at chgtol = 1e-16). At slow VOUT peaks just after rst_n, because the step of fb as VOUT snaps up lifts the tail and, through the input pair's gate capacitance, Vref by about 22 mV, which then decays over about 40 us; the wider switch adds to that kick. The switch stays at 10 um, and the 40 um run showed one more false point: at 200 ns the uvlo divider's foot fell from VIN to -2 V between two time points as its switch turned on with VOUT, and the divider's res_xhigh_po then sat at up to 3.7 kV, where the body's voltage coefficient makes the lowest resistor negative. Its 2 fF carry less charge than ngspice's charge tolerance, so the step control did not see the edge; chgtol = 1e-16, 1e-15 and the gear method each avoided it.
+
+**CI time.** The trim bench stepped at 50 ns, and 200 ns gave the same decisions and fb to 0.1 uV at tt in a third of the time (98 s against 32 s a run; 500 ns missed the clock pulse at bit 4). The uvlo bench steps at 200 ns, which moved its thresholds by under 5 uV from 100 ns. The cal bench took 90 s a run at both 100 ns and 200 ns, since the co-simulated logic sets its steps, and stays at 100 ns.

@@ -5,5 +5,8 @@ calibration at 20 uA
 * where a current sink would pull vout below ground through the junctions
 rload vout 0 60k
 
+* at 20 uA VOUT settles within about 100 us of done, so the run ends 300 us
+* after it, and post_calibration judges the last 100 us
+.csparam tail_after_done=300u
 .include $ROOT/benches/calibration.inc
 .end

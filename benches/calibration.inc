@@ -1,5 +1,6 @@
 * power-up and calibration of ldo_top; the including deck adds its load
 * override and low-power mode at rest, the code read back on trim4 to trim0
+* the including deck sets tail_after_done, the run's length after done, with .csparam
 xdut vin 0 vout clk rst_n vb done 0 0 0 0 0 0 0 trim4 trim3 trim2 trim1 trim0 ldo_top
 
 * supply ramp over 100 us
@@ -29,7 +30,7 @@ tran 100n 2.2m uic
 delete all
 let tdone = time[length(time) - 1]
 let tremove = tdone + 20u
-let tend = tdone + 700u
+let tend = tdone + tail_after_done
 stop when time = $&tremove
 resume
 delete all

@@ -56,7 +56,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(ea_sleep) v(lpsrc) v(dragsrc) v(xdut.xea.enable) v(vin)
-tran 0.05u 1.28m
+* 100 ns gave the figures of a 50 ns step within 0.003% at tt, in 74 s against 102 s
+tran 0.1u 1.28m
 wrdata lpwake.txt v(vout) v(ea_sleep) v(lpsrc) v(dragsrc) v(xdut.xea.enable) v(vin)
 .endc
 .end

@@ -191,46 +191,52 @@ The state column gives the clean-clone run recorded in the README.
      - high
      - The amplifier keeps its bias on a capacitor between windows, with its sinks cut from the tail, and four detectors wake it within nanoseconds: two window comparators on fb against vref, a replica of the pass current and a copy of the gate clamp's sense node, which sees the pass device starve when VIN falls.
      - lpline bench, row lp_line_step: steps up and back at 1 uA and 10 uA, in a gap and inside a window, at every corner
-     - met in the clean-clone run of 51c6261: 147.9 mV at worst (fast, 1 uA)
+     - met in the clean-clone run of 1ee5507: 147.9 mV at worst (fast, 1 uA)
    * - 24
      - Full load step in the mode. At tt a step from 0 to 100 uA in 100 ns during a gap dropped VOUT by 374 mV to 0.816 V, where it stayed near 0.84 V.
      - high
      - The rectified boost acts in sleep, with a few nA through its switch so that its node stays primed, and the pass current's detector, whose threshold falls with VOUT, wakes the amplifier.
      - lpload bench, rows lp_load_full (200 mV) and lp_load_recovery (3% within one period), in a gap and just before a window
-     - missed in the clean-clone run of 51c6261: lp_load_full 207.2 mV at fast (open); recovery 1.71% at worst
+     - missed in the clean-clone run of 1ee5507: lp_load_full 207.7 mV at fast, 199.6 mV at tt and 189.7 mV at slow, open in signoff/pending after the attempts in the failure notes; recovery 1.71% at worst
    * - 25
      - Sleep level shifter. The shifter was a ratioed latch with a 0.42/0.15 um nfet from VOUT against a 0.42/1 um pfet with VIN across it. After the down-step of case 23, with VOUT at 0.75 V to 0.81 V, it could not flip, and three windows passed with the gate unmoved. At power-up it started asleep at tt and slow. ea_sleep was a combinational decode that could glitch.
      - high
      - The shifter is awake by default and is driven from the wake gate, and ea_sleep is registered. At power-up dozing carries its own 0.2 pF, so it cannot flip the shifter while VOUT rises fast.
      - lpwake bench, rows lp_wake_window and lp_wake_exit (VOUT within 3% in the next window and after lp_en falls, after a drag to 0.5 V), lp_wake_drag_shifter (the shifter during the drag), lppowerup bench, row lp_powerup_shifter; logic_bench case on the registered ea_sleep
-     - lp_wake_window 1.32% and lp_wake_exit 0.80% at worst, lp_powerup_shifter 0.048 V, in the clean-clone run of 51c6261; lp_wake_drag_shifter open in signoff/pending (asleep through the drag at tt and slow)
+     - lp_wake_window 0.31% and lp_wake_exit 0.46% at worst, lp_powerup_shifter 0.048 V, in the clean-clone run of 1ee5507; lp_wake_drag_shifter open in signoff/pending (asleep through the drag at tt and slow)
    * - 26
      - Missing bootstrap reference. With vboot at 0 V in the cal bench at tt, 3/7 of VIN beat 0 V, vin_ok rose at 200 us, the search ran, and the code ended at 00000 with VOUT at 0.980 V (-18.3%). An open vboot read the same through the comparator's ballast, and a later reset reran the search after the bandgap was gone.
      - high
      - ldo_uvlo also compares vboot with VIN/7, and a pull-down of about 10 nA holds an open pin low while done is low, so the search is held at code 10000 and done stays low until vboot is present. A planted fault swaps the detector's inputs.
      - vboot bench, rows vboot_absent, vboot_absent_done and vboot_late at every corner; fault vboot_detector_swapped
-     - met at tt and fast in the clean-clone run of 51c6261 and the planted fault caught in an earlier whole run; no figure at slow in that run, whose vboot runs stopped on a time step too small (open)
+     - met in the clean-clone run of 1ee5507: vboot_absent 6.96% at worst (slow), no rise of done, vboot_late 0.42% at worst; the planted fault caught in the same run
    * - 27
      - Start-up benches from an operating point. At tt and 60 C, with tc1 at -2.47e-3 /K and VIN at 0 V, res_xhigh_po settled on a false point (r1t at 1.97e7 V) and Vref stayed at 0.17 V. From zero the same netlist starts, so the failure note that blamed the start-up stack was wrong, and a row read from such a point can be wrong either way.
      - medium (bench)
      - startup, drift and drift_tc start from zero, and their post scripts refuse a node beyond the supply. The failure note is corrected.
      - startup, drift and drift_tc benches; rows ref_startup_time, vref_drift, vref_drift_tc
-     - met in the clean-clone run of 51c6261: ref_startup_time 67.25 us and vref_drift_tc 37.55 ppm/C at worst, from zero; the other model set gives 95.7 ppm/C at tt
+     - met in the clean-clone run of 1ee5507: ref_startup_time 67.25 us and vref_drift_tc 37.55 ppm/C at worst, from zero; the other model set gives 95.7 ppm/C at tt
    * - 28
      - VOUT at power-up. VOUT followed VIN until the reference and the amplifier took the pass gate, to 1.69 V to 1.72 V at tt, 1.61 V at fast and 1.50 V at slow, at about 95 us of the 100 us ramp.
      - medium
-     - The gate is held within 0.45 V of VIN until the bias is up, the amplifier's reference is clipped by a 12 us soft start on a 1.8 pF node that the input pair cannot lift, and the tail takes 800 nA more while VOUT is below about 0.5 V, so that VOUT is in regulation before a reset released 50 us after the ramp at slow.
+     - The gate is held within 0.45 V of VIN until the bias is up, the amplifier's reference is clipped by a 12 us soft start on a 1.8 pF node that the input pair cannot lift. At slow VOUT comes up about 46 us after the ramp and peaks at 1.283 V just after a reset released 50 us after it.
      - cal and calramp benches, rows vout_powerup_peak and vout_powerup_peak_ramp (1.32 V) at every corner, with iq_typ, done_time and ref_startup_time
-     - met in the clean-clone run of 51c6261: 1.295 V at worst (tt, during the search; 1.284 V at slow at power-up)
+     - met in the clean-clone run of 1ee5507: 1.295 V at worst (tt, during the search; 1.284 V at slow at power-up)
    * - 29
      - VOUT shorted. A 10 Ohm short to ground for 200 us at code 10000 and 20 uA drew 9.5 mA at tt (18 mA peak) and 13.9 mA at fast, and on release VOUT overshot by 500 mV at tt and 634 mV at fast, to 1.79 V.
      - medium
      - A replica of one pass unit at twice its length limits the drive near 300 uA at slow with VOUT shorted, rising with VOUT, and the limit pulls the soft start down, so VOUT comes back softly.
      - short bench, rows short_current (1 mA) and short_recovery (200 mV) at every corner; the load steps up to 100 uA
-     - met in the clean-clone run of 51c6261: 0.784 mA (fast) and 5.2 mV (slow) at worst
+     - met in the clean-clone run of 1ee5507: 0.785 mA (fast) and 5.2 mV (slow) at worst
    * - 30
      - Line step at mid load. line_step was judged at 1, 50 and 100 uA. At tt the step of VIN back to 1.5 V pulled VOUT 241 mV low at 3 uA, 260 mV at 5 uA, 243 mV at 10 uA and 212 mV at 20 uA.
      - high
      - 18 pF from VIN to a second boost node, switched into the tail like the rectified boost, draws about 8 uA from the tail during the fall, and one of the three units of the divider's lower capacitor returns to VIN, so that fb moves with the step and the burst reaches the gate side. The boost node also wakes the amplifier on a rise of VIN in the low-power mode.
      - linestep bench at 1, 5, 20, 50 and 100 uA, row line_step at every corner
-     - met in the clean-clone run of 51c6261: 159.4 mV at worst (slow, 5 uA)
+     - met in the clean-clone run of 1ee5507: 159.7 mV at worst (slow, 5 uA)
+   * - 31
+     - Step benches under-resolved. The step benches ran at ngspice's default trtol of 7, where the time step passed over the fastest part of an undershoot: load_step_full at fast read 183.9 mV against 192.4 mV with the step held under 10 ns, and lp_load_full at fast read 193 mV or 207 mV for small changes of the circuit, against 206.7 mV at 10 ns and 207.9 mV at 2 ns for one netlist. The lpwake post script took VOUT's level before a drag as a plain mean of points that the simulator crowds at the drag's edge (1.26% against 0.23% at tt).
+     - medium (bench)
+     - Every step bench (loadfull, loadstep, linestep, lpload, lpline, lpwake, lp, lppowerup, short) runs at trtol = 1, and the level before a step or a drag is a time-weighted mean up to the last point before it, with tests.
+     - those benches and their rows; tests of the level
+     - met in the clean-clone run of 1ee5507: load_step_full 192.2 mV at worst (fast), lp_wake_window 0.31% at worst

@@ -64,14 +64,15 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 
 ## Operation
 
-The reference starts by itself as VIN ramps. Until its bias arrives, the pass gate is held within about 0.45 V of VIN, so the pass device is off and VOUT stays near 0 V rather than following VIN. The bias then releases the hold and a soft start, which clips the amplifier's reference at a node rising through 6.9 MOhm on 1.8 pF (12 us). The clip is needed because the starting core's Vref overshoots to about 0.95 V while the ladder's inverters, on a VOUT near 0 V, give code 31. VOUT rises in a few microseconds once the amplifier has slewed the gate to the pass device's threshold, and the loop regulates at the reset code 10000 from then on. The peaks at power-up are given below (the clean-clone run of 51c6261, which did not sign off).
+The reference starts by itself as VIN ramps. Until its bias arrives, the pass gate is held within about 0.45 V of VIN, so the pass device is off and VOUT stays near 0 V rather than following VIN. The bias then releases the hold and a soft start, which clips the amplifier's reference at a node rising through 6.9 MOhm on 1.8 pF (12 us). The clip is needed because the starting core's Vref overshoots to about 0.95 V while the ladder's inverters, on a VOUT near 0 V, give code 31. VOUT rises in a few microseconds once the amplifier has slewed the gate to the pass device's threshold, and the loop regulates at the reset code 10000 from then on. At slow, where the reference's bias arrives only at the end of a 100 us ramp, VOUT comes up about 46 us after the ramp and peaks at 1.283 V about 5 us after a reset released 50 us after the ramp, because the step of fb as VOUT snaps up lifts Vref by about 22 mV through the input pair, which then settles over about 40 us. The peaks are given below (the clean-clone run of 1ee5507).
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
 | cal, 100 us ramp (V) | 1.2948 | 1.2836 | 1.2747 |
 | calramp, 5 ms ramp (V) | 1.2950 | 1.2769 | 1.2756 |
-| short, 10 Ohm for 200 us: mean current (mA) | 0.533 | 0.348 | 0.784 |
+| short, 10 Ohm for 200 us: mean current (mA) | 0.533 | 0.348 | 0.785 |
 | short: overshoot on release (mV) | 3.6 | 5.2 | 3.3 |
+| vboot bench, boot = 0 and open: worst VOUT error from rst_n to 5 ms after it (%) | 1.32 | 6.96 | 4.53 |
 
 A current limit holds the pass device near 300 uA at slow with VOUT shorted, from a replica of one pass unit at twice its length, and rises with VOUT so that it stays clear of the load steps up to 100 uA. The limit also pulls the soft start down, so that VOUT comes back softly when a short is released. The short bench's figures are given in the characteristics. While rst_n is low the half-LSB segment of the ladder is shorted, the comparator clock is low and the bleed in ldo_core sinks about 4 uA from VOUT (3.2 uA at slow, 4.8 uA at fast), so that VOUT can follow a falling code within a slot even with no load.
 
@@ -113,15 +114,15 @@ A tester reads the found code on trim[4:0] once done is high and test_en is low.
 
 A forced code is meant for after done. If test_en is high before done, the search is held and restarts when test_en falls, and the dropout flag, which hold parks high, is read again from that moment on. The search then needs vboot as at power-up.
 
-The model bench checks the override on the transistors after its calibration of ldo_top. It forces a code beside the found one, then 0, 16 and 31, holding each for 25 of the fitted loop time constants (55 us at fast to 76 us at slow), hands back with test_code left at 31, and compares VOUT at each forced code and after the hand-back with the model's VOUT at the same code with done high (row override_vout, at most 5 mV). The run fails if done falls, if the comparator is clocked or if vboot is present after the calibration. The model bench's runs in the clean-clone run of 9e8b76f gave the levels below.
+The model bench checks the override on the transistors after its calibration of ldo_top. It forces a code beside the found one, then 0, 16 and 31, holding each for 25 of the fitted loop time constants and at least 120 us (120 us at every corner, since the model's time constant leaves out Vref's filter), hands back with test_code left at 31, and compares VOUT at each forced code and after the hand-back with the model's VOUT at the same code with done high (row override_vout, at most 5 mV). The run fails if done falls, if the comparator is clocked or if vboot is present after the calibration. The model bench's runs in the clean-clone run of 1ee5507 gave the levels below.
 
 | Corner | Found code | VOUT after calibration (V) | Code beside | VOUT there (V) | VOUT at 0 (V) | VOUT at 16 (V) | VOUT at 31 (V) | VOUT after the hand-back (V) | Worst error against the model (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 17 | 1.2023 | 18 | 1.2138 | 0.9798 | 1.1901 | 1.3852 | 1.2018 | 0.731 (hand-back) |
-| slow | 13 | 1.1979 | 14 | 1.2082 | 1.0433 | 1.2329 | 1.4085 | 1.1972 | 0.804 (code 16) |
-| fast | 19 | 1.1950 | 20 | 1.2138 | 0.9101 | 1.1526 | 1.3789 | 1.1947 | 0.561 (code 0) |
+| tt | 17 | 1.2023 | 18 | 1.2139 | 0.9804 | 1.1897 | 1.3847 | 1.2023 | 0.612 (code 31) |
+| slow | 13 | 1.1978 | 14 | 1.2083 | 1.0437 | 1.2324 | 1.4076 | 1.1977 | 0.348 (code 16) |
+| fast | 19 | 1.1950 | 20 | 1.2139 | 0.9107 | 1.1522 | 1.3785 | 1.1950 | 0.248 (code 31) |
 
-VOUT after the hand-back is read over the last 10 us of its hold, 55 us to 76 us after test_en falls, and sits 0.33 mV to 0.64 mV below the calibrated level, because the step of about 190 mV down from code 31 leaves a slow tail.
+VOUT after the hand-back is read over the last 10 us of its hold, 110 us to 120 us after test_en falls, and sits within 0.11 mV of the calibrated level; the step of about 190 mV down from code 31 settles with the slow tail of Vref.
 
 ### Low-power mode
 
@@ -142,61 +143,74 @@ The amplifier stays on while any detector holds and for about 3 us after the las
 
 Between windows the loop does not regulate a slow change, so a small drift of load is corrected only in the next window, up to 427 us later. At no load the loop crosses near 9 kHz, so one window of 61 us corrects most but not all of an error, and the period of 16 cycles keeps the ripple near 10 mV, where 32 cycles gave 31 mV at slow. The mode is meant for the light load of the always-on domain while the chip sleeps, from 0 to 10 uA, where the amplifier's own current is a large part of the quiescent current. The reference and the divider stay on, and draw about 0.70 uA of the mode's current at tt.
 
-The response of the mode to steps is given below, from the benches named, each at tt, slow and fast (the clean-clone run of 51c6261, which did not sign off).
+The response of the mode to steps is given below, from the benches named, each at tt, slow and fast (the clean-clone run of 1ee5507). The step benches run at ngspice's trtol of 1, since at the default of 7 the time step passed over the fastest part of an undershoot.
 
 | Case | Row | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
 | VIN 1.5 V to 1.95 V and back in 1 us, 1 uA | lp_line_step | 140.6 mV | 134.3 mV | 147.9 mV | 200 mV |
-| The same at 10 uA | lp_line_step | 119.3 mV | 117.5 mV | 127.5 mV | 200 mV |
-| 0 to 100 uA and back in 100 ns | lp_load_full | 197.5 mV | 186.0 mV | 207.2 mV | 200 mV |
+| The same at 10 uA | lp_line_step | 119.3 mV | 117.3 mV | 127.5 mV | 200 mV |
+| 0 to 100 uA and back in 100 ns | lp_load_full | 199.6 mV | 189.7 mV | 207.7 mV, missed | 200 mV |
 | Recovery within one period after it | lp_load_recovery | 0.49 % | 1.71 % | 0.12 % | 3% |
 | 1 to 10 uA and back in 100 ns, seven phases | lp_step | 75.4 mV | 68.3 mV | 89.2 mV | 200 mV |
-| VOUT after a drag to 0.5 V, end of the next window, 1.95 V | lp_wake_window | 1.24 % | 1.24 % | 1.32 % | 3% |
-| The same after lp_en falls, 1.95 V | lp_wake_exit | 0.80 % | 0.80 % | 0.76 % | 3% |
-| Shifter's lowest output during the drag, 1.95 V | lp_wake_drag_shifter | -0.5 % of VIN | -0.1 % of VIN | 99.9 % of VIN | at least 50% |
+| VOUT after a drag to 0.5 V, end of the next window, worst of 1.5 V and 1.95 V | lp_wake_window | 0.23 % | 0.21 % | 0.31 % | 3% |
+| The same after lp_en falls | lp_wake_exit | 0.30 % | 0.46 % | 0.32 % | 3% |
+| Shifter's lowest output during the drag, 1.95 V | lp_wake_drag_shifter | -0.5 % of VIN, missed | -0.1 % of VIN, missed | 100.0 % of VIN | at least 50% |
 | Shifter read asleep at power-up, highest VOUT, 1.5 V | lp_powerup_shifter | 0.043 V | 0.048 V | 0.026 V | 0.5 V |
 
 The lp bench runs the mode on ldo_top after a calibration with no load: two whole periods at no load and steady levels at 1 uA and 10 uA (vout_lp), seven load steps between 1 uA and 10 uA, up and down, at phases spread over the window and the gap (lp_step), and an exit, an entry and an exit at 20 uA (lp_entry). The lpline bench steps VIN between 1.5 V and 1.95 V in 1 us, up and back, in a gap and inside a window, at 1 uA and 10 uA (lp_line_step). The lpload bench steps the load from 0 to 100 uA and back with 100 ns edges in a gap and just before a window (lp_load_full, lp_load_recovery). The lpwake bench drags VOUT to 0.5 V for 20 us in a gap and reads VOUT at the end of the next window and after lp_en falls (lp_wake_window, lp_wake_exit), and the shifter's state through the drag (lp_wake_drag_shifter). The lppowerup bench reads the shifter while VIN ramps from zero with the logic in reset (lp_powerup_shifter). The model bench takes the mode's quiescent current and its mean VOUT against the normal mode from one whole period of the mode on ldo_top at 20 uA, after the calibration (lp_iq_ua and lp_shift_mv).
 
 ## Electrical characteristics
 
-VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap), and over the mismatch samples where the row has them. Typ is the tt corner without mismatch. Every figure comes from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 9e8b76f, except the comparator's offset and kick. The table was not redrawn for the power-up hold, the soft start, the current limit and the supply boost; their figures, and those of the low-power mode's steps, are in the Operation section and in the README, from the clean-clone run of 51c6261, which did not sign off. The transistor figures are from ngspice with ldo_core extracted from its layout (capacitance only) and ldo_ea, ldo_pass, ldo_cmp and ldo_uvlo as schematics. The model rows compare the real-number model, fitted from its blocks at each corner, with the transistors.
+VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are taken over the corners tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high res and cap) and fast (ff, 1.95 V, 70 C, low res and cap), and over the mismatch samples where the row has them. Typ is the tt corner without mismatch. Every figure comes from `signoff run signoff/ldo.toml` in `.ci/run` on a clean clone of commit 1ee5507, except the comparator's offset and kick. That run ended SIGNOFF OPEN with two rows open in signoff/pending (lp_load_full and lp_wake_drag_shifter). The transistor figures are from ngspice with ldo_core extracted from its layout (capacitance only) and ldo_ea, ldo_pass, ldo_cmp and ldo_uvlo as schematics. The model rows compare the real-number model, fitted from its blocks at each corner, with the transistors.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Row | Source |
 |---|---|---|---|---|---|---|---|
-| VOUT error after calibration | 20 uA, three corners | 0.179 | 0.192 | 0.418 | % | vout_cal, vout_cal_typ (at most 3) | transistors, extracted core |
-| VOUT error after calibration, mismatch | 20 uA, 30 samples | 0.009 | | 0.731 | % | vout_cal_mismatch (at most 3) | transistors, extracted core |
-| VOUT error after calibration, no load | three corners | 0.054 | 0.541 | 0.541 | % | vout_cal_noload (at most 3) | transistors, extracted core |
-| VOUT error after calibration, slow supply ramp | 5 ms ramp, rst_n released at VIN = 1.08 V | 0.179 | 0.192 | 0.418 | % | vout_cal_ramp (at most 3) | transistors, extracted core |
-| VOUT error at 0 C and 70 C after a calibration at 27 C | resistor coefficient in, 6 samples | 0.695 | | 1.020 | % | vout_temp (at most 3) | transistors, extracted core |
-| VOUT error at the reset code | 30 samples | -6.54 | | +3.97 | % | vout_untrimmed (stretch, no limit) | transistors, extracted core |
-| Final code | 30 samples | 11 | | 21 | | trim bench | transistors, extracted core |
+| VOUT error after calibration | 20 uA, three corners | 0.180 | 0.192 | 0.420 | % | vout_cal, vout_cal_typ (at most 3) | transistors, extracted core |
+| VOUT error after calibration, mismatch | 20 uA, 30 samples | 0.020 | | 1.060 | % | vout_cal_mismatch (at most 3) | transistors, extracted core |
+| VOUT error after calibration, no load | three corners | 0.059 | 0.539 | 0.539 | % | vout_cal_noload (at most 3) | transistors, extracted core |
+| VOUT error after calibration, slow supply ramp | 5 ms ramp, rst_n released at VIN = 1.08 V | 0.180 | 0.192 | 0.420 | % | vout_cal_ramp (at most 3) | transistors, extracted core |
+| VOUT error at 0 C and 70 C after a calibration at 27 C | resistor coefficient in, 6 samples | 0.363 | | 0.873 | % | vout_temp (at most 3) | transistors, extracted core |
+| VOUT error at the reset code | 30 samples | -6.80 | | +5.77 | % | vout_untrimmed (stretch, no limit) | transistors, extracted core |
+| Final code | 30 samples | 10 | | 21 | | trim bench | transistors, extracted core |
 | Time to done with VOUT in band | after the 100 us supply ramp | 0.968 | 0.968 | 0.968 | ms | done_time (at most 1.5) | transistors, extracted core |
-| Dropout flag threshold, VIN rising | 30 samples | 1.354 | 1.384 | 1.410 | V | vin_ok_threshold (at most 1.45) | schematic of ldo_uvlo |
-| Quiescent current | no load, after done, 1.8 V, 27 C | | 1.128 | | uA | iq_typ (at most 2) | transistors, extracted core |
+| Highest VOUT from power-up through the calibration | 100 us ramp | 1.275 | 1.295 | 1.295 | V | vout_powerup_peak (at most 1.32) | transistors, extracted core |
+| The same, slow supply ramp | 5 ms ramp | 1.276 | 1.295 | 1.295 | V | vout_powerup_peak_ramp (at most 1.32) | transistors, extracted core |
+| Dropout flag threshold, VIN rising | 30 samples | 1.353 | | 1.411 | V | vin_ok_threshold (at most 1.45) | schematic of ldo_uvlo |
+| VOUT error without vboot | vboot at 0 V or open, rst_n to 5 ms after it | 1.317 | 1.317 | 6.956 | % | vboot_absent (at most 7) | transistors, extracted core |
+| Rising edges of done without vboot | the same | 0 | 0 | 0 | | vboot_absent_done (at most 0) | transistors, extracted core |
+| VOUT error after calibration, vboot 1 ms late | 20 uA | 0.180 | 0.192 | 0.420 | % | vboot_late (at most 3) | transistors, extracted core |
+| Quiescent current | no load, after done, 1.8 V, 27 C | | 1.147 | | uA | iq_typ (at most 2) | transistors, extracted core |
 | Vref line sensitivity | 1.5 V to 1.95 V, 30 samples, extracted core | 0.0062 | | 0.144 | %/V | vref_line (at most 1.0) | extracted core |
-| Load regulation | 20 uA to 100 uA at 1.5 V | 1.653 | 1.657 | 1.742 | mV | load_reg (at most 25) | transistors, extracted core |
-| Undershoot | 1 to 50 uA in 100 ns, slow | | | 135.7 | mV | undershoot (at most 200) | transistors, extracted core |
-| Undershoot after a release | 50 uA returning 100 us after a release to 0 | | | 135.7 | mV | undershoot_after_release (at most 200) | transistors, extracted core |
-| Full-range load step | 0 to 100 uA and back in 100 ns, from no load settled | 170.5 | 182.5 | 196.8 | mV | load_step_full (at most 200) | transistors, extracted core |
-| Line step | VIN 1.5 V to 1.95 V and back in 1 us, 1, 50 and 100 uA | 170.3 | 180.5 | 185.7 | mV | line_step (at most 200) | transistors, extracted core |
-| Phase margin | 1, 10 and 100 uA | 69.6 | 72.2 | 131.7 | deg | phase_margin (at least 45) | transistors, extracted core |
-| Phase margin, no load | 0 uA | 30.1 | 30.5 | 31.5 | deg | phase_margin_noload (stretch, at least 45), missed | transistors, extracted core |
-| Reference start-up | both multipliers and Vref settled after the ramp | 42.05 | 51.55 | 67.25 | us | ref_startup_time (at most 100) | extracted core |
-| Vref drift, resistor coefficient in | 0 C to 70 C at code 10000 | 22.0 | 22.0 | 37.5 | ppm/C | vref_drift_tc (at most 150) | extracted core |
+| Load regulation | 20 uA to 100 uA at 1.5 V | 1.653 | 1.660 | 1.747 | mV | load_reg (at most 25) | transistors, extracted core |
+| Undershoot | 1 to 50 uA in 100 ns, slow | | | 127.7 | mV | undershoot (at most 200) | transistors, extracted core |
+| Undershoot after a release | 50 uA returning 100 us after a release to 0 | | | 127.7 | mV | undershoot_after_release (at most 200) | transistors, extracted core |
+| Full-range load step | 0 to 100 uA and back in 100 ns, from no load settled | 172.4 | 180.2 | 192.2 | mV | load_step_full (at most 200) | transistors, extracted core |
+| Line step | VIN 1.5 V to 1.95 V and back in 1 us, 1, 5, 20, 50 and 100 uA | 51.5 | 142.8 | 159.7 | mV | line_step (at most 200) | transistors, extracted core |
+| Supply current, VOUT shorted | 10 Ohm to ground for 200 us, code 10000, done high | 0.348 | 0.533 | 0.785 | mA | short_current (at most 1) | transistors, extracted core |
+| Overshoot when the short is released | the same | 3.3 | 3.6 | 5.2 | mV | short_recovery (at most 200) | transistors, extracted core |
+| Phase margin | 1, 10 and 100 uA | 70.2 | 72.4 | 132.6 | deg | phase_margin (at least 45) | transistors, extracted core |
+| Phase margin, no load | 0 uA | 31.2 | 60.0 | 60.0 | deg | phase_margin_noload (stretch, at least 45), missed at slow | transistors, extracted core |
+| Reference start-up | both multipliers and Vref settled after the ramp | 42.04 | 51.55 | 67.25 | us | ref_startup_time (at most 100) | extracted core |
+| Vref drift, resistor coefficient in | 0 C to 70 C at code 10000 | 21.9 | 21.9 | 37.5 | ppm/C | vref_drift_tc (at most 150) | extracted core |
 | Vref drift, without the coefficient | 0 C to 70 C at a fixed code | 104.4 | 122.7 | 130.3 | ppm/C | vref_drift (stretch, at most 150) | extracted core |
-| Supply rejection at DC | 20 uA | 56.1 | 61.9 | 61.9 | dB | psrr_dc (stretch, at least 55) | transistors, extracted core |
+| Supply rejection at DC | 20 uA | 56.3 | 62.5 | 62.5 | dB | psrr_dc (stretch, at least 55) | transistors, extracted core |
 | Comparator idle current | clock low, operating point without hints | 0.019 | 0.048 | 3.66 | nA | cmp_idle_current (at most 10) | schematic of ldo_cmp |
 | Comparator offset | 10 samples at tt, 1 sigma | | 1.98 | | mV | none | schematic of ldo_cmp |
 | Comparator kick on fb | 10 samples at tt | 3.67 | | 3.71 | mV | none | schematic of ldo_cmp |
-| Model against transistors, calibrated VOUT | 20 uA, same final code (17, 13 and 19) | 0.103 | 0.259 | 0.271 | mV | model_vout (at most 10) | model against transistors |
-| Model against transistors, every code | closed loop, done high, 32 codes | 0.217 | 0.501 | 0.501 | mV | model_fit_error (at most 2) | model against transistors |
-| Model against transistors, 0 C and 70 C | code held from 27 C, resistor coefficient in | 0.153 | 0.821 | 0.821 | mV | model_temp_error (at most 5) | model against transistors |
-| Model against transistors, tester override | 20 uA, codes beside the found one, 0, 16 and 31, then the hand-back | 0.561 | 0.731 | 0.804 | mV | override_vout (at most 5) | model against transistors |
-| Supply current, low-power mode | no load, 1.8 V, 27 C, whole periods | | 0.734 | | uA | iq_lp (at most 0.8); iq_lp_goal (stretch, at most 0.5), missed | transistors, extracted core |
-| VOUT error, low-power mode | settled at 0, 1 and 10 uA, ripple included | 0.605 | 0.912 | 0.912 | % | vout_lp (at most 3) | transistors, extracted core |
-| Load step, low-power mode | 1 to 10 uA and back in 100 ns, seven phases of the window and the gap | 121.3 | 129.9 | 134.1 | mV | lp_step (at most 200) | transistors, extracted core |
-| Entry and exit, low-power mode | 20 uA | 7.6 | 11.8 | 15.9 | mV | lp_entry (at most 50) | transistors, extracted core |
+| Model against transistors, calibrated VOUT | 20 uA, same final code (17, 13 and 19) | 0.131 | 0.280 | 0.280 | mV | model_vout (at most 10) | model against transistors |
+| Model against transistors, every code | closed loop, done high, 32 codes | 0.247 | 0.598 | 0.598 | mV | model_fit_error (at most 2) | model against transistors |
+| Model against transistors, 0 C and 70 C | code held from 27 C, resistor coefficient in | 0.180 | 0.844 | 0.844 | mV | model_temp_error (at most 5) | model against transistors |
+| Model against transistors, tester override | 20 uA, codes beside the found one, 0, 16 and 31, then the hand-back | 0.248 | 0.612 | 0.612 | mV | override_vout (at most 5) | model against transistors |
+| Supply current, low-power mode | no load, 1.8 V, 27 C, whole periods | | 0.785 | | uA | iq_lp (at most 0.8); iq_lp_goal (stretch, at most 0.5), missed | transistors, extracted core |
+| VOUT error, low-power mode | settled at 0, 1 and 10 uA, ripple included | 0.760 | 1.364 | 1.364 | % | vout_lp (at most 3) | transistors, extracted core |
+| Load step, low-power mode | 1 to 10 uA and back in 100 ns, seven phases of the window and the gap | 68.3 | 75.4 | 89.2 | mV | lp_step (at most 200) | transistors, extracted core |
+| Entry and exit, low-power mode | 20 uA | 0.117 | 0.146 | 0.173 | mV | lp_entry (at most 50) | transistors, extracted core |
+| Supply step, low-power mode | 1 us steps, 1 uA and 10 uA, in a gap and a window | 117.3 | 140.6 | 147.9 | mV | lp_line_step (at most 200) | transistors, extracted core |
+| Full load step, low-power mode | 0 to 100 uA in 100 ns, in a gap and before a window | 189.7 | 199.6 | 207.7 | mV | lp_load_full (at most 200), missed at fast | transistors, extracted core |
+| Recovery after it | last 30 us of the next period | 0.12 | 0.49 | 1.71 | % | lp_load_recovery (at most 3) | transistors, extracted core |
+| VOUT after a drag to 0.5 V | end of the next window, and 50 to 80 us after lp_en falls | 0.206 | 0.300 | 0.459 | % | lp_wake_window, lp_wake_exit (at most 3) | transistors, extracted core |
+| Sleep shifter during the drag | lowest output, % of VIN | -0.52 | -0.52 | 99.98 | % | lp_wake_drag_shifter (at least 50), missed at tt and slow | transistors, extracted core |
+| Sleep shifter at power-up | highest VOUT read asleep | 0.026 | 0.043 | 0.048 | V | lp_powerup_shifter (at most 0.5) | transistors, extracted core |
 | Calibration bench failures | Icarus | | 0 | | | logic_bench (at most 0) | Icarus, RTL |
 | Unknown outputs after reset | Icarus | | 0 | | | logic_reset (at most 0) | Icarus, RTL |
 | Setup slack | ss_n40C_1v28 and ff_n40C_1v56, 5% derate | | 9139 | | ns | flow_setup_slack (at least 0) | OpenROAD, routed |
@@ -307,13 +321,13 @@ The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An Open
 
 **Supply rejection.** The DC rejection meets the stretch goal of 55 dB at every corner through a cancellation: with the amplifier's 2/1 um mirror load its systematic offset moves against the reference's own line slope. The margin at fast is about 1 dB, and the figure is taken without mismatch.
 
-**Low-power mode.** The mode draws 0.785 uA at tt, above its goal of 0.5 uA (stretch row iq_lp_goal, missed), because the reference in ldo_core (0.49 uA) and the divider (0.20 uA) stay on. Reaching the goal needs the reference cut or duty-cycled with Vref held, which is a change to the drawn core. Steps of VIN in the mode meet lp_line_step at 1 uA and 10 uA since the supply boost came in (up to 147.9 mV at fast). A drag of VOUT to 0.5 V leaves the sleep level shifter asleep through the drag at tt and slow (row lp_wake_drag_shifter, in signoff/pending), although VOUT is back within 3% by the end of the next window and after lp_en falls. The wake that catches a step of VIN up in a gap depends on the wake gate holding its output after the detector clears, and single changes of device size away from it moved that step between 171 mV and 308 mV at tt during the design, so its margin is smaller than the figure shows. The adaptive tail's replica still draws about 1% of the load between windows.
+**Low-power mode.** The mode draws 0.785 uA at tt, above its goal of 0.5 uA (stretch row iq_lp_goal, missed), because the reference in ldo_core (0.49 uA) and the divider (0.20 uA) stay on. Reaching the goal needs the reference cut or duty-cycled with Vref held, which is a change to the drawn core. Steps of VIN in the mode meet lp_line_step at 1 uA and 10 uA since the supply boost came in (up to 147.9 mV at fast), and a full load step from sleep misses lp_load_full at fast (below). A drag of VOUT to 0.5 V leaves the sleep level shifter asleep through the drag at tt and slow (row lp_wake_drag_shifter, in signoff/pending), although VOUT is back within 3% by the end of the next window and after lp_en falls. The wake that catches a step of VIN up in a gap depends on the wake gate holding its output after the detector clears, and single changes of device size away from it moved that step between 171 mV and 308 mV at tt during the design, so its margin is smaller than the figure shows. The adaptive tail's replica still draws about 1% of the load between windows.
 
-**Full-range load step at fast.** load_step_full is 183.9 mV at fast against its limit of 200 mV. The low-power mode's full load step reached 207.2 mV at fast in that run, a miss of lp_load_full that came with the supply boost and is not yet resolved.
+**Full-range load step at fast.** load_step_full is 192.2 mV at fast against its limit of 200 mV, with the step benches at trtol = 1 (183.9 mV at the default trtol of 7 passed over the fastest part of the undershoot). From sleep the same step reaches 207.7 mV at fast, a miss of lp_load_full that stays open in signoff/pending: the load detector wakes the amplifier about 230 ns into the step, and the attempts in the failure notes gave at best 203.5 mV. At tt it is 199.6 mV, within 0.4 mV of the limit. A boost switch four times wider gave 173.0 mV for the awake step at fast but raised the error at power-up at slow above 7%, so it was not kept.
 
 **Comparator latch under mismatch.** From an operating point without hints, 2 of 30 mismatch samples leave the comparator's set-reset latch at mid-supply, drawing 45 nA (slow) to 3.1 uA (fast) until the first comparator clock. From a supply ramp the latch always ends on a rail.
 
-**Power-up.** From power-up through the calibration VOUT stays at or below 1.295 V at tt. At slow the highest value comes from the power-up itself, and at tt and fast from the search's trial of code 11000. At slow the reference's bias arrives only at the end of a 100 us ramp to 1.5 V, so VOUT comes up about 46 us later and is still settling from its peak when a reset released 50 us after the ramp rises. The vboot bench then reads no figure (the run at slow stopped on a time step too small) of error at slow against the 7% of vboot_absent. A reset released earlier, or a faster ramp to a lower supply, would see VOUT still rising.
+**Power-up.** From power-up through the calibration VOUT stays at or below 1.295 V at tt. At slow the highest value comes from the power-up itself, and at tt and fast from the search's trial of code 11000. At slow the reference's bias arrives only at the end of a 100 us ramp to 1.5 V, so VOUT comes up about 46 us later and is still settling from its peak when a reset released 50 us after the ramp rises. The vboot bench then reads 6.96% of error at slow against the 7% of vboot_absent, almost all of it the peak just after rst_n. A reset released earlier, or a faster ramp to a lower supply, would see VOUT still rising.
 
 **Supply rejection above DC.** One of the three units of the divider's lower capacitor returns to VIN, so that a fast step of VIN moves fb at once and the amplifier acts before VOUT has moved. Between the divider's own corner near 10 kHz and the loop's crossover, a ripple on VIN reaches fb through that unit, so the rejection there is lower than at DC. It was not simulated.
 

@@ -90,10 +90,10 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 | iq_typ, quiescent current, no load, calibration finished | at most 2 uA | 1.1466 uA | tt | met on the schematic |
 | vref_line, vref line sensitivity, 1.5 to 1.95 V, drawn core | at most 1 %/V | 0.1436 %/V | fast sample 5 | met |
 | load_reg, vout change from 20 uA to 100 uA at 1.5 V input | at most 25 mV | 1.747 mV | fast vdd=1.5 | met on the schematic |
-| undershoot, undershoot for a 1 to 50 uA step with 100 ns edges | at most 200 mV | 125.2 mV | slow | met on the schematic |
+| undershoot, undershoot for a 1 to 50 uA step with 100 ns edges | at most 200 mV | 127.7 mV | slow | met on the schematic |
 | phase_margin, loop phase margin, 1 to 100 uA load | at least 45 deg | 70.16 deg | slow iload=0.0001 | met on the schematic |
 | ref_startup_time, both beta multipliers and Vref settled after the supply ramp's end | at most 100 us | 67.25 us | slow | met |
-| model_vout, model against transistors, calibrated Vout | at most 10 mV |  |  | not measured |
+| model_vout, model against transistors, calibrated Vout | at most 10 mV | 0.28 mV | tt | met on the schematic |
 | logic_bench, self-checking calibration bench around the model, Icarus | at most 0 | 0 | tt | met |
 | logic_reset, reset test, outputs unknown after reset, Icarus | at most 0 | 0 | tt | met |
 | flow_setup_slack, worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 9139.1 ns | tt | met |
@@ -102,17 +102,17 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 | vref_drift, vref drift after trim, 0 to 70 C | at most 150 ppm/C | 130.3 ppm/C | slow | met (stretch) |
 | psrr_dc, supply rejection at DC | at least 55 dB | 56.291 dB | fast | met on the schematic (stretch) |
 | vout_cal_noload, vout error after calibration with no load on VOUT | at most 3 % | 0.53923 % | tt | met on the schematic |
-| undershoot_after_release, undershoot when 50 uA returns 100 us after a release to no load | at most 200 mV | 125.2 mV | slow | met on the schematic |
-| line_step, vout deviation from its settled value for 1 us steps of VIN between 1.5 V and 1.95 V, 1 to 100 uA | at most 200 mV | 159.4 mV | slow iload=5e-06 | met on the schematic |
-| load_step_full, worst undershoot or overshoot for 0 to 100 uA and back with 100 ns edges, from no load settled | at most 200 mV | 183.9 mV | fast | met on the schematic |
+| undershoot_after_release, undershoot when 50 uA returns 100 us after a release to no load | at most 200 mV | 127.7 mV | slow | met on the schematic |
+| line_step, vout deviation from its settled value for 1 us steps of VIN between 1.5 V and 1.95 V, 1 to 100 uA | at most 200 mV | 159.7 mV | slow iload=5e-06 | met on the schematic |
+| load_step_full, worst undershoot or overshoot for 0 to 100 uA and back with 100 ns edges, from no load settled | at most 200 mV | 192.2 mV | fast | met on the schematic |
 | phase_margin_noload, loop phase margin with no load | at least 45 deg | 31.21 deg | slow iload=0 | missed on the schematic (stretch) |
 | cmp_idle_current, comparator supply current with the clock low, from its operating point without hints | at most 10 nA | 3.66 nA | fast | met on the schematic |
 | vout_cal_ramp, vout error after calibration, 20 uA load, VIN ramping to the corner's supply in 5 ms with rst_n released at VIN = 1.08 V | at most 3 % | 0.42006 % | fast | met on the schematic |
 | vin_ok_threshold, VIN at which the dropout flag rises, done low, VOUT at 1.2 V; the search must be able to start inside the input range | at most 1.45 V | 1.4112 V | slow sample 3 | met on the schematic |
-| model_fit_error, model against the closed-loop transistors at 20 uA, VOUT at each of the 32 codes with done high | at most 2 mV |  |  | not measured |
-| model_fit_error_goal, goal for the model's VOUT at each code, tighter than model_fit_error | at most 1 mV |  |  | not measured (stretch) |
-| model_temp_error, model against transistors at 0 C and 70 C, code held from a calibration at 27 C, resistor coefficient in | at most 5 mV |  |  | not measured |
-| override_vout, model against transistors under the tester's override after a calibration, 20 uA: VOUT at forced codes 0, 16, 31 and one beside the found code, and after the hand-back | at most 5 mV |  |  | not measured |
+| model_fit_error, model against the closed-loop transistors at 20 uA, VOUT at each of the 32 codes with done high | at most 2 mV | 0.59814 mV | tt | met on the schematic |
+| model_fit_error_goal, goal for the model's VOUT at each code, tighter than model_fit_error | at most 1 mV | 0.59814 mV | tt | met on the schematic (stretch) |
+| model_temp_error, model against transistors at 0 C and 70 C, code held from a calibration at 27 C, resistor coefficient in | at most 5 mV | 0.8439 mV | tt | met on the schematic |
+| override_vout, model against transistors under the tester's override after a calibration, 20 uA: VOUT at forced codes 0, 16, 31 and one beside the found code, and after the hand-back | at most 5 mV | 0.61156 mV | tt | met on the schematic |
 | vref_drift_tc, vref drift at code 10000, 0 to 70 C, res_xhigh_po scaled by the kit's tc1 and tc2 | at most 150 ppm/C | 37.548 ppm/C | fast | met |
 | vout_temp, worst Vout error at 27, 0 and 70 C with the code of one calibration at 27 C, 20 uA load, res_xhigh_po scaled by the kit's tc1 and tc2 | at most 3 % | 0.87333 % | fast sample 2 | met on the schematic |
 | iq_lp, supply current in the low-power mode with no load, over whole periods of the amplifier's window | at most 0.8 uA | 0.78492 uA | tt | met on the schematic |
@@ -120,24 +120,24 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 | vout_lp, vout error in the low-power mode, ripple included, settled at 0, 1 and 10 uA | at most 3 % | 1.3636 % | tt | met on the schematic |
 | lp_step, vout deviation from its level before a 1 to 10 uA step or its return, 100 ns edges, in the low-power mode in a gap, just before a window, inside one and just before its end | at most 200 mV | 89.21 mV | fast | met on the schematic |
 | lp_entry, vout deviation from its normal-mode level at 20 uA on entering and leaving the low-power mode | at most 50 mV | 0.17295 mV | fast | met on the schematic |
-| vboot_absent, worst Vout error from rst_n rising to 5 ms after it, vboot at 0 V or left open, 20 uA: the reset code held, within its untrimmed spread | at most 7 % |  |  | not measured |
-| vboot_absent_done, rising edges of done up to 5 ms after rst_n, vboot at 0 V or left open | at most 0 |  |  | not measured |
-| vboot_late, vout error after calibration, 20 uA, vboot arriving 1 ms after rst_n rises and removed 20 us after done | at most 3 % |  |  | not measured |
+| vboot_absent, worst Vout error from rst_n rising to 5 ms after it, vboot at 0 V or left open, 20 uA: the reset code held, within its untrimmed spread | at most 7 % | 6.9555 % | slow boot=1 | met on the schematic |
+| vboot_absent_done, rising edges of done up to 5 ms after rst_n, vboot at 0 V or left open | at most 0 | 0 | tt boot=0 | met on the schematic |
+| vboot_late, vout error after calibration, 20 uA, vboot arriving 1 ms after rst_n rises and removed 20 us after done | at most 3 % | 0.42006 % | fast boot=2 | met on the schematic |
 | lp_line_step, vout deviation from its level before a 1 us step of VIN between 1.5 V and 1.95 V and back, in the low-power mode in a gap and inside a window | at most 200 mV | 147.9 mV | fast iload=1e-06 | met on the schematic |
-| lp_load_full, vout deviation from its level before a 0 to 100 uA step or its return, 100 ns edges, in the low-power mode in a gap and just before a window | at most 200 mV | 207.2 mV | fast | missed on the schematic |
-| lp_load_recovery, vout error against its level before each 0 to 100 uA step or return in the low-power mode, over the last 30 us of the period that follows it | at most 3 % | 1.712 % | slow | met on the schematic |
-| lp_wake_window, vout error at the end of the next window after vout is dragged to 0.5 V for 20 us in a gap of the low-power mode | at most 3 % | 1.324 % | fast vdd=1.95 | met on the schematic |
-| lp_wake_exit, vout error 50 to 80 us after lp_en falls, following a drag of vout to 0.5 V in a gap of the low-power mode | at most 3 % | 0.9582 % | slow vdd=1.5 | met on the schematic |
-| lp_wake_drag_shifter, lowest output of the amplifier's sleep level shifter, in % of VIN, from 2 us into each drag of vout to 0.5 V in a gap of the low-power mode; above half of VIN it reads awake | at least 50 % | -0.5177 % | tt vdd=1.95 | missed on the schematic |
+| lp_load_full, vout deviation from its level before a 0 to 100 uA step or its return, 100 ns edges, in the low-power mode in a gap and just before a window | at most 200 mV | 207.7 mV | fast | missed on the schematic |
+| lp_load_recovery, vout error against its level before each 0 to 100 uA step or return in the low-power mode, over the last 30 us of the period that follows it | at most 3 % | 1.711 % | slow | met on the schematic |
+| lp_wake_window, vout error at the end of the next window after vout is dragged to 0.5 V for 20 us in a gap of the low-power mode | at most 3 % | 0.3117 % | fast vdd=1.95 | met on the schematic |
+| lp_wake_exit, vout error 50 to 80 us after lp_en falls, following a drag of vout to 0.5 V in a gap of the low-power mode | at most 3 % | 0.4585 % | slow vdd=1.5 | met on the schematic |
+| lp_wake_drag_shifter, lowest output of the amplifier's sleep level shifter, in % of VIN, from 2 us into each drag of vout to 0.5 V in a gap of the low-power mode; above half of VIN it reads awake | at least 50 % | -0.5184 % | tt vdd=1.95 | missed on the schematic |
 | lp_powerup_shifter, highest vout at which the amplifier's sleep level shifter reads asleep while VIN ramps from zero in 100 us with the logic in reset | at most 0.5 V | 0.0482 V | slow vdd=1.5 | met on the schematic |
 | vout_powerup_peak, highest VOUT from power-up through the calibration, 100 us ramp, 20 uA | at most 1.32 V | 1.2948 V | tt | met on the schematic |
 | vout_powerup_peak_ramp, highest VOUT from power-up through the calibration, 5 ms ramp with rst_n released at VIN = 1.08 V, 20 uA | at most 1.32 V | 1.295 V | tt | met on the schematic |
-| short_current, supply current averaged over a 200 us short of VOUT to ground through 10 Ohm, code 10000 with done high, 20 uA | at most 1 mA | 0.78447 mA | fast | met on the schematic |
-| short_recovery, VOUT's overshoot over its settled level after the 10 Ohm short is released | at most 200 mV | 5.2319 mV | slow | met on the schematic |
+| short_current, supply current averaged over a 200 us short of VOUT to ground through 10 Ohm, code 10000 with done high, 20 uA | at most 1 mA | 0.78491 mA | fast | met on the schematic |
+| short_recovery, VOUT's overshoot over its settled level after the 10 Ohm short is released | at most 200 mV | 5.2295 mV | slow | met on the schematic |
 
 The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS.
 
-The run was `.ci/run` on a clean clone of commit 51c6261 with ../shared beside it and an empty HOME, on 8 cores shared with another simulation run. signoff/core.toml ended SIGNOFF PASS. signoff/ldo.toml did not sign off (spec 37 of 46 items), and the run took longer than the 30 minutes that CI aims at. Its misses are open and not yet resolved: the model bench did not finish within its 15 minutes at any corner, so model_vout, model_fit_error, model_temp_error and override_vout have no figure; the vboot run at slow with vboot at 0 V, and the late case at slow, stopped on a time step too small in ldo_uvlo, so vboot_absent, vboot_absent_done and vboot_late have no figure at slow; lp_load_full reached 207.2 mV at fast against 200 mV after the supply boost came in; and lp_wake_drag_shifter stays in signoff/pending. The earlier figures of the last signed-off run, of commit 9e8b76f, are in the history of this file. signoff marks a row "met on the schematic" when any cell of its bench is a schematic.
+The run was `.ci/run` on a clean clone of commit 1ee5507 with ../shared beside it and an empty HOME, on 8 cores with no other run beside it. It was green: signoff/core.toml ended SIGNOFF PASS, and signoff/ldo.toml ended SIGNOFF OPEN with spec 44 of 46 items and faults 5 of 5, the two open rows standing in signoff/pending. lp_load_full misses at fast (207.7 mV against 200 mV, and 199.6 mV at tt), since from sleep the load detector wakes the amplifier about 230 ns into a full load step; lp_wake_drag_shifter misses at tt and slow, where the sleep shifter stays asleep through a drag of VOUT to 0.5 V while VOUT still recovers by the next window. The run took 39.4 minutes, over the 30 minutes that CI aims at. The step benches now run at ngspice's trtol of 1, which resolves their undershoots, so load_step_full reads 192.2 mV at fast where the default step control gave 183.9 mV. signoff marks a row "met on the schematic" when any cell of its bench is a schematic.
 
 The comparator's offset is 1.98 mV at 1 sigma with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the netlists of commit 98a7b81; ldo_cmp has not changed since. The extraction holds capacitance only, so the DC figures of calibration do not move with it; a comparison of the extracted core against its schematic was not rerun on the new diode.
 

@@ -82,9 +82,9 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vout_cal_typ, vout error after calibration, 20 uA load, typical | at most 3 % | 0.19156 % | tt | met on the schematic |
-| vout_cal, vout error after calibration, 20 uA load | at most 3 % | 0.42006 % | fast | met on the schematic |
-| vout_cal_mismatch, vout error after calibration, 20 uA load, with mismatch, whole circuit with its logic | at most 3 % | 1.0601 % | fast sample 9 | met on the schematic |
+| vout_cal_typ, vout error after calibration, 20 uA load, typical | at most 3 % | 0.19138 % | tt | met on the schematic |
+| vout_cal, vout error after calibration, 20 uA load | at most 3 % | 0.42013 % | fast | met on the schematic |
+| vout_cal_mismatch, vout error after calibration, 20 uA load, with mismatch, whole circuit with its logic | at most 3 % | 1.0602 % | fast sample 9 | met on the schematic |
 | vout_untrimmed, vout error before calibration (reset code), with mismatch | no limit | -0.39925 % | tt sample 1 | measured on the schematic (stretch) |
 | done_time, DONE with Vout in band, after the supply ramp's end | at most 1.5 ms | 0.96819 ms | slow | met on the schematic |
 | iq_typ, quiescent current, no load, calibration finished | at most 2 uA | 1.1466 uA | tt | met on the schematic |
@@ -112,7 +112,7 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 | model_fit_error, model against the closed-loop transistors at 20 uA, VOUT at each of the 32 codes with done high | at most 2 mV | 0.59814 mV | tt | met on the schematic |
 | model_fit_error_goal, goal for the model's VOUT at each code, tighter than model_fit_error | at most 1 mV | 0.59814 mV | tt | met on the schematic (stretch) |
 | model_temp_error, model against transistors at 0 C and 70 C, code held from a calibration at 27 C, resistor coefficient in | at most 5 mV | 0.8439 mV | tt | met on the schematic |
-| override_vout, model against transistors under the tester's override after a calibration, 20 uA: VOUT at forced codes 0, 16, 31 and one beside the found code, and after the hand-back | at most 5 mV | 0.61156 mV | tt | met on the schematic |
+| override_vout, model against transistors under the tester's override after a calibration, 20 uA: VOUT at forced codes 0, 16, 31 and one beside the found code, and after the hand-back | at most 5 mV | 0.61157 mV | tt | met on the schematic |
 | vref_drift_tc, vref drift at code 10000, 0 to 70 C, res_xhigh_po scaled by the kit's tc1 and tc2 | at most 150 ppm/C | 37.548 ppm/C | fast | met |
 | vout_temp, worst Vout error at 27, 0 and 70 C with the code of one calibration at 27 C, 20 uA load, res_xhigh_po scaled by the kit's tc1 and tc2 | at most 3 % | 0.87333 % | fast sample 2 | met on the schematic |
 | iq_lp, supply current in the low-power mode with no load, over whole periods of the amplifier's window | at most 0.8 uA | 0.78492 uA | tt | met on the schematic |
@@ -126,9 +126,9 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 | lp_line_step, vout deviation from its level before a 1 us step of VIN between 1.5 V and 1.95 V and back, in the low-power mode in a gap and inside a window | at most 200 mV | 147.9 mV | fast iload=1e-06 | met on the schematic |
 | lp_load_full, vout deviation from its level before a 0 to 100 uA step or its return, 100 ns edges, in the low-power mode in a gap and just before a window | at most 200 mV | 207.7 mV | fast | missed on the schematic |
 | lp_load_recovery, vout error against its level before each 0 to 100 uA step or return in the low-power mode, over the last 30 us of the period that follows it | at most 3 % | 1.711 % | slow | met on the schematic |
-| lp_wake_window, vout error at the end of the next window after vout is dragged to 0.5 V for 20 us in a gap of the low-power mode | at most 3 % | 0.3117 % | fast vdd=1.95 | met on the schematic |
-| lp_wake_exit, vout error 50 to 80 us after lp_en falls, following a drag of vout to 0.5 V in a gap of the low-power mode | at most 3 % | 0.4585 % | slow vdd=1.5 | met on the schematic |
-| lp_wake_drag_shifter, lowest output of the amplifier's sleep level shifter, in % of VIN, from 2 us into each drag of vout to 0.5 V in a gap of the low-power mode; above half of VIN it reads awake | at least 50 % | -0.5184 % | tt vdd=1.95 | missed on the schematic |
+| lp_wake_window, vout error at the end of the next window after vout is dragged to 0.5 V for 20 us in a gap of the low-power mode | at most 3 % | 0.3126 % | fast vdd=1.95 | met on the schematic |
+| lp_wake_exit, vout error 50 to 80 us after lp_en falls, following a drag of vout to 0.5 V in a gap of the low-power mode | at most 3 % | 0.4589 % | slow vdd=1.5 | met on the schematic |
+| lp_wake_drag_shifter, lowest output of the amplifier's sleep level shifter, in % of VIN, from 2 us into each drag of vout to 0.5 V in a gap of the low-power mode; above half of VIN it reads awake | at least 50 % | -0.5187 % | tt vdd=1.95 | missed on the schematic |
 | lp_powerup_shifter, highest vout at which the amplifier's sleep level shifter reads asleep while VIN ramps from zero in 100 us with the logic in reset | at most 0.5 V | 0.0482 V | slow vdd=1.5 | met on the schematic |
 | vout_powerup_peak, highest VOUT from power-up through the calibration, 100 us ramp, 20 uA | at most 1.32 V | 1.2948 V | tt | met on the schematic |
 | vout_powerup_peak_ramp, highest VOUT from power-up through the calibration, 5 ms ramp with rst_n released at VIN = 1.08 V, 20 uA | at most 1.32 V | 1.295 V | tt | met on the schematic |
@@ -137,7 +137,7 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 
 The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS.
 
-The run was `.ci/run` on a clean clone of commit 1ee5507 with ../shared beside it and an empty HOME, on 8 cores with no other run beside it. It was green: signoff/core.toml ended SIGNOFF PASS, and signoff/ldo.toml ended SIGNOFF OPEN with spec 44 of 46 items and faults 5 of 5, the two open rows standing in signoff/pending. lp_load_full misses at fast (207.7 mV against 200 mV, and 199.6 mV at tt), since from sleep the load detector wakes the amplifier about 230 ns into a full load step; lp_wake_drag_shifter misses at tt and slow, where the sleep shifter stays asleep through a drag of VOUT to 0.5 V while VOUT still recovers by the next window. The run took 39.4 minutes, over the 30 minutes that CI aims at. The step benches now run at ngspice's trtol of 1, which resolves their undershoots, so load_step_full reads 192.2 mV at fast where the default step control gave 183.9 mV. signoff marks a row "met on the schematic" when any cell of its bench is a schematic.
+The run was `.ci/run` on a clean clone of commit 41ffbfd with ../shared beside it and an empty HOME, on 8 cores with no other run beside it. It was green: signoff/core.toml ended SIGNOFF PASS, and signoff/ldo.toml ended SIGNOFF OPEN with spec 44 of 46 items and faults 5 of 5, the two open rows standing in signoff/pending. lp_load_full misses at fast (207.7 mV against 200 mV, and 199.6 mV at tt), since from sleep the load detector wakes the amplifier about 230 ns into a full load step; lp_wake_drag_shifter misses at tt and slow, where the sleep shifter stays asleep through a drag of VOUT to 0.5 V while VOUT still recovers by the next window. The run took 35.3 minutes, over the 30 minutes that CI aims at. The datasheet and the design review quote the same run on commit 1ee5507 (39.4 minutes), whose circuit is the same; there the cal bench ran 700 us after done rather than 300 us and the lpwake bench stepped at 50 ns, and its figures differ from these by at most 0.0002 points of % on the calibration rows, 0.004 points on the wake rows and 0.01 mV on model_vout. The step benches now run at ngspice's trtol of 1, which resolves their undershoots, so load_step_full reads 192.2 mV at fast where the default step control gave 183.9 mV. signoff marks a row "met on the schematic" when any cell of its bench is a schematic.
 
 The comparator's offset is 1.98 mV at 1 sigma with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the netlists of commit 98a7b81; ldo_cmp has not changed since. The extraction holds capacitance only, so the DC figures of calibration do not move with it; a comparison of the extracted core against its schematic was not rerun on the new diode.
 

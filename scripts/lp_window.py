@@ -59,7 +59,8 @@ def level_before(time, vout, moment):
     """Time-weighted mean of vout over BEFORE ahead of a moment; refused outside regulation.
 
     The simulator crowds its points where vout moves, so a plain mean of the points
-    before a drag's edge was pulled towards the edge (1.118 V against 1.178 V at tt).
+    before a drag's edge was pulled towards the edge (1.118 V, where the time-weighted
+    mean is 1.190 V, lpwake bench at tt and 1.5 V).
     """
     span = (time >= moment - BEFORE) & (time < moment)
     if span.sum() < 3:

@@ -352,7 +352,7 @@ With these the bench ran to its figures at tt in 12.5 minutes beside seven other
 
 **Step benches under-resolved their undershoots.** The loadfull, loadstep, linestep, lpload, lpline, lpwake, lp, lppowerup and short decks ran at ngspice's default trtol of 7. load_step_full at fast read 183.9 mV there, but 192.4 mV with the time step held under 10 ns and 192.2 mV at trtol = 1, and lp_load_full at fast read 193.3 mV for several small changes of the circuit and 207 mV for others, which was the time step and not the circuit: 206.7 mV at 10 ns and 207.9 mV at 2 ns for the same netlist. Every one of those decks now runs at trtol = 1, which costs about 2% more points. The decks with the co-simulated logic run at trtol = 1 already, since ngspice sets it for XSPICE devices.
 
-**Level before a drag from a plain mean.** The lpwake post script took VOUT's level before each drag as the plain mean of the points in the 5 us ahead of the drag's edge. At trtol = 1 the simulator crowds points at the edge, where VOUT has begun to fall, and lp_wake_window read 6.7% at tt instead of 0.23%; at trtol = 7 the same bias had given 1.26% against 0.23%. The level is now a time-weighted mean up to the last point before the edge, with tests. The lpload and lpline post scripts use the same function, and their figures did not move, since their moments are the steps' own start.
+**Level before a drag from a plain mean.** The lpwake post script took VOUT's level before each drag as the plain mean of the points in the 5 us ahead of the drag's edge. At trtol = 1 the simulator crowds points at the edge, where VOUT has begun to fall, and lp_wake_window read 6.7% at tt instead of 0.23% (a level of 1.118 V where the time-weighted mean is 1.190 V); at trtol = 7 the same bias had given 1.26%. The level is now a time-weighted mean up to the last point before the edge, with tests. The lpload and lpline post scripts use the same function, and their figures did not move, since their moments are the steps' own start.
 
 **Full load step from sleep, with the step resolved (row lp_load_full, open at fast).** On the amplifier of 51c6261, at trtol = 1, the step from no load to 100 uA in a gap gives 199.6, 189.7 and 207.7 mV at tt, slow and fast (lpload bench). In sleep the tail rests on the 8 nA of the boost's keeper, so the rectified boost must pull the tail down by about 0.3 V before the pair sinks microamps from the gate, and the load detector wakes the amplifier only about 230 ns into the step at fast, with VOUT already 190 mV low. The attempts, each on the lpload deck at fast run to the first step with trtol = 1:
 

@@ -55,6 +55,21 @@ def part_of_period(found, moment):
     return "gap"
 
 
+def mean_over(time, values, start, end):
+    """Time-weighted mean from start up to the last point before end.
+
+    The value at start is interpolated; the last point before end closes the span,
+    since a step at end may already have moved the point that lands on it.
+    """
+    span = (time >= start) & (time < end)
+    if span.sum() < 3:
+        raise WaveError(f"too few points between {start * 1e6:.1f} us and {end * 1e6:.1f} us")
+    inside = time[span]
+    grid = np.concatenate(([start], inside[inside > start]))
+    level = np.interp(grid, time, values)
+    return float(np.trapezoid(level, grid) / (grid[-1] - grid[0]))
+
+
 def level_before(time, vout, moment):
     """Time-weighted mean of vout over BEFORE ahead of a moment; refused outside regulation.
 
@@ -62,14 +77,9 @@ def level_before(time, vout, moment):
     before a drag's edge was pulled towards the edge (1.118 V, where the time-weighted
     mean is 1.190 V, lpwake bench at tt and 1.5 V).
     """
-    span = (time >= moment - BEFORE) & (time < moment)
-    if span.sum() < 3:
+    if np.count_nonzero((time >= moment - BEFORE) & (time < moment)) < 3:
         raise WaveError(f"too few points before {moment * 1e6:.1f} us")
-    # up to the last point before the moment, which a step may already have moved
-    inside = time[span]
-    grid = np.concatenate(([moment - BEFORE], inside[inside > moment - BEFORE]))
-    values = np.interp(grid, time, vout)
-    level = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (grid[-1] - grid[0]))
+    level = mean_over(time, vout, moment - BEFORE, moment)
     if not REGULATED[0] < level < REGULATED[1]:
         raise WaveError(f"vout is {level:.4f} V before {moment * 1e6:.1f} us, out of regulation")
     return level

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from load_steps import match_levels, plateaus  # noqa: E402
+from lp_window import edges, mean_over  # noqa: E402
 from waves import WaveError, fail, read_table, run_folder  # noqa: E402
 
 VECTORS = {
@@ -41,19 +42,6 @@ LEAST_AFTER_EXIT = 100e-6
 def read_record(path):
     table = read_table(path, list(VECTORS.values()))
     return {"time": table["time"], **{name: table[vector] for name, vector in VECTORS.items()}}
-
-
-def edges(flag):
-    """Indices where a boolean array rises and where it falls."""
-    change = np.diff(flag.astype(int))
-    return np.flatnonzero(change > 0) + 1, np.flatnonzero(change < 0) + 1
-
-
-def mean_over(time, values, start, end):
-    span = (time >= start) & (time < end)
-    if span.sum() < 3:
-        raise WaveError(f"too few points between {start * 1e6:.1f} us and {end * 1e6:.1f} us")
-    return float(np.trapezoid(values[span], time[span]) / (time[span][-1] - time[span][0]))
 
 
 def mode_spans(time, lp_en):

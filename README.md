@@ -118,8 +118,8 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 | iq_lp, supply current in the low-power mode with no load, over whole periods of the amplifier's window | at most 0.8 uA | 0.78492 uA | tt | met on the schematic |
 | iq_lp_goal, goal for the supply current in the low-power mode with no load | at most 0.5 uA | 0.78492 uA | tt | missed on the schematic (stretch) |
 | vout_lp, vout error in the low-power mode, ripple included, settled at 0, 1 and 10 uA | at most 3 % | 1.3636 % | tt | met on the schematic |
-| lp_step, vout deviation from its level before a 1 to 10 uA step or its return, 100 ns edges, in the low-power mode in a gap, just before a window, inside one and just before its end | at most 200 mV | 89.21 mV | fast | met on the schematic |
-| lp_entry, vout deviation from its normal-mode level at 20 uA on entering and leaving the low-power mode | at most 50 mV | 0.17295 mV | fast | met on the schematic |
+| lp_step, vout deviation from its level before a 1 to 10 uA step or its return, 100 ns edges, in the low-power mode in a gap, just before a window, inside one and just before its end | at most 200 mV | 89.207 mV | fast | met on the schematic |
+| lp_entry, vout deviation from its normal-mode level at 20 uA on entering and leaving the low-power mode | at most 50 mV | 0.17293 mV | fast | met on the schematic |
 | vboot_absent, worst Vout error from rst_n rising to 5 ms after it, vboot at 0 V or left open, 20 uA: the reset code held, within its untrimmed spread | at most 7 % | 6.9555 % | slow boot=1 | met on the schematic |
 | vboot_absent_done, rising edges of done up to 5 ms after rst_n, vboot at 0 V or left open | at most 0 | 0 | tt boot=0 | met on the schematic |
 | vboot_late, vout error after calibration, 20 uA, vboot arriving 1 ms after rst_n rises and removed 20 us after done | at most 3 % | 0.42006 % | fast boot=2 | met on the schematic |
@@ -137,7 +137,7 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 
 The core's own configuration passed: DRC with 0 errors, LVS a unique match, capacitance extracted, vref_line met on the extracted core, and the planted ladder-tap fault caught by LVS.
 
-The run was `.ci/run` on a clean clone of commit 41ffbfd with ../shared beside it and an empty HOME, on 8 cores with no other run beside it. It was green: signoff/core.toml ended SIGNOFF PASS, and signoff/ldo.toml ended SIGNOFF OPEN with spec 44 of 46 items and faults 5 of 5, the two open rows standing in signoff/pending. lp_load_full misses at fast (207.7 mV against 200 mV, and 199.6 mV at tt), since from sleep the load detector wakes the amplifier about 230 ns into a full load step; lp_wake_drag_shifter misses at tt and slow, where the sleep shifter stays asleep through a drag of VOUT to 0.5 V while VOUT still recovers by the next window. The run took 35.3 minutes, over the 30 minutes that CI aims at. The datasheet and the design review quote the same run on commit 1ee5507 (39.4 minutes), whose circuit is the same; there the cal bench ran 700 us after done rather than 300 us and the lpwake bench stepped at 50 ns, and its figures differ from these by at most 0.0002 points of % on the calibration rows, 0.004 points on the wake rows and 0.01 mV on model_vout. The step benches now run at ngspice's trtol of 1, which resolves their undershoots, so load_step_full reads 192.2 mV at fast where the default step control gave 183.9 mV. signoff marks a row "met on the schematic" when any cell of its bench is a schematic.
+The run was `.ci/run` on a clean clone of commit 92eced4 with ../shared beside it and an empty HOME, on 8 cores with no other run beside it. It was green: signoff/core.toml ended SIGNOFF PASS, and signoff/ldo.toml ended SIGNOFF OPEN with spec 44 of 46 items and faults 5 of 5, the two open rows standing in signoff/pending. lp_load_full misses at fast (207.7 mV against 200 mV, and 199.6 mV at tt), since from sleep the load detector wakes the amplifier about 230 ns into a full load step; lp_wake_drag_shifter misses at tt and slow, where the sleep shifter stays asleep through a drag of VOUT to 0.5 V while VOUT still recovers by the next window. The run took 35.5 minutes, over the 30 minutes that CI aims at. The datasheet and the design review quote the same run on commit 1ee5507 (39.4 minutes), whose circuit is the same; there the cal bench ran 700 us after done rather than 300 us and the lpwake bench stepped at 50 ns, and the lp post script took its levels from the first point of a span rather than from its start; its figures differ from these by at most 0.0002 points of % on the calibration rows, 0.004 points on the wake rows, 0.07 mV on the lp rows and 0.01 mV on model_vout. The step benches now run at ngspice's trtol of 1, which resolves their undershoots, so load_step_full reads 192.2 mV at fast where the default step control gave 183.9 mV. signoff marks a row "met on the schematic" when any cell of its bench is a schematic.
 
 The comparator's offset is 1.98 mV at 1 sigma with a kick of 3.67 to 3.71 mV on fb, from `signoff sim signoff/ldo.toml cmpos --corner tt --samples 10` on the netlists of commit 98a7b81; ldo_cmp has not changed since. The extraction holds capacitance only, so the DC figures of calibration do not move with it; a comparison of the extracted core against its schematic was not rerun on the new diode.
 

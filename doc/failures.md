@@ -370,4 +370,4 @@ A faster wake from sleep needs either more current at rest in the detectors, whe
 
 **Boost switch widened, not kept.** With the steps resolved, load_step_full at fast is 192.2 mV. A boost switch of 20 um gave 183.0, 170.5 and 162.9 mV at fast, tt and slow, and of 40 um 173.0, 160.8 and 152.9 mV (loadfull bench), with line_step at 144.9 mV at worst, the phase margin with load above 68 deg (stab bench) and iq_lp within 1 nA, since the switch carries only the keeper's 8 nA at rest. But vboot_absent at slow rose from 6.970% to 7.018% at 20 um and 7.50% at 40 um (vboot bench, boot = 0, at chgtol = 1e-16). At slow VOUT peaks just after rst_n, because the step of fb as VOUT snaps up lifts the tail and, through the input pair's gate capacitance, Vref by about 22 mV, which then decays over about 40 us; the wider switch adds to that kick. The switch stays at 10 um, and the 40 um run showed one more false point: at 200 ns the uvlo divider's foot fell from VIN to -2 V between two time points as its switch turned on with VOUT, and the divider's res_xhigh_po then sat at up to 3.7 kV, where the body's voltage coefficient makes the lowest resistor negative. Its 2 fF carry less charge than ngspice's charge tolerance, so the step control did not see the edge; chgtol = 1e-16, 1e-15 and the gear method each avoided it.
 
-**CI time.** The trim bench stepped at 50 ns, and 200 ns gave the same decisions and fb to 0.1 uV at tt in a third of the time (98 s against 32 s a run; 500 ns missed the clock pulse at bit 4). The uvlo bench steps at 200 ns, which moved its thresholds by under 5 uV from 100 ns. The cal bench took 90 s a run at both 100 ns and 200 ns, since the co-simulated logic sets its steps, and stays at 100 ns. Its run now ends 300 us after done rather than 700 us, since VOUT settles within about 100 us at 20 uA (80 s against 90 s at tt, vout_err_pct 0.2943% against 0.2945%, and at slow 0.1806% against 0.1804%); the iq bench, with no load, keeps 700 us. The lpwake bench steps at 100 ns rather than 50 ns (74 s against 102 s at tt, its figures within 0.003%). `.ci/run` on a clean clone of 1ee5507, before the last two changes, took 39.4 minutes on 8 cores with no other run beside it, of which signoff/ldo.toml's spec took 1895 s and its faults 408 s. On 41ffbfd, with them, it took 35.3 minutes (spec 1641 s, faults 404 s), so CI is still over its 30-minute aim. The cal bench (33 runs, 28% of the spec's processor time), the model bench (16%) and the vboot bench (9%) take most of it.
+**CI time.** The trim bench stepped at 50 ns, and 200 ns gave the same decisions and fb to 0.1 uV at tt in a third of the time (98 s against 32 s a run; 500 ns missed the clock pulse at bit 4). The uvlo bench steps at 200 ns, which moved its thresholds by under 5 uV from 100 ns. The cal bench took 90 s a run at both 100 ns and 200 ns, since the co-simulated logic sets its steps, and stays at 100 ns. Its run now ends 300 us after done rather than 700 us, since VOUT settles within about 100 us at 20 uA (80 s against 90 s at tt, vout_err_pct 0.2943% against 0.2945%, and at slow 0.1806% against 0.1804%); the iq bench, with no load, keeps 700 us. The lpwake bench steps at 100 ns rather than 50 ns (74 s against 102 s at tt, its figures within 0.003%). `.ci/run` on a clean clone of 1ee5507, before the last two changes, took 39.4 minutes on 8 cores with no other run beside it, of which signoff/ldo.toml's spec took 1895 s and its faults 408 s. On 41ffbfd, with them, it took 35.3 minutes (spec 1641 s, faults 404 s), and on 92eced4 35.5 minutes (spec 1589 s, faults 479 s), so CI is still over its 30-minute aim. The cal bench (33 runs, 28% of the spec's processor time), the model bench (16%) and the vboot bench (9%) take most of it.

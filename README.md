@@ -99,7 +99,7 @@ From `signoff run signoff/ldo.toml` and `signoff run signoff/core.toml`. The ana
 | flow_setup_slack, worst setup slack, slow and fast Liberty, 5% derate | at least 0 ns | 9139.1 ns | tt | met |
 | flow_hold_slack, worst hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.3 ns | tt | met |
 | flow_violations, routing and DRC violations of the routed logic | at most 0 | 0 | tt | met |
-| vref_drift, vref drift after trim, 0 to 70 C | at most 150 ppm/C | 130.3 ppm/C | slow | met (stretch) |
+| vref_drift, vref drift after trim, 0 to 70 C | at most 150 ppm/C | 130.3 ppm/C | slow | met at a fixed code without the resistor's coefficient; missed after trim at codes away from 16 (stretch) |
 | psrr_dc, supply rejection at DC | at least 55 dB | 56.291 dB | fast | met on the schematic (stretch) |
 | vout_cal_noload, vout error after calibration with no load on VOUT | at most 3 % | 0.53923 % | tt | met on the schematic |
 | undershoot_after_release, undershoot when 50 uA returns 100 us after a release to no load | at most 200 mV | 127.7 mV | slow | met on the schematic |

@@ -54,7 +54,7 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | vss | ground | |
 | vout | output | 1.2 V, 0 to 100 uA, up to 150 pF of extra load capacitance |
 | clk | input, VOUT domain | 32.768 kHz, needed until done and while lp_en is high |
-| rst_n | input, VOUT domain | Active low, asserted asynchronously. It may rise as soon as VOUT is up. VOUT stays near 0 V until the reference's bias arrives, near VIN = 1.2 V at tt and at the end of a 100 us ramp to 1.5 V at slow, and is in regulation within 50 us of that. It must not pulse once vboot has been powered down. |
+| rst_n | input, VOUT domain | Active low, asserted asynchronously. It may rise as soon as VOUT is up; done follows it by 31 clock cycles, so for done within 1.5 ms of the supply ramp's end it must rise within about 0.55 ms of it. VOUT stays near 0 V until the reference's bias arrives, near VIN = 1.2 V at tt and at the end of a 100 us ramp to 1.5 V at slow, and is in regulation within 50 us of that. It must not pulse once vboot has been powered down. |
 | vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done; the dropout flag and the comparator both read it, and the search waits for it |
 | test_en | input, VOUT domain | Tester override, low in the application. While high the ladder takes test_code[4:0], the half-LSB segment is in, the bleed is off, the dropout flag is parked high, the comparator is not clocked and the search is held at code 10000 |
 | test_code[4:0] | input, VOUT domain | Code put on the ladder while test_en is high |
@@ -141,7 +141,7 @@ Because the floating gate makes the pass device a source follower from VIN, a st
 
 The amplifier stays on while any detector holds and for about 3 us after the last one clears, while 40 nA discharges 0.2 pF on the wake gate's output. The wake gate on VOUT drives the bias switch through a level shifter to VIN, which is awake by default and at power-up.
 
-Between windows the loop does not regulate a slow change, so a small drift of load is corrected only in the next window, up to 427 us later. At no load the loop crosses near 9 kHz, so one window of 61 us corrects most but not all of an error, and the period of 16 cycles keeps the ripple near 10 mV, where 32 cycles gave 31 mV at slow. The mode is meant for the light load of the always-on domain while the chip sleeps, from 0 to 10 uA, where the amplifier's own current is a large part of the quiescent current. The reference and the divider stay on, and draw about 0.70 uA of the mode's current at tt.
+Between windows the loop does not regulate a slow change, so a small drift of load is corrected only in the next window, up to 427 us later. At no load the loop crosses near 9 kHz, so one window of 61 us corrects most but not all of an error, and the period of 16 cycles (32 cycles gave 31 mV at slow) keeps the ripple near 10 mV at slow. At tt and fast it is larger, and vout_lp, ripple included, bounds it. The mode is meant for the light load of the always-on domain while the chip sleeps, from 0 to 10 uA, where the amplifier's own current is a large part of the quiescent current. The reference and the divider stay on, and draw about 0.70 uA of the mode's current at tt.
 
 The response of the mode to steps is given below, from the benches named, each at tt, slow and fast (the clean-clone run of 1ee5507). The step benches run at ngspice's trtol of 1, since at the default of 7 the time step passed over the fastest part of an undershoot.
 
@@ -172,7 +172,7 @@ VIN 1.5 V to 1.95 V, 0 C to 70 C, 20 uA load unless stated. Min and max are take
 | VOUT error at 0 C and 70 C after a calibration at 27 C | resistor coefficient in, 6 samples | 0.363 | | 0.873 | % | vout_temp (at most 3) | transistors, extracted core |
 | VOUT error at the reset code | 30 samples | -6.80 | | +5.77 | % | vout_untrimmed (stretch, no limit) | transistors, extracted core |
 | Final code | 30 samples | 10 | | 21 | | trim bench | transistors, extracted core |
-| Time to done with VOUT in band | after the 100 us supply ramp | 0.968 | 0.968 | 0.968 | ms | done_time (at most 1.5) | transistors, extracted core |
+| Time to done with VOUT in band | after the 100 us supply ramp, rst_n released 50 us after it | 0.968 | 0.968 | 0.968 | ms | done_time (at most 1.5) | transistors, extracted core |
 | Highest VOUT from power-up through the calibration | 100 us ramp | 1.275 | 1.295 | 1.295 | V | vout_powerup_peak (at most 1.32) | transistors, extracted core |
 | The same, slow supply ramp | 5 ms ramp | 1.276 | 1.295 | 1.295 | V | vout_powerup_peak_ramp (at most 1.32) | transistors, extracted core |
 | Dropout flag threshold, VIN rising | 30 samples | 1.353 | | 1.411 | V | vin_ok_threshold (at most 1.45) | schematic of ldo_uvlo |
@@ -309,7 +309,7 @@ The logic runs from VOUT at 1.2 V, below the 1.28 V of the slowest view. An Open
 
 ## Known limitations
 
-**Vref drift.** With the resistor's temperature coefficient put back (drift_tc bench), Vref drifts by 22 to 38 ppm/C at code 10000 over the corners, and by 104 to 130 ppm/C in the locked drift bench without the coefficient. The drift is nulled at code 10000 only. Each code away from it adds about 1.7 mV of rise over 0 C to 70 C, so a part trimmed far from code 16 drifts more, and the vout_temp bench gives the worst VOUT after a calibration at 27 C (see the characteristics).
+**Vref drift.** With the resistor's temperature coefficient put back (drift_tc bench), Vref drifts by 22 to 38 ppm/C at code 10000 over the corners, and by 104 to 130 ppm/C in the locked drift bench without the coefficient. The drift is nulled at code 10000 only. Each code away from it adds about 1.7 mV of rise over 0 C to 70 C, so a part trimmed far from code 16 drifts more. The stretch goal of 150 ppm/C after trim is therefore missed for parts trimmed away from code 16, and at fast with the combined model set's coefficient. The vout_temp bench gives the worst VOUT after a calibration at 27 C (see the characteristics).
 
 **Resistor temperature coefficient.** res_xhigh_po has no temperature coefficient under the model set that signoff uses. The drift_tc, vout_temp and model benches put it back by scaling each resistor body's length with the kit's device model coefficients (tc1 = -1.47e-3 /K, tc2 = 2.7e-6 /K2). The kit's combined model set writes tc1 = -2.47e-3 /K at 2000 Ohm/sq. With that coefficient the drift is 95.7 ppm/C at tt, 79.5 ppm/C at slow and 124.9 ppm/C at fast (drift_tc bench from zero, vref_tc_combined_ppm). An earlier bench that started from an operating point with VIN at 0 V let the resistor settle on a false point, where multiplier 1 seemed not to start at tt and 60 C. Every other temperature figure here, the cal, trim and loop benches, runs without the coefficient.
 

@@ -54,7 +54,7 @@ The reference is a supply-cancelling current source. Two self-biased beta multip
 | vss | ground | |
 | vout | output | 1.2 V, 0 to 100 uA, up to 150 pF of extra load capacitance |
 | clk | input, VOUT domain | 32.768 kHz, needed until done and while lp_en is high |
-| rst_n | input, VOUT domain | Active low, asserted asynchronously. It may rise as soon as VOUT is up; done follows it by 31 clock cycles, so for done within 1.5 ms of the supply ramp's end it must rise within about 0.55 ms of it. VOUT stays near 0 V until the reference's bias arrives, near VIN = 1.2 V at tt and at the end of a 100 us ramp to 1.5 V at slow, and is in regulation within 50 us of that. It must not pulse once vboot has been powered down. |
+| rst_n | input, VOUT domain | Active low, asserted asynchronously. It may rise as soon as VOUT is up; done follows rst_n by 31 clock cycles, so for done within 1.5 ms of the supply ramp's end rst_n must rise within about 0.55 ms of it. VOUT stays near 0 V until the reference's bias arrives, near VIN = 1.2 V at tt and at the end of a 100 us ramp to 1.5 V at slow, and is in regulation within 50 us of that. It must not pulse once vboot has been powered down. |
 | vboot | input, analog | Bootstrap bandgap, 0.6 V through 10 kOhm, valid from rst_n rising until done; the dropout flag and the comparator both read it, and the search waits for it |
 | test_en | input, VOUT domain | Tester override, low in the application. While high the ladder takes test_code[4:0], the half-LSB segment is in, the bleed is off, the dropout flag is parked high, the comparator is not clocked and the search is held at code 10000 |
 | test_code[4:0] | input, VOUT domain | Code put on the ladder while test_en is high |
